@@ -1,0 +1,47 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/bollard_null.toml
+BUILD := build
+CORNER ?= tt
+
+RTL := rtl/sequencer.sv
+COSIM := rtl/sequencer_cosim.sv
+
+.PHONY: all rtl logic-bench reset-check test sim frame signoff clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/sequencer.vvp
+
+$(BUILD)/rtl/sequencer.vvp: $(RTL) $(COSIM)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $(RTL) $(COSIM)
+
+$(BUILD)/rtl/sequencer_tb.vvp: $(RTL) tb/sequencer_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL) tb/sequencer_tb.sv
+
+logic-bench: $(BUILD)/rtl/sequencer_tb.vvp
+	vvp -n $<
+
+test: rtl logic-bench
+	$(PYTHON) -m pytest -q tests
+
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+frame: rtl
+	$(SIGNOFF) sim $(CONFIG) frame --corner $(CORNER)
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)
+
+$(BUILD)/rtl/reset_check.vvp: $(RTL) tb/reset_check.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL) tb/reset_check.sv
+
+reset-check: $(BUILD)/rtl/reset_check.vvp
+	vvp -n $<

@@ -1,0 +1,1 @@
+"""Measurements of the bollard-null channel that a deck cannot print."""

@@ -1,0 +1,81 @@
+import numpy as np
+
+from .waveform import MeasurementError, falling_edges, rising_edges, window_mean
+
+OUTPUT_WINDOW = 50e-9
+
+
+def frame_outputs(time, vdiff, valid, clock, frames, threshold, window=OUTPUT_WINDOW):
+    """Differential output of each frame, averaged over the last `window` of transfer.
+
+    Transfer ends on the clock edge that valid falls after, so each window
+    ends on the last rising clock edge before a falling edge of valid.
+    Exactly `frames` frames must end inside the run.
+    """
+    ends = falling_edges(time, valid, threshold)
+    if len(ends) != frames:
+        raise MeasurementError(f"{len(ends)} frames ended in the run, expected {frames}")
+    clock_edges = np.array(rising_edges(time, clock, threshold))
+    outputs = []
+    for end in ends:
+        before = clock_edges[clock_edges <= end]
+        if before.size == 0 or end - before[-1] > OUTPUT_WINDOW:
+            raise MeasurementError(f"no clock edge just before valid fell at {end:.6g} s")
+        outputs.append(window_mean(time, vdiff, before[-1] - window, before[-1]))
+    return np.array(outputs)
+
+
+def transfer_end_outputs(time, vdiff, valid, clock, frames, threshold, window=OUTPUT_WINDOW):
+    """Differential output over the last `window` of the cycle after valid falls.
+
+    The output must stay still for that cycle, so these values match the ones
+    of frame_outputs when it does.
+    """
+    ends = falling_edges(time, valid, threshold)
+    if len(ends) != frames:
+        raise MeasurementError(f"{len(ends)} frames ended in the run, expected {frames}")
+    clock_edges = np.array(rising_edges(time, clock, threshold))
+    outputs = []
+    for end in ends:
+        after = clock_edges[clock_edges > end]
+        if after.size == 0:
+            raise MeasurementError(f"the run stops before the cycle after valid fell at {end:.6g} s")
+        outputs.append(window_mean(time, vdiff, after[0] - window, after[0]))
+    return np.array(outputs)
+
+
+def gain_mv_per_na(signal_na, vout_v):
+    """Least-squares slope of output against beacon current, in mV/nA."""
+    signal_na = np.asarray(signal_na, dtype=float)
+    vout_v = np.asarray(vout_v, dtype=float)
+    if signal_na.size < 2 or signal_na.size != vout_v.size:
+        raise MeasurementError("gain needs two or more frames, one per signal")
+    if np.ptp(signal_na) == 0:
+        raise MeasurementError("gain needs two different signals")
+    slope = np.polyfit(signal_na, vout_v, 1)[0]
+    return float(slope * 1e3)
+
+
+def inl_percent(signal_na, vout_v, full_scale_v=1.0):
+    """Largest distance from the best-fit line, as a share of full scale."""
+    signal_na = np.asarray(signal_na, dtype=float)
+    vout_v = np.asarray(vout_v, dtype=float)
+    if signal_na.size < 3 or signal_na.size != vout_v.size:
+        raise MeasurementError("linearity needs three or more frames, one per signal")
+    fit = np.polyval(np.polyfit(signal_na, vout_v, 1), signal_na)
+    return float(np.max(np.abs(vout_v - fit)) / full_scale_v * 100)
+
+
+def worst_abs(values):
+    """The value of largest magnitude, returned as a magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasurementError("no values to pick a worst from")
+    return float(np.max(np.abs(values)))
+
+
+def gain_error_pct(test_step_v, optical_step_v):
+    """Test-path output step against the optical one, as a magnitude in percent."""
+    if optical_step_v == 0:
+        raise MeasurementError("the optical step is zero")
+    return abs(test_step_v / optical_step_v - 1) * 100

@@ -1,0 +1,25 @@
+.subckt bollard_null_analog avdd dvdd vss pd iref rst cmp pre dmp pha phb xfr cf1 cf2
++ leg0 leg1 leg2 leg3 amb outp outn
+
+xbias avdd vss iref ibn_cmp ibp_cmp ibn_int ibp_int ibn_amp ibp_amp ibp_inj
++ vrst vdump vpre vocm vpdr bias_distribution
+
+xcompensator avdd dvdd vss pd sense cmp pre vpre ibn_cmp ibp_cmp ambient_compensator
+
+xintegrator avdd dvdd vss pd sense capa capb vrst vdump pha phb dmp rst
++ ibn_int ibp_int correlating_integrator
+
+xamplifier avdd dvdd vss capa capb outp outn vocm xfr cf1 cf2 ibn_amp ibp_amp sc_amplifier
+
+xinjector avdd dvdd vss pd vpdr leg0 leg1 leg2 leg3 amb ibp_inj test_injector
+
+* wire estimates between blocks
+cw_pd pd vss 30f
+cw_sense sense vss 1f
+cw_capa capa vss 15f
+cw_capb capb vss 15f
+cw_vpdr vpdr vss 20f
+cw_vrst vrst vss 20f
+cw_vdump vdump vss 20f
+cw_vocm vocm vss 20f
+.ends

@@ -1,0 +1,177 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. They worked concrete cases by hand, with no
+simulator. Each finding below holds for the plan as first written; the fix is
+in the design, and the last column names the bench, row or run that covers it.
+Rows, benches and runs listed as pending in ``signoff/pending`` do not cover
+their finding yet.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The compensator's diode-connect switch and the integrator's dump switch
+       changed on one edge (cycle 40). With dmp closing 0.3 ns before cmp
+       opens, the 1 pF hold is pulled toward 0.8 V through about 25 kohm:
+       2.4 mV, about 95 nA of residual at tt and 5 uA, 276 nA for 1 ns at
+       ss_cold.
+     - serious
+     - cmp ends at cycle 38, cycle 39 is idle on d, dmp resumes at 40.
+       Switches of different blocks on one node never change on one edge.
+     - residual row at every corner; the sequencer bench checks the idle
+       cycles
+   * - 2
+     - The injector's legs were dumped to a node far from pd. Each leg node
+       then swings by Vpd - Vdump at every phase change: 6.4% low at code 8
+       at tt with 10 fF, up to 15% at ff_hot.
+     - fatal
+     - Cascoded legs, steered between pd and vpdr, a PMOS diode at the
+       booster's current density that tracks pd within 0.3 V.
+     - test_mode bench (test_gain, 10 mismatch samples); the ff_hot crossing
+       run (pending)
+   * - 3
+     - The hold node was precharged off in every reset, so M1 carried
+       Iamb + Ib1 = 10 uA through reset, where a booster with 60 degrees at
+       4 uA has 42 to 49 degrees.
+     - serious
+     - Precharge only while the sequencer is held in reset. The booster keeps
+       60 degrees from M1 = 4 to 10 uA. vrst carries no DC load and d dumps to
+       a separate vdump.
+     - booster_loop at M1 = 4 and 10 uA; ambient bench
+   * - 4
+     - No locked corner pairs avdd 3.6 V with dvdd 1.08 V. At sf, -20 C the hv
+       latch PMOS is about 1.6 times stronger against the near-threshold
+       pull-downs, so a shifter with 1.5 times margin does not flip.
+     - serious
+     - Pull-downs of the level shifter carry three times the latch PMOS
+       current at sf, -20 C, 3.6 V and 1.08 V (twice was the target).
+     - level_shifter run at that crossing, recorded in the notes; frame bench
+       at the sf and fs crossings (pending)
+   * - 5
+     - The OTA was sized in its transfer configuration. Reset (beta 1, about
+       1.25 pF) is about 1.66 times harder, so 60 degrees in transfer is
+       about 50 in reset.
+     - serious
+     - The reset configuration is the OTA's design point.
+     - ota_loops in reset and transfer, worst kept
+   * - 6
+     - A CMFB refresh edge could fall 12.5 ns before the output window and
+       leave 0.5 to 1.8% of the output in it.
+     - serious
+     - cf1 and cf2 stay low from cycle 184. cf2 is the phase that touches the
+       outputs.
+     - frame and gain benches; the sequencer bench checks the quiet window
+   * - 7
+     - A 5 fF charge-sharing budget at d could not be built (9.5 to 12 fF,
+       2.1 to 2.7% over 16 phase changes).
+     - serious
+     - A PMOS cascode M2 keeps M1's drain and its wiring still. The switched
+       node holds only M2's drain, the Icg sink, three minimum TGs and the
+       memory switch, at most 6 fF.
+     - gain bench; Cd estimated from the schematic now, from the extracted
+       core later (pending)
+   * - 8
+     - A 15 uA booster cannot give 60 degrees to both the booster loop and the
+       sampling loop.
+     - serious
+     - Booster at about 35 uA with pd as the dominant pole.
+     - booster_loop and sampling_loop at every corner
+   * - 9
+     - The output swing was stated as 0.25 V per side. A 1.0 V differential
+       full scale moves each output 0.5 V, 0.56 V with Cf at cap bcs.
+     - minor
+     - Operating points corrected. The OTA's gain and linearity are held over
+       that swing.
+     - linearity bench; ota_loops at both output extremes
+   * - 10
+     - The CI time was optimistic: about 100 frames at 1 to 3 core-minutes
+       take 15 to 45 minutes on 8 cores.
+     - minor
+     - One frame's CPU time and the CI wall time are recorded in the README.
+       Frames share a bench's transient. No row or corner is dropped.
+     - the README's figures
+   * - 11
+     - phb ended and xfr began on one edge, both on the capacitors, which
+       would join the OTA's virtual ground to d during the overlap.
+     - serious
+     - xfr starts at cycle 177.
+     - sequencer bench; frame bench
+
+Review of the valid change
+--------------------------
+
+valid was first asserted in cycles 188 to 191 and fell with xfr, when the OTA
+returns to reset, so a sampler holding on its falling edge held a value that
+depended on its own delay. valid is now asserted in cycles 188 to 190. The
+changed plan was reviewed in the same way, and the review also found one case
+in the unchanged frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With valid ending at cycle 191, the last 50 ns of transfer
+       (11.950 to 12.000 us) lie after the sampler has held. The figure and
+       the user's sample are taken at different times, and the claim that
+       the output stays still through cycle 191 is never checked.
+     - serious
+     - vout is the mean over the 50 ns before valid falls (the end of cycle
+       190). The mean over the last 50 ns of cycle 191 is measured too, and
+       its difference from vout (still_mv) is held to 1 mV.
+     - frame bench (figure still_mv and its goal); tests of the measurement
+   * - 13
+     - rst_n falling during the valid pulse clears valid and xfr at once, so
+       a sampler sees an ordinary falling edge of valid while the output
+       collapses.
+     - minor
+     - The interface states that a valid pulse ended by rst_n, or shorter than
+       three cycles, carries no result.
+     - README interface table; the sequencer bench's mid-frame reset
+   * - 14
+     - dmp (integrator) opened and cmp (compensator) closed on the edge that
+       opens cycle 16, both on d, against the rule of an idle cycle between
+       switches of different blocks.
+     - minor
+     - cmp runs in cycles 17 to 38, and cycle 16 is idle on d. The compensate
+       window is 1.375 us.
+     - sequencer bench (idle cycles 16 and 39); ambient bench
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The 3% gain limit holds for the extracted core, but the configuration
+       of kind models judges schematics. A layout that brings d from 6 to
+       9 fF costs about 0.67% more (8.9 Cd/C), which a schematic gain row
+       cannot see.
+     - serious
+     - The drawn core gets its own configuration of kind analog, and gain and
+       gain_typical run there with the extracted core in the channel and the
+       other blocks as schematics.
+     - not built yet (drawn core, pending)

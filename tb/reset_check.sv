@@ -1,0 +1,43 @@
+`timescale 1ns / 1ps
+
+// registers start unknown in Icarus, so any output that reset misses shows as x
+module reset_check;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       test = 1'b0;
+    logic [3:0] code = 4'd0;
+    logic       rst, cmp, pre, dmp, pha, phb, xfr, cf1, cf2, amb, valid;
+    logic [3:0] leg;
+    int unknown = 0;
+
+    sequencer dut (.*);
+
+    always #31.25 clk = ~clk;
+
+    task automatic count_unknown(string when);
+        logic [14:0] outputs;
+        outputs = {rst, cmp, pre, dmp, pha, phb, xfr, cf1, cf2, leg, amb, valid};
+        for (int i = 0; i < 15; i++)
+            if ($isunknown(outputs[i])) begin
+                unknown++;
+                $display("unknown output bit %0d %s", i, when);
+            end
+    endtask
+
+    initial begin
+        #100;
+        rst_n = 1'b0;
+        #10;
+        count_unknown("in reset");
+        #200;
+        rst_n = 1'b1;
+        repeat (400) begin
+            @(negedge clk);
+            count_unknown("after reset");
+        end
+        $display("unknown_outputs = %0d", unknown);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,90 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bollard_null import post
+from bollard_null.waveform import MeasurementError, read_wrdata
+from synthetic import make_frames, write_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_post(bench, folder, capsys, vddl="1.2"):
+    code = post.main([bench, "--dir", str(folder), "--vddl", vddl])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+def test_gain_bench_from_synthetic_frames(tmp_path, capsys):
+    write_wrdata(tmp_path / "frames.txt", *make_frames(post.FRAME_PLANS["gain"]))
+    code, figures, _ = run_post("gain", tmp_path, capsys)
+    assert code == 0
+    assert figures["gain_mv_per_na"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_linearity_bench_ignores_the_first_frame(tmp_path, capsys):
+    time, vdiff, valid, clock = make_frames(post.FRAME_PLANS["linearity"])
+    # a start-up error in the first frame only
+    first_end = time[valid > 0.6][0]
+    vdiff[time < first_end + 100e-9] += 0.02
+    write_wrdata(tmp_path / "frames.txt", time, vdiff, valid, clock)
+    code, figures, _ = run_post("linearity", tmp_path, capsys)
+    assert code == 0
+    assert figures["inl_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_test_mode_error_from_unequal_steps(tmp_path, capsys):
+    # test path 3 percent low against the optical path
+    write_wrdata(tmp_path / "frames.txt", *make_frames([0, 0, 250, 0, 242.5]))
+    code, figures, _ = run_post("test_mode", tmp_path, capsys)
+    assert code == 0
+    assert figures["gain_error_pct"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_ambient_shift_in_both_directions(tmp_path, capsys):
+    write_wrdata(tmp_path / "frames.txt", *make_frames([250, 247]))
+    assert run_post("ambient", tmp_path, capsys)[1]["shift_mv"] == pytest.approx(6.0, rel=1e-6)
+    write_wrdata(tmp_path / "frames.txt", *make_frames([247, 250]))
+    assert run_post("ambient", tmp_path, capsys)[1]["shift_mv"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_missing_waveform_fails(tmp_path, capsys):
+    code, figures, error = run_post("frame", tmp_path, capsys)
+    assert code == 1 and not figures and "no such waveform" in error
+
+
+def test_garbled_waveform_fails(tmp_path, capsys):
+    shutil.copy(CASES / "garbled_frames.txt", tmp_path / "frames.txt")
+    code, figures, error = run_post("frame", tmp_path, capsys)
+    assert code == 1 and not figures and "not a number" in error
+
+
+def test_truncated_waveform_fails(tmp_path, capsys):
+    shutil.copy(CASES / "truncated_frames.txt", tmp_path / "frames.txt")
+    code, figures, error = run_post("frame", tmp_path, capsys)
+    assert code == 1 and not figures and "fields" in error
+
+
+def test_run_cut_short_fails(tmp_path, capsys):
+    time, vdiff, valid, clock = make_frames([250, 250, 250])
+    keep = time < time[-1] - 6e-6
+    write_wrdata(tmp_path / "frames.txt", time[keep], vdiff[keep], valid[keep], clock[keep])
+    code, figures, error = run_post("startup", tmp_path, capsys)
+    assert code == 1 and "2 frames ended" in error
+
+
+def test_missing_supply_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDL", raising=False)
+    write_wrdata(tmp_path / "frames.txt", *make_frames([250]))
+    assert post.main(["frame", "--dir", str(tmp_path)]) == 1
+
+
+def test_nan_in_waveform_fails(tmp_path):
+    (tmp_path / "w.txt").write_text("0 0 0 0 0 0\n1e-9 nan 1e-9 0 1e-9 0\n")
+    with pytest.raises(MeasurementError, match="not finite"):
+        read_wrdata(tmp_path / "w.txt", 3)

@@ -1,0 +1,3 @@
+# Operating point of the OTA loop testbench
+
+Eight switch cases instantiated side by side in one deck failed the operating point (gmin and source stepping both failed), although each case converged on its own in under a second. The testbench now runs one case at a time, with alterparam and reset between cases. The transfer inputs and cmc have no dc path, so 1 TH inductors set the dc state (outputs vos apart, inputs at 1.15 V, cmc at the output common mode plus the ibp bias less vocm) and are open over the whole 10 Hz to 10 GHz sweep. The signoff netlist holds a cell only if the deck reaches an instance of it, so the deck also carries one whole sc_amplifier, held with both refresh phases on, which gives the quiescent current and the second-stage imbalance. A control-block variable named pi replaces the constant pi in later expressions, so plot names are kept in variables with other names.
