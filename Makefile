@@ -7,7 +7,7 @@ CORNER ?= tt
 RTL := rtl/sequencer.sv
 COSIM := rtl/sequencer_cosim.sv
 
-.PHONY: all rtl logic-bench reset-check test sim frame signoff clean
+.PHONY: all rtl logic-bench reset-check test sim frame signoff results clean
 
 all: rtl
 
@@ -45,3 +45,6 @@ $(BUILD)/rtl/reset_check.vvp: $(RTL) tb/reset_check.sv
 
 reset-check: $(BUILD)/rtl/reset_check.vvp
 	vvp -n $<
+
+results:
+	$(PYTHON) -m bollard_null.results

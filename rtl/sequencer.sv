@@ -57,7 +57,8 @@ module sequencer (
     // registered controls
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            rst   <= 1'b0;
+            // caps a and b sit at vrst while held, so frame 0 starts charged
+            rst   <= 1'b1;
             cmp   <= 1'b0;
             pre   <= 1'b1;
             dmp   <= 1'b1;

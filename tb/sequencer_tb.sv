@@ -95,7 +95,7 @@ module sequencer_tb;
         #(3 * PERIOD);
         checks++;
         if (pre !== 1'b1 || dmp !== 1'b1 || cmp !== 1'b0 || xfr !== 1'b0 || pha !== 1'b0
-            || phb !== 1'b0 || rst !== 1'b0 || valid !== 1'b0 || leg !== 4'd0 || amb !== 1'b0)
+            || phb !== 1'b0 || rst !== 1'b1 || valid !== 1'b0 || leg !== 4'd0 || amb !== 1'b0)
             fail("outputs while held in reset");
 
         // release between edges so that frame 0 starts on the next rising edge
@@ -119,7 +119,8 @@ module sequencer_tb;
         rst_n = 1'b0;
         #(PERIOD * 0.25);
         checks++;
-        if (pre !== 1'b1 || cmp !== 1'b0 || pha !== 1'b0 || leg !== 4'd0)
+        if (pre !== 1'b1 || rst !== 1'b1 || xfr !== 1'b0 || cmp !== 1'b0 || pha !== 1'b0
+            || leg !== 4'd0 || valid !== 1'b0)
             fail("asynchronous reset in mid-frame");
         test = 1'b0;
         code = 4'd0;
