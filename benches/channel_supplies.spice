@@ -5,6 +5,3 @@
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {vddl})
 vpdsup pdsup 0 pwl(0 0 {tramp} {vdd})
-
-* supply power less photocurrent, in mW
-bpower power 0 v=-1e3*(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd))

@@ -24,7 +24,7 @@ vrst rstsrc 0 pwl(0 {vddl} 1000n {vddl} 1002n 0)
 rrst rstsrc rst 1k
 vdmp dmpsrc 0 pwl(0 {vddl} 1000n {vddl} 1002n 0 2500n 0 2502n {vddl} 3000n {vddl} 3002n 0)
 rdmp dmpsrc dmp 1k
-vcmp cmpsrc 0 pwl(0 0 1000n 0 1002n {vddl} 2437.5n {vddl} 2439.5n 0)
+vcmp cmpsrc 0 pwl(0 0 1062.5n 0 1064.5n {vddl} 2437.5n {vddl} 2439.5n 0)
 rcmp cmpsrc cmp 1k
 vpha phasrc 0 pwl(0 0 3000n 0 3002n {vddl} 3500n {vddl} 3502n 0 4000n 0 4002n {vddl} 4500n {vddl} 4502n 0)
 rpha phasrc pha 1k

@@ -4,20 +4,29 @@
 xrefc iref iref nref vss sg13_hv_nmos w=2u l=1u  $ short and wide, low vgs for compliance
 xrefb nref nref vss vss sg13_hv_nmos w=4u l=40u  $ w/l 0.1, large area for the injector's ratio
 cw_iref iref vss 10f  $ cascode gate line to eight sinks
+
+* start-up: 1 uA alone takes over 5 us to charge the gate lines, so until
+* both nref and vrst pass an nmos threshold a follower charges iref and a
+* sink pulls pgate down; both are off after start-up
+xsuload su vss avdd avdd sg13_hv_pmos w=0.3u l=20u  $ weak, always on
+xsusense su nref sumid vss sg13_hv_nmos w=1u l=1u  $ conducts once nref is up
+xsusense2 sumid vrst vss vss sg13_hv_nmos w=1u l=1u  $ and vrst
+xsupush avdd su iref vss sg13_hv_nmos w=2u l=0.6u  $ tens of ua into iref at power-up
+xsupull pgate su vss vss sg13_hv_nmos w=0.5u l=4u  $ starts the pmos sources
 cw_nref nref vss 10f  $ mirror gate line to eight sinks
 
 * nmos sinks out of the blocks' pmos diodes
 xinjb sinj nref vss vss sg13_hv_nmos w=4u l=40u  $ exact copy of xrefb, sets the test gain
 xinjc ibp_inj iref sinj vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
-xcmpb scmp nref vss vss sg13_hv_nmos w=4u l=40u  $ copy of xrefb, 1 ua
+xcmpb scmp nref vss vss sg13_hv_nmos w=2u l=20u  $ quarter gate of xrefb for a fast start, about 5% below it
 xcmpc ibp_cmp iref scmp vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
-xintb sint nref vss vss sg13_hv_nmos w=4u l=40u  $ copy of xrefb, 1 ua
+xintb sint nref vss vss sg13_hv_nmos w=2u l=20u  $ as xcmpb
 xintc ibp_int iref sint vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
-xampb samp nref vss vss sg13_hv_nmos w=4u l=40u  $ copy of xrefb, 1 ua
+xampb samp nref vss vss sg13_hv_nmos w=2u l=20u  $ as xcmpb
 xampc ibp_amp iref samp vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
 
 * feed of the pmos reference
-xfeedb sfeed nref vss vss sg13_hv_nmos w=4u l=40u  $ copy of xrefb, 1 ua
+xfeedb sfeed nref vss vss sg13_hv_nmos w=2u l=20u  $ as xcmpb
 xfeedc pcasc iref sfeed vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
 
 * pmos reference cascode diode
@@ -37,7 +46,7 @@ xampnc ibn_amp pcasc tamp avdd sg13_hv_pmos w=4u l=1u  $ copy of xprefc
 * vpdr
 * the diode stands at 3.5 uA, so it stays on when the injector dumps 2.5 uA into it
 xpdrd vpdr vpdr avdd avdd sg13_hv_pmos w=2u l=1u  $ 1.75 ua/um at 3.5 ua, as the booster
-xpdrb spdr nref vss vss sg13_hv_nmos w=14u l=40u  $ 3.5 times xrefb
+xpdrb spdr nref vss vss sg13_hv_nmos w=7u l=20u  $ 3.5 times xcmpb
 xpdrc vpdr iref spdr vss sg13_hv_nmos w=7u l=1u  $ 3.5 times xrefc
 
 * vrst and vdump

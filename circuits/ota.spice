@@ -15,6 +15,13 @@ xinn n1n inn tail tail sg13_hv_pmos w=18u l=1u ng=2 ; matches xinp
 xldp n1p cm1 vss vss sg13_hv_nmos w=12.5u l=2u ; quarter of the driver, long for gain
 xldn n1n cm1 vss vss sg13_hv_nmos w=12.5u l=2u ; matches xldp
 
+* tail spill
+* off in normal operation, by 0.6 V of gate drive at ss_cold. When both
+* inputs rise toward avdd in reset they take the tail current into the first
+* stage, so the drivers still pull the outputs down and the pair never cuts off
+xspp n1p tref tail tail sg13_hv_pmos w=10u l=1u ; most of the tail with 0.1 V left across xtail
+xspn n1n tref tail tail sg13_hv_pmos w=10u l=1u ; matches xspp
+
 * first-stage common mode
 * the output cmfb acts on the second stage only, so the first stage sets its
 * own common mode with a resistive sense on the load gates
@@ -30,9 +37,6 @@ xsrp outp cmc avdd avdd sg13_hv_pmos w=24u l=1u ng=4 ; 24 units of xbc, carries 
 xsrn outn cmc avdd avdd sg13_hv_pmos w=24u l=1u ng=4 ; matches xsrp
 
 * output sinks
-* in reset the ota also has a dc state with both outputs at avdd, where the
-* inputs follow them and the pmos pair is off. The cmfb then turns xsrp and
-* xsrn off and these sinks walk the outputs down, about 0.1 V/us at tt
 xskp outp ibn vss vss sg13_hv_nmos w=2u l=2u ; 1 uA, one copy of xbn
 xskn outn ibn vss vss sg13_hv_nmos w=2u l=2u ; matches xskp
 
