@@ -5,6 +5,14 @@ from .waveform import MeasurementError, falling_edges, rising_edges, window_mean
 OUTPUT_WINDOW = 50e-9
 
 
+def frame_ends(time, valid, clock, frames, threshold):
+    """Falling edges of valid, exactly `frames` of them, and the rising clock edges."""
+    ends = falling_edges(time, valid, threshold)
+    if len(ends) != frames:
+        raise MeasurementError(f"{len(ends)} frames ended in the run, expected {frames}")
+    return ends, np.array(rising_edges(time, clock, threshold))
+
+
 def frame_outputs(time, vdiff, valid, clock, frames, threshold, window=OUTPUT_WINDOW):
     """Differential output of each frame, averaged over the last `window` of transfer.
 
@@ -12,10 +20,7 @@ def frame_outputs(time, vdiff, valid, clock, frames, threshold, window=OUTPUT_WI
     ends on the last rising clock edge before a falling edge of valid.
     Exactly `frames` frames must end inside the run.
     """
-    ends = falling_edges(time, valid, threshold)
-    if len(ends) != frames:
-        raise MeasurementError(f"{len(ends)} frames ended in the run, expected {frames}")
-    clock_edges = np.array(rising_edges(time, clock, threshold))
+    ends, clock_edges = frame_ends(time, valid, clock, frames, threshold)
     outputs = []
     for end in ends:
         before = clock_edges[clock_edges <= end]
@@ -31,10 +36,7 @@ def transfer_end_outputs(time, vdiff, valid, clock, frames, threshold, window=OU
     The output must stay still for that cycle, so these values match the ones
     of frame_outputs when it does.
     """
-    ends = falling_edges(time, valid, threshold)
-    if len(ends) != frames:
-        raise MeasurementError(f"{len(ends)} frames ended in the run, expected {frames}")
-    clock_edges = np.array(rising_edges(time, clock, threshold))
+    ends, clock_edges = frame_ends(time, valid, clock, frames, threshold)
     outputs = []
     for end in ends:
         after = clock_edges[clock_edges > end]

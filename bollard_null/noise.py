@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasurementError
+from .waveform import MeasurementError, environment_float
 
 ELEMENTARY_CHARGE = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
@@ -244,7 +244,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder of the noise bench (default: $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float,
-                        default=float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None,
+                        default=environment_float("SIGNOFF_TEMP"),
                         help="temperature in C, for kT/C (default: $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
     try:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .frames import (frame_outputs, gain_error_pct, gain_mv_per_na, inl_percent,
                      transfer_end_outputs, worst_abs)
-from .waveform import MeasurementError, read_wrdata
+from .waveform import MeasurementError, environment_float, read_wrdata
 
 # beacon current of each frame, in nA, as the decks drive it
 FRAME_PLANS = {
@@ -45,7 +45,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder holding frames.txt (default: $SIGNOFF_DIR)")
     parser.add_argument("--vddl", type=float,
-                        default=float(os.environ["SIGNOFF_VDDL"]) if "SIGNOFF_VDDL" in os.environ else None,
+                        default=environment_float("SIGNOFF_VDDL"),
                         help="logic supply, for the valid threshold (default: $SIGNOFF_VDDL)")
     args = parser.parse_args(argv)
     try:

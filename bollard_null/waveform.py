@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,11 @@ import numpy as np
 
 class MeasurementError(RuntimeError):
     pass
+
+
+def environment_float(name):
+    """A number from the environment, or None where it is not set."""
+    return float(os.environ[name]) if name in os.environ else None
 
 
 def read_wrdata(path, columns):

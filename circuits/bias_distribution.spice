@@ -5,13 +5,10 @@ xrefc iref iref nref vss sg13_hv_nmos w=2u l=1u  $ short and wide, low vgs for c
 xrefb nref nref vss vss sg13_hv_nmos w=4u l=40u  $ w/l 0.1, large area for the injector's ratio
 cw_iref iref vss 10f  $ cascode gate line to eight sinks
 
-* start-up: 1 uA alone takes over 5 us to charge the gate lines, so until
-* both nref and vrst pass an nmos threshold a follower charges iref and a
-* sink pulls pgate down; both are off after start-up
+* start-up: 1 uA alone takes several us to start the pmos side, so a sink
+* pulls pgate down until vrst passes an nmos threshold
 xsuload su vss avdd avdd sg13_hv_pmos w=0.3u l=20u  $ weak, always on
-xsusense su nref sumid vss sg13_hv_nmos w=1u l=1u  $ conducts once nref is up
-xsusense2 sumid vrst vss vss sg13_hv_nmos w=1u l=1u  $ and vrst
-xsupush avdd su iref vss sg13_hv_nmos w=2u l=0.6u  $ tens of ua into iref at power-up
+xsusense su vrst vss vss sg13_hv_nmos w=1u l=1u  $ pulls su low once vrst conducts
 xsupull pgate su vss vss sg13_hv_nmos w=0.5u l=4u  $ starts the pmos sources
 cw_nref nref vss 10f  $ mirror gate line to eight sinks
 
