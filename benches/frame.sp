@@ -18,16 +18,12 @@ rcode2 code2 0 1k
 rcode3 code3 0 1k
 
 
-* supply power over frame 0, photocurrent excluded
-.meas tran iavdd avg i(vavdd) from={tframe0} to={tframe0+tframe}
-.meas tran idvdd avg i(vdvdd) from={tframe0} to={tframe0+tframe}
-.meas tran power_mw param='-1e3*(vdd*iavdd + vddl*idvdd)' 
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(valid) v(clk) i(vavdd) i(vdvdd)
-tran 10n 18.35u uic
+tran 5n 18.35u uic
 let vdiff = v(outp) - v(outn)
 wrdata frames.txt vdiff v(valid) v(clk)
+wrdata supply.txt i(vavdd) i(vdvdd)
 .endc
 .end

@@ -24,7 +24,7 @@ rcode3 code3 0 1k
 .control
 set num_threads=1
 save v(outp) v(outn) v(valid) v(clk)
-tran 10n 42.35u uic
+tran 5n 42.35u uic
 let vdiff = v(outp) - v(outn)
 wrdata frames.txt vdiff v(valid) v(clk)
 .endc

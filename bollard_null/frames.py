@@ -46,6 +46,25 @@ def transfer_end_outputs(time, vdiff, valid, clock, frames, threshold, window=OU
     return np.array(outputs)
 
 
+def frame_power_mw(time, supply_currents, supply_volts, valid, clock, frames, threshold,
+                   frame=0, cycles=192):
+    """Mean supply power over one whole frame, in mW.
+
+    The frame runs from the clock edge `cycles` edges before its end to its
+    end, the clock edge after valid falls. Supply currents are those of the
+    bench's voltage sources, negative while they deliver power.
+    """
+    ends, clock_edges = frame_ends(time, valid, clock, frames, threshold)
+    after = np.nonzero(clock_edges > ends[frame])[0]
+    if after.size == 0 or after[0] < cycles:
+        raise MeasurementError(f"frame {frame + 1} is not whole inside the run")
+    stop, start = clock_edges[after[0]], clock_edges[after[0] - cycles]
+    power = 0.0
+    for current, volts in zip(supply_currents, supply_volts):
+        power -= volts * window_mean(time, current, start, stop)
+    return power * 1e3
+
+
 def gain_mv_per_na(signal_na, vout_v):
     """Least-squares slope of output against beacon current, in mV/nA."""
     signal_na = np.asarray(signal_na, dtype=float)

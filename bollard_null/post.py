@@ -1,13 +1,19 @@
-"""Figures of the frame benches, from frames.txt (vdiff, valid and clk), printed as 'name = value'."""
+"""Figures of the frame benches, from frames.txt (vdiff, valid and clk) and, for the frame
+bench, supply.txt (the currents of vavdd and vdvdd), printed as 'name = value'."""
 
 import argparse
 import os
 import sys
 from pathlib import Path
 
-from .frames import (frame_outputs, gain_error_pct, gain_mv_per_na, inl_percent,
-                     transfer_end_outputs, worst_abs)
+import numpy as np
+
+from .frames import (frame_outputs, frame_power_mw, gain_error_pct, gain_mv_per_na,
+                     inl_percent, transfer_end_outputs, worst_abs)
 from .waveform import MeasurementError, environment_float, read_wrdata
+
+# the output may move this much in the cycle after valid falls
+STILL_LIMIT_MV = 1.0
 
 # beacon current of each frame, in nA, as the decks drive it
 FRAME_PLANS = {
@@ -40,10 +46,12 @@ def figures(bench, vout):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(FRAME_PLANS))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder holding frames.txt (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=environment_float("SIGNOFF_VDD"),
+                        help="analog supply, for the frame's power (default: $SIGNOFF_VDD)")
     parser.add_argument("--vddl", type=float,
                         default=environment_float("SIGNOFF_VDDL"),
                         help="logic supply, for the valid threshold (default: $SIGNOFF_VDDL)")
@@ -57,9 +65,24 @@ def main(argv=None):
         plan = FRAME_PLANS[args.bench]
         vout = frame_outputs(time, vdiff, valid, clock, len(plan), 0.5 * args.vddl)
         held = transfer_end_outputs(time, vdiff, valid, clock, len(plan), 0.5 * args.vddl)
+        still_mv = worst_abs(held - vout) * 1e3
+        if still_mv > STILL_LIMIT_MV:
+            raise MeasurementError(
+                f"the output moved {still_mv:.3g} mV in the cycle after valid fell "
+                f"(at most {STILL_LIMIT_MV} mV), so the held value is not the frame's")
         for index, value in enumerate(vout, start=1):
             print(f"frame{index}_vout_mv = {value * 1e3:.4f}")
-        print(f"still_mv = {worst_abs(held - vout) * 1e3:.6g}")
+        print(f"still_mv = {still_mv:.6g}")
+        if args.bench == "frame":
+            if args.vdd is None or args.vdd <= 0:
+                raise MeasurementError("no analog supply: give --vdd or set SIGNOFF_VDD")
+            supply_time, supply_currents = read_wrdata(Path(args.dir) / "supply.txt", 2)
+            if not (supply_time[0] <= time[0] and supply_time[-1] >= time[-1]):
+                raise MeasurementError("supply.txt does not cover the run of frames.txt")
+            currents = [np.interp(time, supply_time, current) for current in supply_currents]
+            power = frame_power_mw(time, currents, (args.vdd, args.vddl), valid, clock,
+                                   len(plan), 0.5 * args.vddl)
+            print(f"power_mw = {power:.6g}")
         for name, value in figures(args.bench, vout).items():
             print(f"{name} = {value:.6g}")
     except MeasurementError as error:

@@ -134,8 +134,10 @@ in the unchanged frame.
      - serious
      - vout is the mean over the 50 ns before valid falls (the end of cycle
        190). The mean over the last 50 ns of cycle 191 is measured too, and
-       its difference from vout (still_mv) is held to 1 mV.
-     - frame bench (figure still_mv and its goal); tests of the measurement
+       the frame measurement rejects a frame whose output moves more than
+       1 mV between the two (figure still_mv).
+     - every frame bench through bollard_null/post.py; tests of the
+       measurement
    * - 13
      - rst_n falling during the valid pulse clears valid and xfr at once, so
        a sampler sees an ordinary falling edge of valid while the output

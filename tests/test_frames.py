@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bollard_null.frames import (frame_outputs, gain_error_pct, gain_mv_per_na,
+from bollard_null.frames import (frame_outputs, frame_power_mw, gain_error_pct, gain_mv_per_na,
                                  inl_percent, transfer_end_outputs, worst_abs)
 from bollard_null.waveform import MeasurementError, falling_edges, window_mean
 from synthetic import make_frames
@@ -113,3 +113,15 @@ def test_output_after_valid_falls_is_measured_apart():
     vdiff[(grid > fall) & (grid < fall + 62.5e-9)] -= 0.03
     assert frame_outputs(grid, vdiff, valid, clock, 1, 0.6)[0] == pytest.approx(0.5, abs=1e-3)
     assert transfer_end_outputs(grid, vdiff, valid, clock, 1, 0.6)[0] == pytest.approx(0.47, abs=1e-3)
+
+
+def test_frame_power_counts_one_whole_frame():
+    time, vdiff, valid, clock = make_frames([250, 250])
+    # 100 uA and 1 uA drawn; a current step in the second frame must not count
+    avdd = np.where(time < time[-1] - 6e-6, -100e-6, -300e-6)
+    dvdd = np.full_like(time, -1e-6)
+    power = frame_power_mw(time, (avdd, dvdd), (3.3, 1.2), valid, clock, 2, 0.6, frame=0)
+    assert power == pytest.approx(0.3312, rel=1e-6)
+    with pytest.raises(MeasurementError, match="not whole"):
+        frame_power_mw(time[time > 1e-6], (avdd[time > 1e-6], dvdd[time > 1e-6]), (3.3, 1.2),
+                       valid[time > 1e-6], clock[time > 1e-6], 2, 0.6, frame=0)

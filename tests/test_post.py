@@ -1,4 +1,6 @@
 import shutil
+
+import numpy as np
 from pathlib import Path
 
 import pytest
@@ -88,3 +90,33 @@ def test_nan_in_waveform_fails(tmp_path):
     (tmp_path / "w.txt").write_text("0 0 0 0 0 0\n1e-9 nan 1e-9 0 1e-9 0\n")
     with pytest.raises(MeasurementError, match="not finite"):
         read_wrdata(tmp_path / "w.txt", 3)
+
+
+def test_frame_bench_prints_its_power(tmp_path, capsys):
+    time, vdiff, valid, clock = make_frames([250])
+    write_wrdata(tmp_path / "frames.txt", time, vdiff, valid, clock)
+    write_wrdata(tmp_path / "supply.txt", time, -120e-6 + 0 * time, -1e-6 + 0 * time)
+    code = post.main(["frame", "--dir", str(tmp_path), "--vddl", "1.2", "--vdd", "3.3"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert float(figures["power_mw"]) == pytest.approx(0.3972, rel=1e-6)
+    assert float(figures["vout_mv"]) == pytest.approx(500.0, rel=1e-6)
+
+
+def test_frame_bench_without_supply_currents_fails(tmp_path, capsys):
+    write_wrdata(tmp_path / "frames.txt", *make_frames([250]))
+    code = post.main(["frame", "--dir", str(tmp_path), "--vddl", "1.2", "--vdd", "3.3"])
+    captured = capsys.readouterr()
+    assert code == 1 and "supply.txt" in captured.err and "power_mw" not in captured.out
+
+
+def test_output_moving_after_valid_fails(tmp_path, capsys):
+    time, vdiff, valid, clock = make_frames([250])
+    fall = time[1:][(valid[:-1] > 0.6) & (valid[1:] <= 0.6)][0]
+    grid = np.arange(0, time[-1], 0.1e-9)
+    vdiff, valid, clock = (np.interp(grid, time, wave) for wave in (vdiff, valid, clock))
+    vdiff[(grid > fall) & (grid < fall + 60e-9)] -= 0.002
+    write_wrdata(tmp_path / "frames.txt", grid, vdiff, valid, clock)
+    code = post.main(["frame", "--dir", str(tmp_path), "--vddl", "1.2", "--vdd", "3.3"])
+    captured = capsys.readouterr()
+    assert code == 1 and "moved" in captured.err and "vout_mv" not in captured.out

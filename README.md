@@ -79,6 +79,12 @@ bits of code, and the 2 uA leg is on for the whole frame.
 No whole sign-off run has been recorded here yet.
 <!-- end of results -->
 
+## Simulation time
+
+One whole-channel frame bench at tt (benches/frame.sp: a 1 us supply ramp, 5 us of reset and one
+12 us frame, 18.35 us in all) took 3 minutes 38 seconds of one core in `signoff sim
+signoff/bollard_null.toml frame --corner tt`, on the schematic. CI_WALL_TIME
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the project's machines. Its
