@@ -53,7 +53,9 @@ gain-of-2 switched-capacitor amplifier delivers at the end of the frame.
 | valid | out | high in cycles 188 to 190; the output is still through cycle 191 |
 
 A sampler should hold on the falling edge of valid. A valid pulse that rst_n ends, or one
-shorter than three cycles, carries no result.
+shorter than three cycles, carries no result. rst_n must be held low for 5 us after the supplies
+are up, while the bias lines charge from iref; every frame bench runs that way, and shorter holds
+were not simulated.
 
 ## Frame
 
