@@ -82,21 +82,21 @@ Every figure below comes from `build/signoff/bollard_null/spec/table.md`, the ta
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential output, 2 uA ambient and 250 nA beacon, typical | at least 485, at most 515 | 491.26 | mV | tt | 491.26 | 491.26 | met on the schematic |
-| differential output, 2 uA ambient and 250 nA beacon | at least 425, at most 575 |  | mV |  |  |  | not measured |
-| supply power, photocurrent excluded | at most 0.8 | 0.38989 | mW | tt | 0.38989 | 0.38989 | met on the schematic |
-| signal gain, 0 to 500 nA, typical | at least 1.94, at most 2.06 | 1.9667 | mV/nA | tt iamb=0 | 1.9667 | 1.9668 | met on the schematic |
-| signal gain, 0 to 500 nA | at least 1.7, at most 2.3 | 1.7941 | mV/nA | ss_cold iamb=0 | 1.7941 | 2.1745 | met on the schematic |
-| output shift, ambient 0 to 5 uA at 250 nA beacon | at most 10 | 0.87894 | mV | ff_hot | 0.020934 | 0.87894 | met on the schematic |
-| output shift, ambient 0 to 5 uA at 250 nA beacon, mismatch | at most 10 |  | mV |  |  |  | not measured |
-| residual ambient current into the integrator at 5 uA ambient | at most 100 | 27.701 | nA | ff_hot | 12.553 | 27.701 | met on the schematic |
-| integral nonlinearity at 1 uA ambient, share of full scale | at most 0.5 | 0.022761 | % | tt | 0.022761 | 0.022761 | met on the schematic |
+| differential output, 2 uA ambient and 250 nA beacon, typical | at least 485, at most 515 | 491.05 | mV | tt | 491.05 | 491.05 | met on the schematic |
+| differential output, 2 uA ambient and 250 nA beacon | at least 425, at most 575 | 448.58 | mV | ss_cold | 448.58 | 542.38 | met on the schematic |
+| supply power, photocurrent excluded | at most 0.8 | 0.38969 | mW | tt | 0.38969 | 0.38969 | met on the schematic |
+| signal gain, 0 to 500 nA, typical | at least 1.94, at most 2.06 | 1.9654 | mV/nA | tt iamb=0 | 1.9654 | 1.9655 | met on the schematic |
+| signal gain, 0 to 500 nA | at least 1.7, at most 2.3 | 1.7944 | mV/nA | ss_cold iamb=0 | 1.7944 | 2.1747 | met on the schematic |
+| output shift, ambient 0 to 5 uA at 250 nA beacon | at most 10 | 0.53964 | mV | ff_hot | 0.20889 | 0.53964 | met on the schematic |
+| output shift, ambient 0 to 5 uA at 250 nA beacon, mismatch | at most 10 | 0.39468 | mV | tt sample 1 | 0.1033 | 0.39468 | met on the schematic |
+| residual ambient current into the integrator at 5 uA ambient | at most 100 | 27.957 | nA | ff_hot | 18.869 | 27.957 | met on the schematic |
+| integral nonlinearity at 1 uA ambient, share of full scale | at most 0.5 | 0.020701 | % | tt | 0.020701 | 0.020701 | met on the schematic |
 | OTA differential-loop phase margin, worst configuration | at least 60 | 70.035 | deg | ff_hot | 70.035 | 77.65 | met on the schematic |
-| OTA common-mode-loop phase margin | at least 60 | 86.811 | deg | ff_hot | 86.811 | 105.74 | met on the schematic |
+| OTA common-mode-loop phase margin | at least 60 | 86.811 | deg | ff_hot | 86.811 | 105.79 | met on the schematic |
 | input booster loop phase margin | at least 60 | 67.148 | deg | ss_cold | 67.148 | 70.391 | met on the schematic |
 | ambient sampling loop phase margin | at least 60 | 88.366 | deg | ff_hot | 88.366 | 89.045 | met on the schematic |
-| first frame after power-up against the third frame | at most 10 |  | mV |  |  |  | not measured |
-| test-mode gain against optical-path gain, mismatch | at most 4 | 2.9595 | % | tt sample 8 | 1.1813 | 2.9595 | met on the schematic |
+| first frame after power-up against the third frame | at most 10 | 0.24662 | mV | ff_hot | 0.0013315 | 0.24662 | met on the schematic |
+| test-mode gain against optical-path gain, mismatch | at most 4 | 2.8846 | % | tt sample 8 | 1.3033 | 2.8846 | met on the schematic |
 | dynamic range at 5 uA ambient, estimate from .noise with analytic shot noise | at least 54 | 45.762 | dB | ff_hot | 45.762 | 48.153 | missed on the schematic (stretch) |
 | model against transistors, 2 uA ambient and 250 nA beacon | at most 10 |  | mV |  |  |  | not measured |
 | integral nonlinearity over the ambient-by-signal grid, model | at most 0.5 |  | % |  |  |  | not measured |
@@ -112,11 +112,11 @@ Every figure below comes from `build/signoff/bollard_null/spec/table.md`, the ta
 ## Simulation time
 
 One whole-channel frame bench at tt (benches/frame.sp: a 1 us supply ramp, 5 us of reset and one
-12 us frame, 18.35 us in all) took 3 minutes 38 seconds of one core in `signoff sim
-signoff/bollard_null.toml frame --corner tt`, on the schematic. The whole CI run (.ci/run on a fresh clone, with the
-sign-off at every corner, 10 mismatch samples on two rows and the planted faults) took 29 minutes
-50 seconds of wall time on 8 cores, and 204 minutes of CPU time, in the run that made the results
-table above.
+12 us frame, 18.35 us in all) took 1 minute 51 seconds of one core in `signoff sim
+signoff/bollard_null.toml frame --corner tt`, on the schematic. The whole CI run (.ci/run on a
+fresh clone, with the sign-off at every corner, 10 mismatch samples on two rows and the planted
+faults) took 27 minutes 43 seconds of wall time on 8 cores, and 190 minutes of CPU time, in the
+run that made the results table above.
 
 ## Sign-off
 

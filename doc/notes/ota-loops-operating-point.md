@@ -1,3 +1,5 @@
 # Operating point of the OTA loop testbench
 
 Eight switch cases instantiated side by side in one deck failed the operating point (gmin and source stepping both failed), although each case converged on its own in under a second. The testbench now runs one case at a time, with alterparam and reset between cases. The transfer inputs and cmc have no dc path, so 1 TH inductors set the dc state (outputs vos apart, inputs at 1.15 V, cmc at the output common mode plus the ibp bias less vocm) and are open over the whole 10 Hz to 10 GHz sweep. The signoff netlist holds a cell only if the deck reaches an instance of it, so the deck also carries one whole sc_amplifier, held with both refresh phases on, which gives the quiescent current and the second-stage imbalance. A control-block variable named pi replaces the constant pi in later expressions, so plot names are kept in variables with other names.
+
+At ss_cold (ss, 3.0 V, -20 C) the operating point of every case, and both operating points of the noise bench, fail gmin and source stepping and converge only through ngspice's transient fallback; signoff notes this for both benches. In the sign-off run that made the README's table, the ss_cold cases read 53.5 uA of OTA supply current and 85.2 dB of OTA gain in reset, against 54.0 uA and 83.4 dB at tt and 54.6 uA and 80.6 dB at ff_hot, so the fallback's state is the amplifier's working point and not a stuck one. Why the stepping fails at ss_cold alone was not looked into.
