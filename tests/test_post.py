@@ -1,8 +1,7 @@
 import shutil
-
-import numpy as np
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bollard_null import post
