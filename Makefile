@@ -7,15 +7,25 @@ CORNER ?= tt
 RTL := rtl/sequencer.sv
 COSIM := rtl/sequencer_cosim.sv
 
-.PHONY: all rtl logic-bench reset-check test sim frame signoff results clean
+KLAYOUT ?= klayout
+DRAWN := ambient_compensator correlating_integrator
+GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-all: rtl
+.PHONY: all rtl gds logic-bench reset-check test sim frame signoff results clean
+
+all: rtl gds
 
 rtl: $(BUILD)/rtl/sequencer.vvp
 
 $(BUILD)/rtl/sequencer.vvp: $(RTL) $(COSIM)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL) $(COSIM)
+
+gds: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
 
 $(BUILD)/rtl/sequencer_tb.vvp: $(RTL) tb/sequencer_tb.sv
 	mkdir -p $(dir $@)

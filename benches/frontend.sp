@@ -33,19 +33,19 @@ vphb phbsrc 0 pwl(0 0 3500n 0 3502n {vddl} 4000n {vddl} 4002n 0 4500n 0 4502n {v
 rphb phbsrc phb 1k
 
 xcomp avdd dvdd 0 pd sense cmp pre vpre ibn1 ibp1 ambient_compensator
-xint avdd dvdd 0 pd sense capa capb vrst vdump pha phb dmp rst ibn2 ibp2 correlating_integrator
+xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst pre ibn2 ibp2 correlating_integrator
 
 .control
 set num_threads=1
 save v(pd) v(sense) v(capa) v(capb) v(xcomp.hold)
 + @r.xint.xca1.r1[i] @r.xint.xca2.r1[i] @r.xint.xca3.r1[i] @r.xint.xca4.r1[i]
 + @r.xint.xcb1.r1[i] @r.xint.xcb2.r1[i] @r.xint.xcb3.r1[i] @r.xint.xcb4.r1[i]
-+ @n.xcomp.xmem.nsg13_hv_nmos[ids] @n.xint.xfront.xm1.nsg13_hv_pmos[ids] i(vavdd)
++ @n.xcomp.xmem.nsg13_hv_nmos[ids] @n.xint.xm1.nsg13_hv_pmos[ids] i(vavdd)
 tran 0.5n 5.05u
 let ia = @r.xint.xca1.r1[i] + @r.xint.xca2.r1[i] + @r.xint.xca3.r1[i] + @r.xint.xca4.r1[i]
 let ib = @r.xint.xcb1.r1[i] + @r.xint.xcb2.r1[i] + @r.xint.xcb3.r1[i] + @r.xint.xcb4.r1[i]
 let imem = @n.xcomp.xmem.nsg13_hv_nmos[ids]
-let im1 = @n.xint.xfront.xm1.nsg13_hv_pmos[ids]
+let im1 = @n.xint.xm1.nsg13_hv_pmos[ids]
 let vdiff = v(capa) - v(capb)
 meas tran qa integ ia from=3u to=5.05u
 meas tran qb integ ib from=3u to=5.05u

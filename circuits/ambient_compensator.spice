@@ -12,12 +12,17 @@ xpcm vcm ibp avdd avdd sg13_hv_pmos w=2u l=1u $ 1 uA, one unit
 xncm1 vcm vcm mid vss sg13_hv_nmos w=1u l=1u $ two diodes, about 1.6 V
 xncm2 mid mid vss vss sg13_hv_nmos w=1u l=1u $ two diodes, about 1.6 V
 
+* ib1 gate line filter, as the sink's in the integrator
+xrfil ibp ibpf vss rhigh w=0.5u l=20u b=26 $ 1.6 meg, 50 khz with xcfil
+xcfil ibpf avdd cap_cmim w=36.5u l=36.5u $ 2 pf
+xbypass ibp prehvb ibpf avdd sg13_hv_pmos w=0.3u l=0.5u $ small, little charge at release
+
 * ib1 into pd
-xib1 ib1 ibp avdd avdd sg13_hv_pmos w=10u l=1u ng=5 $ five units, 5 uA
+xib1 ib1 ibpf avdd avdd sg13_hv_pmos w=10u l=1u ng=5 $ five units, 5 uA
 xib1c pd vcp ib1 avdd sg13_hv_pmos w=4u l=0.5u $ low vdsat under pd
 
 * memory
-xmem md hold vss vss sg13_hv_nmos w=2u l=4u $ low gm per uA, less residual
+xmem md hold vss vss sg13_hv_nmos w=2u l=8u $ low gm per uA, less noise and residual
 xmemc pd vcm md vss sg13_hv_nmos w=4u l=1u $ holds md near 0.75 V
 xhold hold vss cap_cmim w=25.82u l=25.82u $ 1 pF
 
