@@ -11,22 +11,19 @@ vibnamp ibnamp 0 0.8
 vibpamp ibpamp 0 {vdd-0.8}
 vibpinj ibpinj 0 {vdd-0.8}
 
-* photodiode, set below so that m1 carries the wanted current
+* photodiode, set per case below
 vcathode cathode 0 {vdd}
 iph cathode pd 5u
 cpd pd 0 1p
 
-* reset as after an ambient rise: memory precharged off, d on vdump
+* reset as after power-up: memory precharged off, d held on vdump, and
+* rst on to give the idle caps a dc path
+vlow low 0 0
 vhigh highsrc 0 {vddl}
 rhigh highsrc high 1k
-vlow low 0 0
-xcomp avdd dvdd 0 pd sensec low high vpre ibn1 ibp1 ambient_compensator
-xfront avdd 0 pd boost d ibn2 ibp2 integrator_front
-vdump d vdump 0
-
-* an unpowered integrator is placed only so that its cell file, which holds
-* the input stage, is read
-xunused 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 correlating_integrator
+xcomp avdd dvdd 0 pd sense low high vpre ibn1 ibp1 ambient_compensator
+xint avdd dvdd 0 pd boost sense capa capb vrst vdump low low low high low ibn2 ibp2 correlating_integrator
+vdump sense vdump 0
 
 * loop broken at the booster gate
 vt boost pd dc 0 ac 0
@@ -35,22 +32,13 @@ it 0 pd dc 0 ac 0
 .control
 set num_threads=1
 let worst = 180
-set iset = 5e-6
-foreach target 4e-6 10e-6
-  * two newton steps on the photocurrent, since m1 follows it one to one
-  alter iph dc = $iset
+
+* with the memory off, m1 carries the light plus ib1: 4 uA (icg, where the
+* loop is slowest) with 1 uA drawn from pd, and 10 uA with 5 uA of ambient
+foreach light -1e-6 5e-6
+  alter iph dc = $light
   op
-  let next = $target - @n.xfront.xm1.nsg13_hv_pmos[ids] + $iset
-  set iset = $&next
-  alter iph dc = $iset
-  op
-  let next = $target - @n.xfront.xm1.nsg13_hv_pmos[ids] + $iset
-  set iset = $&next
-  alter iph dc = $iset
-  op
-  let m1 = @n.xfront.xm1.nsg13_hv_pmos[ids]
-  set m1now = $&m1
-  print v(pd) v(xfront.gate) v(xfront.drain1) @n.xfront.xm1.nsg13_hv_pmos[vdss] @n.xfront.xboost.nsg13_hv_pmos[ids]
+  print v(pd) v(sense)
   alter it acmag=0
   alter vt acmag=1
   ac dec 40 1e4 1e11
@@ -64,12 +52,17 @@ foreach target 4e-6 10e-6
   let loop = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
   let loopmag = mag(loop)
   let loopph = 180/pi*cph(loop)
+
+  * a failed measure would keep the previous case's value, so start from a
+  * margin of zero
+  let fcross = 0
+  let phcross = -180
   meas ac fcross when loopmag=1 fall=1
   meas ac phcross find loopph when loopmag=1 fall=1
   let pm = 180 + phcross
   let dcgain = loopmag[0]
-  echo "m1 $m1now A: loop gain at dc $&dcgain, crossover $&fcross Hz, margin $&pm deg"
-  if $target < 5e-6
+  echo "light $light A: loop gain at dc $&dcgain, crossover $&fcross Hz, margin $&pm deg"
+  if $light < 0
     echo "pm_booster_4ua_deg = $&pm"
   else
     echo "pm_booster_10ua_deg = $&pm"

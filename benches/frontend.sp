@@ -17,6 +17,11 @@ iph cathode pd 2u
 ibeacon cathode pd pwl(0 0 3000n 0 3002n 250n 3500n 250n 3502n 0 4000n 0 4002n 250n 4500n 250n 4502n 0)
 cpd pd 0 1p
 
+* cap calibration: known charges into caps a and b while they stand alone
+* in the compensate window
+ical_a 0 capa pwl(0 0 1100n 0 1102n 100n 1600n 100n 1602n 0)
+ical_b 0 capb pwl(0 0 1800n 0 1802n 100n 2300n 100n 2302n 0)
+
 * frame controls: reset, compensate, hold, settle, two beacon periods
 vpre presrc 0 pwl(0 {vddl} 50n {vddl} 52n 0)
 rpre presrc pre 1k
@@ -37,42 +42,39 @@ xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst pre ibn2 ibp2 
 
 .control
 set num_threads=1
-save v(pd) v(sense) v(capa) v(capb) v(xcomp.hold)
-+ @r.xint.xca1.r1[i] @r.xint.xca2.r1[i] @r.xint.xca3.r1[i] @r.xint.xca4.r1[i]
-+ @r.xint.xcb1.r1[i] @r.xint.xcb2.r1[i] @r.xint.xcb3.r1[i] @r.xint.xcb4.r1[i]
-+ @n.xcomp.xmem.nsg13_hv_nmos[ids] @n.xint.xm1.nsg13_hv_pmos[ids] i(vavdd)
+save v(pd) v(sense) v(capa) v(capb) v(xcomp.hold) i(vavdd)
 tran 0.5n 5.05u
-let ia = @r.xint.xca1.r1[i] + @r.xint.xca2.r1[i] + @r.xint.xca3.r1[i] + @r.xint.xca4.r1[i]
-let ib = @r.xint.xcb1.r1[i] + @r.xint.xcb2.r1[i] + @r.xint.xcb3.r1[i] + @r.xint.xcb4.r1[i]
-let imem = @n.xcomp.xmem.nsg13_hv_nmos[ids]
-let im1 = @n.xint.xm1.nsg13_hv_pmos[ids]
+meas tran va_cal0 find v(capa) at=1.05u
+meas tran va_cal1 find v(capa) at=1.7u
+meas tran vb_cal0 find v(capb) at=1.75u
+meas tran vb_cal1 find v(capb) at=2.4u
+let ca = 50f/(va_cal1 - va_cal0)
+let cb = 50f/(vb_cal1 - vb_cal0)
+meas tran va_0 find v(capa) at=2.99u
+meas tran vb_0 find v(capb) at=2.99u
+meas tran va_end find v(capa) at=5.04u
+meas tran vb_end find v(capb) at=5.04u
+let qa = ca*(va_end - va_0)
+let qb = cb*(vb_end - vb_0)
 let vdiff = v(capa) - v(capb)
-meas tran qa integ ia from=3u to=5.05u
-meas tran qb integ ib from=3u to=5.05u
 meas tran vdiff_end find vdiff at=5.04u
 meas tran vpd_min min v(pd) from=3u to=5u
 meas tran vpd_max max v(pd) from=3u to=5u
 meas tran sense_min min v(sense) from=3u to=5u
 meas tran sense_max max v(sense) from=3u to=5u
 meas tran hold_end find v(xcomp.hold) at=5u
-meas tran imem_end find imem at=5u
-meas tran im1_a find im1 at=4.4u
-meas tran im1_b find im1 at=4.9u
 meas tran iavdd avg i(vavdd) from=3u to=5u
 let vdiff_mv = 1e3*vdiff_end
 let charge_ratio = (qa - qb)/(2*250n*500n)
 let vpd_v = (vpd_min + vpd_max)/2
 let pd_swing_mv = 1e3*(vpd_max - vpd_min)
 let sense_swing_mv = 1e3*(sense_max - sense_min)
-let imem_ua = 1e6*imem_end
 let supply_ua = -1e6*iavdd
 echo "frontend_vdiff_mv = $&vdiff_mv"
 echo "frontend_charge_ratio = $&charge_ratio"
 echo "frontend_pd_v = $&vpd_v"
 echo "frontend_pd_swing_mv = $&pd_swing_mv"
-echo "frontend_memory_ua = $&imem_ua"
 echo "frontend_sense_swing_mv = $&sense_swing_mv"
-echo "m1 in phase a $&im1_a A, in phase b $&im1_b A, hold $&hold_end V"
-echo "avdd current over the window $&supply_ua uA"
+echo "hold $&hold_end V, avdd current over the window $&supply_ua uA"
 .endc
 .end

@@ -10,7 +10,7 @@ vhigh high 0 {vddl}
 vlow low 0 0
 
 * front end at 5 uA ambient, with its own bias block
-.subckt front avdd dvdd pd d cmp pre vhold
+.subckt front avdd dvdd pd d capa cmp pre vhold
 iiref avdd iref 1u
 xbias avdd 0 iref ibn1 ibp1 ibn2 ibp2 ibnamp ibpamp ibpinj vrst vdump vpre vocm vpdr bias_distribution
 vibnamp ibnamp 0 0.8
@@ -28,19 +28,21 @@ vcathode cathode 0 {vdd}
 iphs cathode pds dc 5u
 cpds pds 0 1p
 vpark park 0 0.6
-xsample avdd dvdd pds ds high low park front
+xsample avdd dvdd pds ds capas high low park front
 
-* integrating copy: the hold node is driven through the precharge switch at
-* the sampled voltage, because a floating hold node has no operating point.
-* d sits on a source at the cap reset level, so i(vmeas) is the current that
-* the caps would collect
+* integrating copy: a floating hold node has no operating point, so the
+* diode-connect switch stays closed onto d, which a source holds at the
+* sampled voltage. The switch's own noise on the hold then counts, which the
+* real open hold does not have, so the estimate errs high. i(vmeas) is the
+* current that the caps would collect
 iphn cathode pdn dc 5u ac 1
 cpdn pdn 0 1p
-vhold hold 0 0.9
-xnoise avdd dvdd pdn dn low high hold front
+vhold hold 0 1.1
+xnoise avdd dvdd pdn dn capan high low hold front
 vmeas dn dref 0
-vdref dref 0 0.8
+vdref dref 0 1.1
 hmeas icaps 0 vmeas 1
+icalib 0 capan dc 0 ac 0
 
 * amplifier core in transfer with its own bias block
 * the refresh caps stay on the outputs (cf2), because with both refresh
@@ -93,23 +95,30 @@ option sparse
 
 * sample the ambient
 op
-let vh = v(xsample.xcomp.hold)
-let vd = v(xnoise.vrst)
-let vsense = v(ds)
-echo "hold sampled at $&vh V with d at $&vsense V, d held at $&vd V while integrating"
+let vh = v(ds)
+echo "hold sampled at $&vh V"
 alter vhold dc = vh
-alter vdref dc = vd
+alter vdref dc = vh
 
 * integrating state
 op
 let idc = i(vmeas)*1e9
 let amp_cm = (v(outp)+v(outn))/2
-echo "dc current into the caps $&idc nA, amplifier output common mode $&amp_cm V"
-let cs = @c.xnoise.xint.xca1.c1[capacitance] + @c.xnoise.xint.xca2.c1[capacitance]
-+ + @c.xnoise.xint.xca3.c1[capacitance] + @c.xnoise.xint.xca4.c1[capacitance]
+let vhn = v(xnoise.xcomp.hold)
+echo "dc current into the caps $&idc nA, hold at $&vhn V, amplifier output common mode $&amp_cm V"
+
+* cap a from its admittance at 1 GHz, far above the reset switch corner
+alter iphn acmag = 0
+alter icalib acmag = 1
+ac lin 1 1g 1g
+let cs = imag(1/v(capan))/(2*pi*1e9)
+set csval = "$&cs"
+alter icalib acmag = 0
+alter iphn acmag = 1
+
 let cf = @c.xcore.xcfp1.c1[capacitance] + @c.xcore.xcfp2.c1[capacitance]
 let ambient = @iphn[dc]
-echo "integration_cap $&cs" > noise_values.txt
+echo "integration_cap $csval" > noise_values.txt
 echo "feedback_cap $&cf" >> noise_values.txt
 echo "ambient_current $&ambient" >> noise_values.txt
 echo "window_periods 8" >> noise_values.txt

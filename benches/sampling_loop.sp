@@ -34,7 +34,7 @@ let worst = 180
 foreach amb 0 5e-6
   alter iph dc = $amb
   op
-  print v(pd) v(sensei) @n.xcomp.xmem.nsg13_hv_nmos[ids] @n.xcomp.xmem.nsg13_hv_nmos[gm] v(xcomp.md) @n.xcomp.xmem.nsg13_hv_nmos[vdss]
+  print v(pd) v(sensei) v(xcomp.hold)
   alter it acmag=0
   alter vt acmag=1
   ac dec 40 1e3 1e10
@@ -48,6 +48,11 @@ foreach amb 0 5e-6
   let loop = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
   let loopmag = mag(loop)
   let loopph = 180/pi*cph(loop)
+
+  * a failed measure would keep the previous case's value, so start from a
+  * margin of zero
+  let fcross = 0
+  let phcross = -180
   meas ac fcross when loopmag=1 fall=1
   meas ac phcross find loopph when loopmag=1 fall=1
   let pm = 180 + phcross

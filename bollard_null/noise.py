@@ -21,8 +21,6 @@ FULL_SCALE_V = 1.0
 LABEL = ("estimate from .noise with analytic ambient shot noise and kT/C "
          "(ngspice has no periodic noise analysis)")
 
-# the precharge switch only stands in for the floating hold node of the frame
-STAGE_BENCH_DEVICES = ("xnoise.xcomp.xpre.",)
 
 VALUE_KEYS = ("integration_cap", "feedback_cap", "ambient_current", "window_periods", "beacon_period")
 
@@ -207,7 +205,7 @@ def estimate(folder, temperature_c):
     # input stage, d-referred current into the caps
     stage_path = folder / "noise_stage.txt"
     frequency, spectra = read_spectra(stage_path)
-    stage_density, _ = circuit_density(frequency, spectra, STAGE_BENCH_DEVICES, stage_path)
+    stage_density, _ = circuit_density(frequency, spectra, (), stage_path)
     stage_charge = window_variance(frequency, stage_density, window)
 
     # shot noise and reset kT/C of caps A and B and of cf

@@ -3,12 +3,12 @@
 .subckt ambient_compensator avdd dvdd vss pd sense cmp pre vpre ibn ibp
 * bias references
 xnref ibn ibn vss vss sg13_hv_nmos w=1u l=1u $ unit finger of the nmos mirror
-xpref ibp ibp avdd avdd sg13_hv_pmos w=2u l=1u $ unit finger of the pmos mirrors
+xpref ibp ibp avdd avdd sg13_hv_pmos w=2u l=3u $ unit finger of the pmos mirrors, long for low gm
 
 * cascode gates
 xncp vcp ibn vss vss sg13_hv_nmos w=1u l=1u $ 1 uA, one unit
 xpcp vcp vcp avdd avdd sg13_hv_pmos w=0.3u l=4u $ starved, leaves ib1 0.55 V
-xpcm vcm ibp avdd avdd sg13_hv_pmos w=2u l=1u $ 1 uA, one unit
+xpcm vcm ibp avdd avdd sg13_hv_pmos w=2u l=3u $ 1 uA, one unit
 xncm1 vcm vcm mid vss sg13_hv_nmos w=1u l=1u $ two diodes, about 1.6 V
 xncm2 mid mid vss vss sg13_hv_nmos w=1u l=1u $ two diodes, about 1.6 V
 
@@ -18,7 +18,7 @@ xcfil ibpf avdd cap_cmim w=36.5u l=36.5u $ 2 pf
 xbypass ibp prehvb ibpf avdd sg13_hv_pmos w=0.3u l=0.5u $ small, little charge at release
 
 * ib1 into pd
-xib1 ib1 ibpf avdd avdd sg13_hv_pmos w=10u l=1u ng=5 $ five units, 5 uA
+xib1 ib1 ibpf avdd avdd sg13_hv_pmos w=10u l=3u ng=5 $ five units, 5 uA, half the gm of l = 1 um
 xib1c pd vcp ib1 avdd sg13_hv_pmos w=4u l=0.5u $ low vdsat under pd
 
 * memory
