@@ -259,12 +259,12 @@ DEVICE_GAP = 0.6
 nmos_height = max(devices[d].finger for group in NMOS_ROW for d in group)
 pmos_height = max(devices[d].finger for group in PMOS_ROW for d in group)
 track_y = {}
-track_y0 = Y_NMOS + nmos_height + 1.1
+track_y0 = Y_NMOS + nmos_height + 0.9
 for index, nets in enumerate(TRACKS):
     for net in nets:
         track_y[net] = track_y0 + index * TRACK_PITCH
 track_top = track_y0 + (len(TRACKS) - 1) * TRACK_PITCH
-Y_PMOS = track_top + 0.6 + pmos_height + 0.56
+Y_PMOS = track_top + 0.4 + pmos_height + 0.56
 AVDD_RAIL = (Y_PMOS + 0.6, Y_PMOS + 1.4)
 
 # cell width from the two capacitors side by side
