@@ -251,7 +251,7 @@ devices = {name: Device(name) for name in DEVICES}
 # vertical plan
 RAIL = (0.0, 0.8)
 HOLD_BUS = 1.12
-Y_NMOS = 2.2
+Y_NMOS = 1.9
 TRACK_PITCH = 0.5
 EDGE = 0.6
 DEVICE_GAP = 0.6
@@ -259,12 +259,12 @@ DEVICE_GAP = 0.6
 nmos_height = max(devices[d].finger for group in NMOS_ROW for d in group)
 pmos_height = max(devices[d].finger for group in PMOS_ROW for d in group)
 track_y = {}
-track_y0 = Y_NMOS + nmos_height + 0.9
+track_y0 = Y_NMOS + nmos_height + 0.7
 for index, nets in enumerate(TRACKS):
     for net in nets:
         track_y[net] = track_y0 + index * TRACK_PITCH
 track_top = track_y0 + (len(TRACKS) - 1) * TRACK_PITCH
-Y_PMOS = track_top + 0.4 + pmos_height + 0.56
+Y_PMOS = track_top + 0.2 + pmos_height + 0.56
 AVDD_RAIL = (Y_PMOS + 0.6, Y_PMOS + 1.4)
 
 # cell width from the two capacitors side by side
@@ -334,7 +334,7 @@ for group in PMOS_ROW:
     members = [devices[d] for d in group]
     box('psd', members[0].left - 0.18, min(d.bottom for d in members) - 0.4,
         members[-1].right + 0.18, Y_PMOS + 0.4)
-box('tgo', thick_left - 0.1, Y_NMOS - 0.9, WIDTH, AVDD_RAIL[1] + 0.9)
+box('tgo', thick_left - 0.1, Y_NMOS - 0.8, WIDTH, AVDD_RAIL[1] + 0.9)
 
 # supply strips into the rails
 for name in nmos_names + pmos_names:
@@ -406,7 +406,7 @@ outline = resistor.dbbox().transformed(turn)
 ends = [turn * polygon.bbox().to_dtype(layout.dbu).center()
         for polygon in db.Region(resistor.shapes(layer['m1'])).merged().each()]
 ibp_end, ibpf_end = sorted(ends, key=lambda point: (round(point.y, 2), -point.x))
-rhigh_y = snap(AVDD_RAIL[1] + 1.6 - outline.bottom)
+rhigh_y = snap(AVDD_RAIL[1] + 1.4 - outline.bottom)
 rhigh_x = snap(max(pref.strips[1] - ibp_end.x, EDGE - outline.left))
 top.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(1, False, rhigh_x, rhigh_y)))
 
@@ -420,24 +420,22 @@ else:
     hwire('m2', jog, min(x, pref.strips[1]) - 0.1, max(x, pref.strips[1]) + 0.1, 0.2)
     drop(pref.strips[1], jog, track_y['ibp'], 'ibp', via=False)
 
-# filter capacitor, its top plate tab above it on the ibpf line
-filter_top = max(rhigh_y + outline.top - 0.2, filter_plate)
-ibpf_y = filter_top + 1.1
-HEIGHT = snap(ibpf_y + 1.0)
+# filter capacitor at the top left, its top plate tab to the right over the hold capacitor
+ibpf_x, ibpf_y = rhigh_x + ibpf_end.x, rhigh_y + ibpf_end.y
+HEIGHT = snap(max(filter_plate, rhigh_y + max(ibp_end.y, ibpf_end.y) + 0.87))
 pcell('cmim', {'w': '%gu' % FILTER_CAP['w'], 'l': '%gu' % FILTER_CAP['l']},
-      0.6, filter_top - filter_plate + 0.6)
-x, y = rhigh_x + ibpf_end.x, rhigh_y + ibpf_end.y
-box('m1', x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-drop(x, y, ibpf_y, 'ibpf')
-cut(2, x, ibpf_y)
+      0.6, HEIGHT - filter_plate + 0.6)
+tab_x, tab_y = filter_plate + 1.1, HEIGHT - 0.87
+box('tm1', filter_plate - 1.91, tab_y - 0.82, tab_x + 0.82, tab_y + 0.82)
+box('topvia1', tab_x - 0.21, tab_y - 0.21, tab_x + 0.21, tab_y + 0.21)
+box('m5', tab_x - 0.5, tab_y - 0.5, tab_x + 0.5, tab_y + 0.5)
+stack(tab_x, tab_y, 3, 5, 0.4)
+
+stack(ibpf_x, ibpf_y, 1, 3, 0.4)
 ibpf_drop = devices['xbypass'].strips[1]
-hwire('m3', ibpf_y, x - 0.145, ibpf_drop + 0.12)
+hwire('m3', ibpf_y, ibpf_x - 0.145, max(ibpf_drop, tab_x) + 0.12)
+vwire('m3', tab_x, min(ibpf_y, tab_y) - 0.12, max(ibpf_y, tab_y) + 0.12, 0.24)
 vwire('m3', ibpf_drop, track_y['ibpf'], ibpf_y + 0.12, 0.24)
-tab_x = min(max(x + 3.0, 2.0), filter_plate - 2.0)
-box('tm1', tab_x - 0.82, filter_top - 0.91 - 1.0, tab_x + 0.82, ibpf_y + 0.82)
-box('topvia1', tab_x - 0.21, ibpf_y - 0.21, tab_x + 0.21, ibpf_y + 0.21)
-box('m5', tab_x - 0.5, ibpf_y - 0.5, tab_x + 0.5, ibpf_y + 0.5)
-stack(tab_x, ibpf_y, 3, 5, 0.4)
 
 # filter bottom plate to the avdd rail
 for x in ntap_x:
