@@ -425,7 +425,7 @@ ibpf_x, ibpf_y = rhigh_x + ibpf_end.x, rhigh_y + ibpf_end.y
 HEIGHT = snap(max(filter_plate, rhigh_y + max(ibp_end.y, ibpf_end.y) + 0.87))
 pcell('cmim', {'w': '%gu' % FILTER_CAP['w'], 'l': '%gu' % FILTER_CAP['l']},
       0.6, HEIGHT - filter_plate + 0.6)
-tab_x, tab_y = filter_plate + 1.1, HEIGHT - 0.87
+tab_x, tab_y = filter_plate + 1.1, HEIGHT - 1.73
 box('tm1', filter_plate - 1.91, tab_y - 0.82, tab_x + 0.82, tab_y + 0.82)
 box('topvia1', tab_x - 0.21, tab_y - 0.21, tab_x + 0.21, tab_y + 0.21)
 box('m5', tab_x - 0.5, tab_y - 0.5, tab_x + 0.5, tab_y + 0.5)
