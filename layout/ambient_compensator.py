@@ -357,7 +357,7 @@ for index, net in enumerate(CONNECT['xib1'][0]):
         vwire('m1', ib1.strips[index], ib1_bar, ib1.bottom + 0.05, 0.16)
 hwire('m1', ib1_bar, ib1.strips[1] - 0.08, ib1c.strips[0] + 0.08, 0.3)
 
-# hold: a metal2 bus under the switch, dummy, precharge and memory gate
+# hold on a metal2 bus below the devices, clear of the switch gate lines above them
 hold_x = []
 x, y = mem.gate_contact('bottom', mem.gates[0][1] - 0.35)
 drop(x, y, HOLD_BUS, 'hold')
