@@ -1,0 +1,642 @@
+import pya
+
+# device table
+SHIFT = {
+    "inp": ("pmos", "0.84u", "0.13u", 1),
+    "inn": ("nmos", "0.55u", "0.13u", 1),
+    "pdx": ("nmosHV", "6u", "0.6u", 2),
+    "pdxb": ("nmosHV", "6u", "0.6u", 2),
+    "lax": ("pmosHV", "0.5u", "1.5u", 1),
+    "laxb": ("pmosHV", "0.5u", "1.5u", 1),
+    "outp": ("pmosHV", "2u", "0.5u", 1),
+    "outn": ("nmosHV", "1u", "0.6u", 1),
+    "outbp": ("pmosHV", "2u", "0.5u", 1),
+    "outbn": ("nmosHV", "1u", "0.6u", 1),
+}
+GATE = {
+    "invp": ("pmosHV", "1u", "0.5u", 1),
+    "invn": ("nmosHV", "0.5u", "0.6u", 1),
+    "norp": ("pmosHV", "2u", "0.5u", 1),
+    "norn": ("nmosHV", "0.5u", "0.6u", 1),
+    "tn": ("nmosHV", "0.3u", "0.6u", 1),
+    "tp": ("pmosHV", "0.3u", "0.5u", 1),
+}
+DEV = {
+    "nref": ("nmosHV", "1u", "1u", 1),
+    "pref": ("pmosHV", "2u", "1u", 1),
+    "bypass": ("nmosHV", "0.3u", "0.6u", 1),
+    "pcn": ("pmosHV", "2u", "1u", 1),
+    "ncn": ("nmosHV", "0.3u", "6u", 1),
+    "nm2": ("nmosHV", "1u", "1u", 1),
+    "prep": ("pmosHV", "0.57u", "1u", 1),
+    "pm2b": ("pmosHV", "0.3u", "2u", 1),
+    "boost": ("pmosHV", "20u", "1u", 4),
+    "bsink": ("nmosHV", "48u", "1u", 4),
+    "m1": ("pmosHV", "8u", "0.5u", 2),
+    "m2": ("pmosHV", "4u", "0.5u", 2),
+    "cgsink": ("nmosHV", "4.4u", "1u", 4),
+    "cgcasc": ("nmosHV", "1u", "0.6u", 1),
+    "rsta": ("nmosHV", "1u", "0.6u", 1),
+    "rstb": ("nmosHV", "1u", "0.6u", 1),
+}
+RFIL = {"w": "0.5u", "l": "20u", "b": "26"}
+CFIL = {"w": "36.5u", "l": "36.5u"}
+CUNIT = {"w": "25.82u", "l": "25.82u"}
+
+LAYER = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "tgo": (44, 0), "psd": (14, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
+    "tv1": (125, 0), "tm1": (126, 0),
+}
+PIN = {"m1": 8, "m2": 10, "m3": 30, "m4": 50}
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+LI = {name: ly.layer(num, dt) for name, (num, dt) in LAYER.items()}
+
+
+def um(value):
+    return float(value.rstrip("u"))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(LI[layer]).insert(
+        pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+# wires and vias
+VIA = {"v1": ("m1", "m2"), "v2": ("m2", "m3"), "v3": ("m3", "m4"), "v4": ("m4", "m5")}
+WIDTH = {"m1": 0.2, "m2": 0.2, "m3": 0.2, "m4": 0.2}
+
+
+def via(cell, name, x, y, horizontal=(False, False)):
+    lower, upper = VIA[name]
+    box(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for layer, along_x in zip((lower, upper), horizontal):
+        side = 0.105 if layer == "m1" else 0.1
+        if along_x:
+            box(cell, layer, x - 0.145, y - side, x + 0.145, y + side)
+        else:
+            box(cell, layer, x - side, y - 0.145, x + side, y + 0.145)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def hwire(cell, layer, x1, x2, y, width=None):
+    half = (width or WIDTH[layer]) / 2
+    x1, x2 = min(x1, x2), max(x1, x2)
+    box(cell, layer, x1 - half, y - half, x2 + half, y + half)
+
+
+def vwire(cell, layer, x, y1, y2, width=None):
+    half = (width or WIDTH[layer]) / 2
+    y1, y2 = min(y1, y2), max(y1, y2)
+    box(cell, layer, x - half, y1 - half, x + half, y2 + half)
+
+
+def stack(cell, x, y, low, high):
+    names = ["v1", "v2", "v3", "v4"]
+    for name in names[low - 1:high - 1]:
+        via(cell, name, x, y)
+
+
+def label(cell, layer, x, y, text):
+    num = PIN[layer]
+    cell.shapes(ly.layer(num, 2)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    cell.shapes(ly.layer(num, 2)).insert(pya.DText(text, x, y))
+    cell.shapes(ly.layer(num, 25)).insert(pya.DText(text, x, y))
+
+
+def pcell(cell, name, params, x, y, rot=0, mirror=False):
+    master = ly.create_cell(name, "SG13_dev", params)
+    trans = pya.DCplxTrans(1, rot, mirror, snap(x), snap(y))
+    cell.insert(pya.DCellInstArray(master.cell_index(), trans))
+    return master, trans
+
+
+def shapes_of(master, layer):
+    out = []
+    for shape in master.shapes(LI[layer]).each():
+        if shape.is_box() or shape.is_polygon():
+            out.append(shape.dbbox())
+    return out
+
+
+# transistor rows
+class Mos:
+    def __init__(self, key, spec, strips, gate, well=None):
+        self.key = key
+        self.well = well
+        self.pcell, self.w, self.l, self.ng = spec
+        self.strips = strips
+        self.gate = gate
+        self.lv = self.pcell in ("nmos", "pmos")
+        self.p = self.pcell.startswith("p")
+        self.finger = um(self.w) / self.ng
+        assert len(strips) == self.ng + 1, key
+
+    def build(self, cell, x, ybase):
+        params = {"w": self.w, "l": self.l, "ng": str(self.ng)}
+        master = ly.create_cell(self.pcell, "SG13_dev", params)
+        active = pya.DBox()
+        for b in shapes_of(master, "activ"):
+            active += b
+        bbox = master.dbbox()
+        dx = snap(x - bbox.left)
+        dy = snap(ybase - (active.top if self.p else active.bottom))
+        cell.insert(pya.DCellInstArray(master.cell_index(), pya.DTrans(dx, dy)))
+        self.active = active.moved(dx, dy)
+        self.bbox = bbox.moved(dx, dy)
+        strips = sorted(shapes_of(master, "m1"), key=lambda b: b.left)
+        self.strip_x = []
+        for b in strips:
+            centre = b.center().x + dx
+            if not self.strip_x or abs(self.strip_x[-1] - centre) > 0.05:
+                self.strip_x.append(centre)
+        polys = sorted(shapes_of(master, "gatpoly"), key=lambda b: b.left)
+        self.fingers = []
+        for b in polys:
+            moved = b.moved(dx, dy)
+            if not self.fingers or abs(self.fingers[-1].left - moved.left) > 0.05:
+                self.fingers.append(moved)
+        assert len(self.strip_x) == self.ng + 1, (self.key, self.strip_x)
+        return self.bbox.right
+
+
+class Drop:
+    """gap in the nmos row where a track runs down to the bottom edge"""
+
+    def __init__(self, net, width=0.6):
+        self.net = net
+        self.width = width
+
+
+class Band:
+    """nmos row below, pmos row above, metal3 tracks between them"""
+
+    def __init__(self, name, segments, slots):
+        self.cell = ly.create_cell(name)
+        self.segments = segments
+        self.track_y = {}
+        self.slot_of = {}
+        self.ends = {}
+        self.landings = {}
+        self.stubs = []
+        self.ties = []
+        self.drops = []
+        self.devices = []
+        for segment in segments:
+            for item in segment[0] + segment[1]:
+                if isinstance(item, Mos):
+                    self.devices.append(item)
+        nmax = max(d.finger for d in self.devices if not d.p)
+        pmax = max(d.finger for d in self.devices if d.p)
+        self.ybase_n = 1.5
+        track0 = self.ybase_n + nmax + 0.18 + 0.32 + 0.08 + 0.2 + 0.6
+        for index, slot in enumerate(slots):
+            for net in (slot if isinstance(slot, tuple) else (slot,)):
+                self.track_y[net] = track0 + 0.5 * index
+                self.slot_of[net] = index
+        self.track_top = track0 + 0.5 * (len(slots) - 1)
+        self.ybase_p = self.track_top + 0.6 + 0.2 + 0.32 + 0.08 + 0.18 + pmax
+        self.pmax = pmax
+        self.rail_n = 0.3
+        self.rail_p = self.ybase_p + 1.3
+        self.height = self.rail_p + 1.7
+        self.place()
+        self.wells()
+        self.oxide()
+        for device in self.devices:
+            if not device.p:
+                self.wire_device(device)
+        for net, x in self.drops:
+            self.run(net, x, -0.3)
+        for device in self.devices:
+            if device.p:
+                self.wire_device(device)
+        for net, x in self.ties:
+            via(self.cell, "v1", x, self.rail_p)
+            self.run(net, x, self.rail_p, flat=True)
+        self.finish()
+
+    def place(self):
+        x = 0.0
+        self.well = None
+        for nlist, plist in self.segments:
+            xn = self.place_row(nlist, x, self.ybase_n)
+            xp = self.place_row(plist, x, self.ybase_p)
+            x = max(xn, xp)
+        self.width = x
+
+    def place_row(self, devices, x, ybase):
+        previous = None
+        for device in devices:
+            if isinstance(device, float):
+                x += device
+            elif isinstance(device, Drop):
+                self.drops.append((device.net, x + device.width / 2))
+                x += device.width
+            else:
+                if device.p:
+                    device.well = device.well or ("dvdd" if device.lv else "avdd")
+                    if self.well is not None and device.well != self.well:
+                        narrow = device.lv or (previous is not None and previous.lv)
+                        x += 2.4 if narrow or previous is None else 1.8
+                    elif previous is not None and not device.lv and not previous.lv:
+                        # pmos of one well share their n-well margin
+                        x -= 0.57
+                    self.well = device.well
+                x = device.build(self.cell, x, ybase)
+            previous = device if isinstance(device, Mos) else None
+        return x
+
+    def wells(self):
+        cell = self.cell
+        self.nwells = []
+        for device in self.devices:
+            if not device.p:
+                continue
+            if self.nwells and self.nwells[-1][0] == device.well:
+                net, x1, x2 = self.nwells[-1]
+                self.nwells[-1] = (net, x1, device.bbox.right)
+            else:
+                self.nwells.append((device.well, device.bbox.left, device.bbox.right))
+        for index, (net, x1, x2) in enumerate(self.nwells):
+            x1, x2 = min(x1, (x1 + x2) / 2 - 0.74), max(x2, (x1 + x2) / 2 + 0.74)
+            self.nwells[index] = (net, x1, x2)
+            box(cell, "nwell", x1, self.ybase_p - self.pmax - 0.9, x2, self.height)
+            box(cell, "m1", x1 + 0.24, self.rail_p - 0.3, x2 - 0.24, self.rail_p + 0.3)
+            # the tap's own buried layer must sit inside the one the deck
+            # derives from a wide well, or their union breaks NBL.a
+            margin = 1.3 if x2 - x1 > 3.0 else 0.24
+            span = max(0.0, x2 - x1 - 2 * margin - 1.0)
+            count = max(1, int(span / 5.0) + 1)
+            for i in range(count):
+                x = x1 + margin + (span * i / (count - 1) if count > 1 else span / 2)
+                if x2 - x1 <= 3.0:
+                    x = (x1 + x2) / 2 - 0.5
+                pcell(cell, "ntap1", {"w": "1u", "l": "0.78u"}, x, self.rail_p - 0.39)
+            if net in self.track_y:
+                self.ties.append((net, x1 + 0.45))
+
+        # substrate ties along the vss rail
+        box(cell, "m1", -0.3, 0, self.width + 0.3, 0.6)
+        count = int(self.width / 4.0) + 1
+        for i in range(count):
+            pcell(cell, "ptap1", {"w": "0.78u", "l": "0.78u"},
+                  (self.width - 0.78) * i / max(1, count - 1), -0.09)
+
+    def oxide(self):
+        region = pya.Region(pya.DBox(-0.3, self.ybase_n - 0.52, self.width + 0.3,
+                                     self.ybase_p + 0.62).to_itype(ly.dbu))
+        for d in self.devices:
+            if d.lv:
+                if d.p:
+                    hole = pya.DBox(d.active.left - 0.6, self.track_top + 0.4,
+                                    d.active.right + 0.6, self.height + 0.3)
+                else:
+                    hole = pya.DBox(d.active.left - 0.6, -0.3,
+                                    d.active.right + 0.6, self.track_y[d.gate] - 0.5)
+                region -= pya.Region(hole.to_itype(ly.dbu))
+        self.cell.shapes(LI["tgo"]).insert(region)
+
+    def run(self, net, x, y, flat=False):
+        """metal2 from (x, y) to the net's track, or metal4 where an nmos
+        drop of another net already holds that column"""
+        ytrack = self.track_y[net]
+        low, high = min(y, ytrack), max(y, ytrack)
+        layer = "m2"
+        if y > ytrack:
+            for other, ox, olow, ohigh in self.stubs:
+                if other != net and abs(ox - x) < 0.45 and olow < high + 0.3 and low < ohigh + 0.3:
+                    layer = "m4"
+        if layer == "m4":
+            via(self.cell, "v2", x, y)
+            via(self.cell, "v3", x, y)
+            dx, dy = (0.36, 0.1) if flat else (0.1, 0.36)
+            box(self.cell, "m2", x - dx, y - dy, x + dx, y + dy)
+            box(self.cell, "m3", x - dx, y - dy, x + dx, y + dy)
+        else:
+            self.stubs.append((net, x, low, high))
+        vwire(self.cell, layer, x, y, ytrack)
+        self.landings.setdefault((net, layer), []).append(x)
+        x1, x2 = self.ends.get(net, (x, x))
+        self.ends[net] = (min(x1, x), max(x2, x))
+
+    def rail_of(self, device):
+        if not device.p:
+            return "vss", self.rail_n
+        return device.well, self.rail_p
+
+    def wire_device(self, d):
+        cell = self.cell
+        rail, rail_y = self.rail_of(d)
+        mid = d.active.center().y
+        for net, x in zip(d.strips, d.strip_x):
+            if net == rail:
+                edge = d.active.bottom if not d.p else d.active.top
+                vwire(cell, "m1", x, rail_y, edge, 0.16)
+            elif net is not None:
+                via(cell, "v1", x, mid)
+                box(cell, "m1", x - 0.105, mid - 0.225, x + 0.105, mid + 0.225)
+                self.run(net, x, mid)
+        first, last = d.fingers[0], d.fingers[-1]
+        if d.lv:
+            gx = d.strip_x[0] if d.strips[0] == rail else d.strip_x[-1]
+            lift = 0.32
+        else:
+            gx = (first.left + first.right) / 2
+            lift = 0.25
+        if not d.p:
+            gy = d.active.top + lift + 0.08
+            box(cell, "gatpoly", first.left, d.active.top + 0.17, last.right, gy + 0.15)
+        else:
+            gy = d.active.bottom - lift - 0.08
+            box(cell, "gatpoly", first.left, d.active.bottom - 0.17, last.right, gy - 0.15)
+        box(cell, "gatpoly", min(gx - 0.15, first.left), gy - 0.15,
+            max(gx + 0.15, last.right), gy + 0.15)
+        box(cell, "cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
+        box(cell, "m1", gx - 0.13, gy - 0.2, gx + 0.13, gy + 0.2)
+        via(cell, "v1", gx, gy)
+        self.run(d.gate, gx, gy)
+
+    def finish(self):
+        cell = self.cell
+        for (net, layer), xs in self.landings.items():
+            xs = sorted(xs)
+            y = self.track_y[net]
+            last = None
+            for x in xs:
+                if last is not None and x - last < 0.5:
+                    hwire(cell, layer, last, x, y, 0.29)
+                    continue
+                if layer == "m2":
+                    via(cell, "v2", x, y, (False, True))
+                else:
+                    via(cell, "v3", x, y, (True, False))
+                last = x
+        spans = {}
+        for net, (x1, x2) in self.ends.items():
+            hwire(cell, "m3", x1, x2, self.track_y[net])
+            for other, (o1, o2) in spans.items():
+                if self.slot_of[other] == self.slot_of[net]:
+                    assert x2 + 0.6 < o1 or o2 + 0.6 < x1, (net, other)
+            spans[net] = (x1, x2)
+
+        # supply straps over the pmos rail
+        self.strap = {"avdd": self.rail_p + 0.6, "dvdd": self.rail_p - 0.6}
+        for net, y in self.strap.items():
+            hwire(cell, "m3", -0.3, self.width + 0.3, y)
+        for net, x1, x2 in self.nwells:
+            if net in self.strap:
+                x = x1 + 0.45
+                while x < x2 - 0.4:
+                    via(cell, "v1", x, self.rail_p)
+                    vwire(cell, "m2", x, self.rail_p, self.strap[net], 0.3)
+                    via(cell, "v2", x, self.strap[net], (False, True))
+                    x += 3.0
+
+    def extend(self, net, x):
+        x1, x2 = self.ends[net]
+        for other, (o1, o2) in self.ends.items():
+            if other != net and self.slot_of[other] == self.slot_of[net]:
+                assert max(x, x2) + 0.6 < o1 or o2 + 0.6 < min(x, x1), (net, other)
+        hwire(self.cell, "m3", min(x, x1), max(x, x2), self.track_y[net])
+
+
+# cell groups
+def flip(devices, mirror):
+    if not mirror:
+        return devices
+    out = []
+    for item in reversed(devices):
+        if isinstance(item, Mos):
+            item.strips = list(reversed(item.strips))
+        out.append(item)
+    return out
+
+
+def shifter(prefix, out, outb, mirror=False):
+    t = lambda net: prefix + net
+    n = [
+        Drop(t("in")),
+        Mos(t("inn"), SHIFT["inn"], ["vss", t("inb")], t("in")), 1.0,
+        Mos(t("pdx"), SHIFT["pdx"], ["vss", t("xb"), "vss"], t("in")),
+        Mos(t("pdxb"), SHIFT["pdxb"], ["vss", t("x"), "vss"], t("inb")),
+        Mos(t("outn"), SHIFT["outn"], ["vss", out], t("xb")),
+        Mos(t("outbn"), SHIFT["outbn"], ["vss", outb], t("x")),
+    ]
+    p = [
+        0.4,
+        Mos(t("inp"), SHIFT["inp"], ["dvdd", t("inb")], t("in")),
+        Mos(t("lax"), SHIFT["lax"], ["avdd", t("x")], t("xb")),
+        Mos(t("laxb"), SHIFT["laxb"], ["avdd", t("xb")], t("x")),
+        Mos(t("outp"), SHIFT["outp"], ["avdd", out], t("xb")),
+        Mos(t("outbp"), SHIFT["outbp"], ["avdd", outb], t("x")),
+    ]
+    return n, p
+
+
+def tg_logic(prefix, mirror=False):
+    t = lambda net: prefix + net
+    n, p = shifter(prefix, t("out"), t("outb"))
+    n += [
+        Mos(t("inv1n"), GATE["invn"], ["vss", t("outn")], t("out")),
+        Mos(t("norna"), GATE["norn"], ["vss", t("en")], t("outb")),
+        Mos(t("nornb"), GATE["norn"], ["vss", t("en")], t("outn")),
+        Mos(t("inv2n"), GATE["invn"], ["vss", t("enb")], t("en")),
+    ]
+    p += [
+        Mos(t("inv1p"), GATE["invp"], ["avdd", t("outn")], t("out")),
+        Mos(t("norpa"), GATE["norp"], ["avdd", t("mid")], t("outb")),
+        Mos(t("norpb"), GATE["norp"], [t("mid"), t("en")], t("outn")),
+        Mos(t("inv2p"), GATE["invp"], ["avdd", t("enb")], t("en")),
+    ]
+    return flip(n, mirror), flip(p, mirror)
+
+
+def switch(prefix, side, mirror=False):
+    n = [Mos(prefix + "tn", GATE["tn"], ["sense", side], prefix + "en")]
+    p = [Mos(prefix + "tp", GATE["tp"], ["sense", side], prefix + "enb")]
+    return flip(n, not mirror), flip(p, not mirror)
+
+
+def device(key, strips, gate, well=None):
+    return Mos(key, DEV[key], strips, gate, well)
+
+
+LOCAL = ["in", "inb", "x", "xb", "out", "outb", "outn", "mid", "en", "enb"]
+
+
+# transistor band
+top = ly.create_cell("correlating_integrator")
+
+rst_n, rst_p = shifter("r.", "rsthv", "r.outb")
+pre_n, pre_p = shifter("p.", "prehv", "p.outb")
+dmp_n, dmp_p = tg_logic("d.")
+pha_n, pha_p = tg_logic("a.")
+phb_n, phb_p = tg_logic("b.", mirror=True)
+swa_n, swa_p = switch("a.", "capa")
+swb_n, swb_p = switch("b.", "capb", mirror=True)
+
+segments = [
+    ([Drop("vrst"), device("rsta", ["vrst", "capa"], "rsthv"), 1.0] + rst_n, [3.0] + rst_p),
+    (dmp_n, dmp_p),
+    (pha_n, pha_p),
+    (swa_n, swa_p),
+    ([0.6, Mos("d.tn", GATE["tn"], ["sense", "vdump"], "d.en"), Drop("sense"),
+      device("cgcasc", ["sense", "tail"], "vcn"), Drop("vdump")],
+     [device("m1", ["pd", "drain1", "pd"], "gate", "pd"),
+      device("m2", ["drain1", "sense", "drain1"], "vg2", "pd")]),
+    ([Drop("pd"), Drop("boost")],
+     [Mos("d.tp", GATE["tp"], ["sense", "vdump"], "d.enb")]),
+    (swb_n, swb_p),
+    (phb_n, phb_p),
+    ([device("bsink", ["vss", "gate", "vss", "gate", "vss"], "ibnf"),
+      device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "ibnf"),
+      device("bypass", ["ibn", "ibnf"], "prehv"),
+      device("nref", ["vss", "ibn"], "ibn"), Drop("ibn"),
+      device("nm2", ["vss", "vg2"], "ibn"),
+      device("ncn", ["vss", "vcn"], "vcn"), Drop("ibp")],
+     [device("boost", ["avdd", "gate", "avdd", "gate", "avdd"], "boost"),
+      device("pref", ["avdd", "ibp"], "ibp"),
+      device("pcn", ["avdd", "vcn"], "ibp"),
+      device("prep", ["avdd", "vrep"], "vrep"),
+      device("pm2b", ["vrep", "vg2"], "vg2", "vrep")]),
+    (pre_n, pre_p),
+    ([1.0, device("rstb", ["capb", "vrst"], "rsthv"), 1.0], []),
+]
+
+GROUP_LOCAL = {
+    "in": ["r.in", "p.in", "sense"],
+    "inb": ["r.inb", "p.inb", "drain1", "ibp"],
+    "x": ["r.x", "p.x", "pd"],
+    "xb": ["r.xb", "p.xb", "vdump", "vrep"],
+    "out": ["prehv"],
+    "outb": ["r.outb", "p.outb"],
+}
+slots = ["vrst", "rsthv", "tail", ("capa", "capb"), "ibn", "ibnf"]
+for name in LOCAL:
+    nets = [prefix + name for prefix in ("d.", "a.", "b.")] + GROUP_LOCAL.get(name, [])
+    if name == "en":
+        nets.remove("d.en")
+    if name == "enb":
+        nets.remove("d.enb")
+    slots.append(tuple(nets))
+slots += ["d.en", "d.enb", "vcn", "vg2", "gate", "boost"]
+
+band = Band("band", segments, slots)
+top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
+width = band.width
+switch_a = next(d for d in band.devices if d.key == "a.tn")
+switch_b = next(d for d in band.devices if d.key == "b.tn")
+axis = snap((switch_a.active.center().x + switch_b.active.center().x) / 2)
+
+
+def vias(name, x, y, count=1, pitch=0.0):
+    size = {"tv1": 0.21}.get(name, 0.095)
+    for i in range(count):
+        for j in range(count):
+            cx = x + (i - (count - 1) / 2) * pitch
+            cy = y + (j - (count - 1) / 2) * pitch
+            box(top, name, cx - size, cy - size, cx + size, cy + size)
+
+
+def tower(x, y, low, high):
+    """stacked vias with square pads from metal low to metal high"""
+    for level in range(low, high + 1):
+        box(top, "m%d" % level, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    for level in range(low, high):
+        vias("v%d" % level, x, y)
+
+
+def riser(net, x, y2):
+    """metal4 from a band track up to y2"""
+    y1 = band.track_y[net]
+    band.extend(net, x)
+    vias("v3", x, y1)
+    box(top, "m3", x - 0.145, y1 - 0.1, x + 0.145, y1 + 0.1)
+    vwire(top, "m4", x, y1, y2, 0.3)
+
+
+def plate_tab(x, edge, island):
+    """top plate down to a metal5 island and metal4"""
+    box(top, "tm1", x - 1.3, min(edge, island - 1.3), x + 1.3, max(edge, island + 1.3))
+    box(top, "m5", x - 1.3, island - 1.3, x + 1.3, island + 1.3)
+    vias("tv1", x, island, 2, 0.84)
+    vias("v4", x, island)
+    box(top, "m4", x - 0.3, island - 0.3, x + 0.3, island + 0.3)
+
+
+# filter capacitor over the bias end of the band
+unit = um(CUNIT["w"])
+side = um(CFIL["w"])
+cfil_x = snap(width - 0.6 - side)
+cfil_y = 0.3
+pcell(top, "cmim", CFIL, cfil_x, cfil_y)
+cfil_top = cfil_y + side
+cfil_tab = snap(cfil_x + 4.0)
+cfil_island = snap(cfil_top + 0.6 + 0.5 + 1.3)
+plate_tab(cfil_tab, cfil_top - 0.31, cfil_island)
+riser("ibnf", cfil_tab, cfil_island)
+for x in (cfil_x + 8.0, cfil_x + side - 2.0):
+    tower(snap(x), band.rail_n, 1, 5)
+
+# integration capacitors, a b b a over b a a b; a dummy ring would add a
+# third to the array's area, so the edge units have none
+gap = 1.5
+span = 4 * unit + 3 * gap
+array_x = snap(axis - span / 2)
+row_b = snap(max(band.height + 1.5, cfil_island + 1.3 + 1.6))
+channel = snap(row_b + unit + 4.1)
+row_t = snap(channel + 4.1)
+pattern = [["capa", "capb", "capb", "capa"], ["capb", "capa", "capa", "capb"]]
+track = {"capa": channel + 0.25, "capb": channel - 0.25}
+for y in (row_b, row_t):
+    box(top, "m5", array_x - 0.6, y - 0.6, array_x + span + 0.6, y + unit + 0.6)
+for x in (array_x - 0.6, array_x + span):
+    box(top, "m5", x, row_b, x + 0.6, row_t + unit)
+box(top, "m5", cfil_x + 7.0, cfil_top, array_x + span + 0.6, row_b)
+for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
+    for column in range(4):
+        x = snap(array_x + column * (unit + gap))
+        pcell(top, "cmim", CUNIT, x, y)
+        net = pattern[row][column]
+        tab = snap(x + unit / 2 + offset)
+        island = channel - toward * 1.9
+        plate_tab(tab, y + (0.31 if toward < 0 else unit - 0.31), island)
+        vwire(top, "m4", tab, island, track[net], 0.3)
+        vias("v3", tab, track[net])
+hwire(top, "m3", array_x - 2.0, array_x + span - 10.0, track["capa"])
+hwire(top, "m3", array_x + 10.0, array_x + span + 2.0, track["capb"])
+cell_top = row_t + unit + 0.6
+for net, x in (("capa", array_x - 2.0), ("capb", array_x + span + 2.0)):
+    riser(net, x, cell_top)
+    vias("v3", x, track[net])
+    box(top, "m3", x - 0.145, track[net] - 0.1, x + 0.145, track[net] + 0.1)
+    label(top, "m4", x, cell_top - 0.2, net)
+
+# filter resistor beside the array
+rfil, rtrans = pcell(top, "rhigh", RFIL, array_x + span + 4.0, band.height + 2.0)
+pins = sorted(shapes_of(rfil, "m1"), key=lambda b: b.bottom)
+for net, pin in zip(("ibn", "ibnf"), pins):
+    centre = rtrans * pin.center()
+    tower(snap(centre.x), snap(centre.y), 1, 4)
+    riser(net, snap(centre.x), snap(centre.y))
+
+# ports
+PORT = {"sense": "sense", "pd": "pd", "boost": "boost", "a.in": "pha", "b.in": "phb",
+        "d.in": "dmp", "r.in": "rst", "p.in": "pre", "ibn": "ibn", "ibp": "ibp",
+        "vrst": "vrst", "vdump": "vdump"}
+for net, x in band.drops:
+    label(top, "m2", x, -0.2, PORT[net])
+label(top, "m1", 0.0, band.rail_n, "vss")
+label(top, "m3", 0.0, band.strap["avdd"], "avdd")
+label(top, "m3", 0.0, band.strap["dvdd"], "dvdd")
+
+ly.write(output)
