@@ -140,7 +140,7 @@ class Mos:
         self.finger = um(self.w) / self.ng
         assert len(strips) == self.ng + 1, key
 
-    def build(self, cell, x, ybase):
+    def build(self, cell, x, ybase, bottom=False):
         params = {"w": self.w, "l": self.l, "ng": str(self.ng)}
         master = ly.create_cell(self.pcell, "SG13_dev", params)
         active = pya.DBox()
@@ -148,7 +148,7 @@ class Mos:
             active += b
         bbox = master.dbbox()
         dx = snap(x - bbox.left)
-        dy = snap(ybase - (active.top if self.p else active.bottom))
+        dy = snap(ybase - (active.bottom if self.p or bottom else active.top))
         cell.insert(pya.DCellInstArray(master.cell_index(), pya.DTrans(dx, dy)))
         self.active = active.moved(dx, dy)
         self.bbox = bbox.moved(dx, dy)
@@ -176,6 +176,131 @@ class Drop:
         self.width = width
 
 
+class Cluster:
+    """the switch node's devices in one row under the tracks, their d
+    terminals on a metal1 bar along the bottom so that d crosses no track"""
+
+    def __init__(self, devices, local, bar=1.7, base=2.6):
+        self.devices = devices
+        self.local = local
+        self.spans = {}
+        self.bar = bar
+        self.base = base
+
+    def route(self, band, net, x, y):
+        if net not in self.local:
+            band.run(net, x, y)
+            return
+        level = self.local[net]
+        if abs(level - y) > 0.01:
+            vwire(band.cell, "m2", x, y, level)
+        else:
+            box(band.cell, "m2", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+        via(band.cell, "v2", x, level, (False, True))
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def group_of(self, device):
+        return next(g for g in self.groups if device in g)
+
+    def place(self, band, x):
+        previous = None
+        self.taps = []
+        self.groups = []
+        for item in self.devices:
+            if isinstance(item, float):
+                x += item
+                previous = None
+            elif isinstance(item, str):
+                # a tap beside the group, which needs a margin in the well
+                x += 1.35
+                owner = None
+                if previous is not None and previous.p and previous.well == item:
+                    owner = self.groups[-1]
+                self.taps.append([item, x, self.base, owner])
+                x += 1.0 + 1.35
+                previous = None
+            else:
+                d = item
+                if d.p:
+                    d.well = d.well or "avdd"
+                if previous is not None and previous.p != d.p:
+                    x += 0.4
+                elif previous is not None and d.p and previous.well == d.well:
+                    x -= 0.57
+                x = d.build(band.cell, x, self.base, bottom=True)
+                if d.p and previous is not None and previous.p and previous.well == d.well:
+                    self.groups[-1].append(d)
+                elif d.p:
+                    self.groups.append([d])
+                    for tap in self.taps:
+                        if tap[3] is None:
+                            tap[3] = self.groups[-1]
+                previous = d
+        return x
+
+    def wire(self, band):
+        cell = band.cell
+        sense, body = [], {}
+        route = lambda net, x, y: self.route(band, net, x, y)
+        for d in self.devices:
+            if not isinstance(d, Mos):
+                continue
+            mid = d.active.center().y
+            for net, x in zip(d.strips, d.strip_x):
+                if net == "vss":
+                    vwire(cell, "m1", x, band.rail_n, d.active.bottom, 0.16)
+                elif net == "sense" or net == d.well:
+                    vwire(cell, "m1", x, self.bar, d.active.bottom, 0.16)
+                    if net == "sense":
+                        sense.append(x)
+                    else:
+                        body.setdefault(id(self.group_of(d)), []).append(x)
+                else:
+                    level = self.local.get(net)
+                    y = level if level and d.active.bottom + 0.3 < level < d.active.top - 0.3 else mid
+                    via(cell, "v1", x, y)
+                    box(cell, "m1", x - 0.105, y - 0.225, x + 0.105, y + 0.225)
+                    route(net, x, y)
+            band.gate(d, None, above=True, route=route)
+        for net, (low, high) in self.spans.items():
+            hwire(cell, "m3", low, high, self.local[net])
+        hwire(cell, "m1", min(sense), max(sense), self.bar, 0.3)
+        self.port = min(sense, key=lambda x: abs(x - (min(sense) + max(sense)) / 2))
+        via(cell, "v1", self.port, self.bar)
+        vwire(cell, "m2", self.port, self.bar, -0.3)
+
+        # a group without a tap beside it gets one over its first gap
+        tapped = [tap[3] for tap in self.taps]
+        for group in self.groups:
+            if group not in tapped:
+                x = (group[0].strip_x[-1] + group[1].strip_x[0]) / 2 - 0.5
+                self.taps.append((group[0].well, x, self.base + 0.3 + 1.0, group))
+
+        for well, x, y, group in self.taps:
+            left = min([d.bbox.left for d in group] + [x - 1.35])
+            right = max([d.bbox.right for d in group] + [x + 2.35])
+            top = max([d.active.top + 0.9 for d in group] + [y + 0.78 + 1.35])
+            box(cell, "nwell", left, min(self.base - 0.62, y - 1.35), right, top)
+            pcell(cell, "ntap1", {"w": "1u", "l": "0.78u"}, x, y)
+            centre, level = x + 0.5, y + 0.39
+            via(cell, "v1", centre, level)
+            strips = body.get(id(group), [])
+            if strips:
+                hwire(cell, "m1", min(strips + [centre]), max(strips + [centre]), self.bar, 0.3)
+                vwire(cell, "m1", centre, self.bar, level, 0.3)
+            if well == "pd":
+                band.run("pd", centre, level)
+            else:
+                strap = band.rail_p + 0.6
+                via(cell, "v2", centre, level)
+                via(cell, "v3", centre, level)
+                for layer in ("m2", "m3"):
+                    box(cell, layer, centre - 0.1, level - 0.36, centre + 0.1, level + 0.36)
+                vwire(cell, "m4", centre, level, strap, 0.3)
+                via(cell, "v3", centre, strap, (True, False))
+
+
 class Band:
     """nmos row below, pmos row above, metal3 tracks between them"""
 
@@ -187,14 +312,22 @@ class Band:
         self.ends = {}
         self.landings = {}
         self.stubs = []
+        self.upper = []
         self.ties = []
         self.drops = []
         self.devices = []
+        self.cluster = None
         for segment in segments:
             for item in segment[0] + segment[1]:
                 if isinstance(item, Mos):
                     self.devices.append(item)
         nmax = max(d.finger for d in self.devices if not d.p)
+        for segment in segments:
+            for item in segment[0]:
+                if isinstance(item, Cluster):
+                    for d in item.devices:
+                        if isinstance(d, Mos):
+                            nmax = max(nmax, d.finger + item.base - 1.5)
         pmax = max(d.finger for d in self.devices if d.p)
         self.ybase_n = 1.5
         track0 = self.ybase_n + nmax + 0.18 + 0.32 + 0.08 + 0.2 + 0.6
@@ -205,6 +338,7 @@ class Band:
         self.track_top = track0 + 0.5 * (len(slots) - 1)
         self.ybase_p = self.track_top + 0.6 + 0.2 + 0.32 + 0.08 + 0.18 + pmax
         self.pmax = pmax
+        self.nmax = nmax
         self.rail_n = 0.3
         self.rail_p = self.ybase_p + 1.3
         self.height = self.rail_p + 1.7
@@ -216,6 +350,8 @@ class Band:
                 self.wire_device(device)
         for net, x in self.drops:
             self.run(net, x, -0.3)
+        if self.cluster:
+            self.cluster.wire(self)
         for device in self.devices:
             if device.p:
                 self.wire_device(device)
@@ -228,8 +364,8 @@ class Band:
         x = 0.0
         self.well = None
         for nlist, plist in self.segments:
-            xn = self.place_row(nlist, x, self.ybase_n)
-            xp = self.place_row(plist, x, self.ybase_p)
+            xn = self.place_row(nlist, x, self.ybase_n + self.nmax)
+            xp = self.place_row(plist, x, self.ybase_p - self.pmax)
             x = max(xn, xp)
         self.width = x
 
@@ -241,6 +377,9 @@ class Band:
             elif isinstance(device, Drop):
                 self.drops.append((device.net, x + device.width / 2))
                 x += device.width
+            elif isinstance(device, Cluster):
+                self.cluster = device
+                x = device.place(self, x)
             else:
                 if device.p:
                     device.well = device.well or ("dvdd" if device.lv else "avdd")
@@ -316,6 +455,7 @@ class Band:
                 if other != net and abs(ox - x) < 0.45 and olow < high + 0.3 and low < ohigh + 0.3:
                     layer = "m4"
         if layer == "m4":
+            self.upper.append((x, low, high))
             via(self.cell, "v2", x, y)
             via(self.cell, "v3", x, y)
             dx, dy = (0.36, 0.1) if flat else (0.1, 0.36)
@@ -345,6 +485,10 @@ class Band:
                 via(cell, "v1", x, mid)
                 box(cell, "m1", x - 0.105, mid - 0.225, x + 0.105, mid + 0.225)
                 self.run(net, x, mid)
+        self.gate(d, rail, above=not d.p)
+
+    def gate(self, d, rail, above, route=None):
+        cell = self.cell
         first, last = d.fingers[0], d.fingers[-1]
         if d.lv:
             gx = d.strip_x[0] if d.strips[0] == rail else d.strip_x[-1]
@@ -352,7 +496,7 @@ class Band:
         else:
             gx = (first.left + first.right) / 2
             lift = 0.25
-        if not d.p:
+        if above:
             gy = d.active.top + lift + 0.08
             box(cell, "gatpoly", first.left, d.active.top + 0.17, last.right, gy + 0.15)
         else:
@@ -363,7 +507,7 @@ class Band:
         box(cell, "cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
         box(cell, "m1", gx - 0.13, gy - 0.2, gx + 0.13, gy + 0.2)
         via(cell, "v1", gx, gy)
-        self.run(d.gate, gx, gy)
+        (route or self.run)(d.gate, gx, gy)
 
     def finish(self):
         cell = self.cell
@@ -460,12 +604,6 @@ def tg_logic(prefix, mirror=False):
     return flip(n, mirror), flip(p, mirror)
 
 
-def switch(prefix, side, mirror=False):
-    n = [Mos(prefix + "tn", GATE["tn"], ["sense", side], prefix + "en")]
-    p = [Mos(prefix + "tp", GATE["tp"], ["sense", side], prefix + "enb")]
-    return flip(n, not mirror), flip(p, not mirror)
-
-
 def device(key, strips, gate, well=None):
     return Mos(key, DEV[key], strips, gate, well)
 
@@ -481,30 +619,32 @@ pre_n, pre_p = shifter("p.", "prehv", "p.outb")
 dmp_n, dmp_p = tg_logic("d.")
 pha_n, pha_p = tg_logic("a.")
 phb_n, phb_p = tg_logic("b.", mirror=True)
-swa_n, swa_p = switch("a.", "capa")
-swb_n, swb_p = switch("b.", "capb", mirror=True)
 
 segments = [
     ([Drop("vrst"), device("rsta", ["vrst", "capa"], "rsthv"), 1.0] + rst_n, [3.0] + rst_p),
     (dmp_n, dmp_p),
     (pha_n, pha_p),
-    (swa_n, swa_p),
-    ([0.6, Mos("d.tn", GATE["tn"], ["sense", "vdump"], "d.en"), Drop("sense"),
-      device("cgcasc", ["sense", "tail"], "vcn"), Drop("vdump")],
-     [device("m1", ["pd", "drain1", "pd"], "gate", "pd"),
-      device("m2", ["drain1", "sense", "drain1"], "vg2", "pd")]),
-    ([Drop("pd"), Drop("boost")],
-     [Mos("d.tp", GATE["tp"], ["sense", "vdump"], "d.enb")]),
-    (swb_n, swb_p),
+    ([Cluster([
+        device("bsink", ["vss", "gate", "vss", "gate", "vss"], "ibnf"),
+        device("boost", ["avdd", "gate", "avdd", "gate", "avdd"], "boost"), "avdd", 1.8,
+        "pd",
+        device("m1", ["pd", "drain1", "pd"], "gate", "pd"),
+        device("m2", ["drain1", "sense", "drain1"], "vg2", "pd"), 1.0,
+        Mos("d.tn", GATE["tn"], ["vdump", "sense"], "d.en"),
+        Mos("a.tn", GATE["tn"], ["capa", "sense"], "a.en"),
+        Mos("a.tp", GATE["tp"], ["capa", "sense"], "a.enb"),
+        Mos("d.tp", GATE["tp"], ["vdump", "sense"], "d.enb"),
+        Mos("b.tp", GATE["tp"], ["sense", "capb"], "b.enb"),
+        Mos("b.tn", GATE["tn"], ["sense", "capb"], "b.en"),
+        device("cgcasc", ["sense", "tail"], "vcn")], {"gate": 9.0}),
+      Drop("vdump"), Drop("pd"), Drop("boost")], []),
     (phb_n, phb_p),
-    ([device("bsink", ["vss", "gate", "vss", "gate", "vss"], "ibnf"),
-      device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "ibnf"),
+    ([device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "ibnf"),
       device("bypass", ["ibn", "ibnf"], "prehv"),
       device("nref", ["vss", "ibn"], "ibn"), Drop("ibn"),
       device("nm2", ["vss", "vg2"], "ibn"),
       device("ncn", ["vss", "vcn"], "vcn"), Drop("ibp")],
-     [device("boost", ["avdd", "gate", "avdd", "gate", "avdd"], "boost"),
-      device("pref", ["avdd", "ibp"], "ibp"),
+     [device("pref", ["avdd", "ibp"], "ibp"),
       device("pcn", ["avdd", "vcn"], "ibp"),
       device("prep", ["avdd", "vrep"], "vrep"),
       device("pm2b", ["vrep", "vg2"], "vg2", "vrep")]),
@@ -513,7 +653,7 @@ segments = [
 ]
 
 GROUP_LOCAL = {
-    "in": ["r.in", "p.in", "sense"],
+    "in": ["r.in", "p.in"],
     "inb": ["r.inb", "p.inb", "drain1", "ibp"],
     "x": ["r.x", "p.x", "pd"],
     "xb": ["r.xb", "p.xb", "vdump", "vrep"],
@@ -528,13 +668,13 @@ for name in LOCAL:
     if name == "enb":
         nets.remove("d.enb")
     slots.append(tuple(nets))
-slots += ["d.en", "d.enb", "vcn", "vg2", "gate", "boost"]
+slots += ["d.en", "d.enb", "vcn", "vg2", "boost"]
 
 band = Band("band", segments, slots)
 top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
 width = band.width
-switch_a = next(d for d in band.devices if d.key == "a.tn")
-switch_b = next(d for d in band.devices if d.key == "b.tn")
+switch_a, switch_b = [d for d in band.cluster.devices
+                      if isinstance(d, Mos) and d.key in ("a.tn", "b.tn")]
 axis = snap((switch_a.active.center().x + switch_b.active.center().x) / 2)
 
 
@@ -556,12 +696,18 @@ def tower(x, y, low, high):
 
 
 def riser(net, x, y2):
-    """metal4 from a band track up to y2"""
+    """metal4 from a band track up to y2, moved clear of metal4 stubs"""
     y1 = band.track_y[net]
+    start = x
+    while any(abs(ux - x) < 0.6 and low < max(y1, y2) + 0.3 and min(y1, y2) < high + 0.3
+              for ux, low, high in band.upper):
+        x = snap(x + 0.8)
     band.extend(net, x)
     vias("v3", x, y1)
     box(top, "m3", x - 0.145, y1 - 0.1, x + 0.145, y1 + 0.1)
     vwire(top, "m4", x, y1, y2, 0.3)
+    hwire(top, "m4", start, x, y2, 0.3)
+    return x
 
 
 def plate_tab(x, edge, island):
@@ -580,7 +726,7 @@ cfil_x = snap(width - 0.6 - side)
 cfil_y = 0.3
 pcell(top, "cmim", CFIL, cfil_x, cfil_y)
 cfil_top = cfil_y + side
-cfil_tab = snap(cfil_x + 4.0)
+cfil_tab = snap(cfil_x + side - 4.0)
 cfil_island = snap(cfil_top + 0.6 + 0.5 + 1.3)
 plate_tab(cfil_tab, cfil_top - 0.31, cfil_island)
 riser("ibnf", cfil_tab, cfil_island)
@@ -601,7 +747,7 @@ for y in (row_b, row_t):
     box(top, "m5", array_x - 0.6, y - 0.6, array_x + span + 0.6, y + unit + 0.6)
 for x in (array_x - 0.6, array_x + span):
     box(top, "m5", x, row_b, x + 0.6, row_t + unit)
-box(top, "m5", cfil_x + 7.0, cfil_top, array_x + span + 0.6, row_b)
+box(top, "m5", min(cfil_x, array_x + span), cfil_top, cfil_tab - 2.0, row_b)
 for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
     for column in range(4):
         x = snap(array_x + column * (unit + gap))
@@ -612,11 +758,11 @@ for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
         plate_tab(tab, y + (0.31 if toward < 0 else unit - 0.31), island)
         vwire(top, "m4", tab, island, track[net], 0.3)
         vias("v3", tab, track[net])
-hwire(top, "m3", array_x - 2.0, array_x + span - 10.0, track["capa"])
-hwire(top, "m3", array_x + 10.0, array_x + span + 2.0, track["capb"])
 cell_top = row_t + unit + 0.6
 for net, x in (("capa", array_x - 2.0), ("capb", array_x + span + 2.0)):
-    riser(net, x, cell_top)
+    x = riser(net, x, cell_top)
+    inner = array_x + span - 10.0 if net == "capa" else array_x + 10.0
+    hwire(top, "m3", x, inner, track[net])
     vias("v3", x, track[net])
     box(top, "m3", x - 0.145, track[net] - 0.1, x + 0.145, track[net] + 0.1)
     label(top, "m4", x, cell_top - 0.2, net)
@@ -633,7 +779,7 @@ for net, pin in zip(("ibn", "ibnf"), pins):
 PORT = {"sense": "sense", "pd": "pd", "boost": "boost", "a.in": "pha", "b.in": "phb",
         "d.in": "dmp", "r.in": "rst", "p.in": "pre", "ibn": "ibn", "ibp": "ibp",
         "vrst": "vrst", "vdump": "vdump"}
-for net, x in band.drops:
+for net, x in band.drops + [("sense", band.cluster.port)]:
     label(top, "m2", x, -0.2, PORT[net])
 label(top, "m1", 0.0, band.rail_n, "vss")
 label(top, "m3", 0.0, band.strap["avdd"], "avdd")
