@@ -442,7 +442,8 @@ class Band:
                     hole = pya.DBox(d.active.left - 0.6, -0.3,
                                     d.active.right + 0.6, self.track_y[d.gate] - 0.5)
                 region -= pya.Region(hole.to_itype(ly.dbu))
-        self.cell.shapes(LI["tgo"]).insert(region)
+        # an opening drops slivers between the holes, narrower than TGO.f
+        self.cell.shapes(LI["tgo"]).insert(region.sized(-430).sized(430))
 
     def run(self, net, x, y, flat=False):
         """metal2 from (x, y) to the net's track, or metal4 where an nmos
@@ -624,7 +625,7 @@ segments = [
     ([Drop("vrst"), device("rsta", ["vrst", "capa"], "rsthv"), 1.0] + rst_n, [3.0] + rst_p),
     (dmp_n, dmp_p),
     (pha_n, pha_p),
-    ([Cluster([
+    ([Drop("pd"), Drop("boost"), Cluster([
         device("bsink", ["vss", "gate", "vss", "gate", "vss"], "ibnf"),
         device("boost", ["avdd", "gate", "avdd", "gate", "avdd"], "boost"), "avdd", 1.8,
         "pd",
@@ -636,28 +637,27 @@ segments = [
         Mos("d.tp", GATE["tp"], ["vdump", "sense"], "d.enb"),
         Mos("b.tp", GATE["tp"], ["sense", "capb"], "b.enb"),
         Mos("b.tn", GATE["tn"], ["sense", "capb"], "b.en"),
-        device("cgcasc", ["sense", "tail"], "vcn")], {"gate": 9.0}),
-      Drop("vdump"), Drop("pd"), Drop("boost")], []),
-    (phb_n, phb_p),
-    ([device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "ibnf"),
-      device("bypass", ["ibn", "ibnf"], "prehv"),
-      device("nref", ["vss", "ibn"], "ibn"), Drop("ibn"),
-      device("nm2", ["vss", "vg2"], "ibn"),
-      device("ncn", ["vss", "vcn"], "vcn"), Drop("ibp")],
+        device("cgcasc", ["sense", "tail"], "vcn"),
+        device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "ibnf"),
+        device("bypass", ["ibn", "ibnf"], "prehv"),
+        device("nref", ["vss", "ibn"], "ibn"),
+        device("nm2", ["vss", "vg2"], "ibn"),
+        device("ncn", ["vss", "vcn"], "vcn")], {"gate": 9.0}),
+      Drop("vdump"), Drop("ibn"), Drop("ibp")],
      [device("pref", ["avdd", "ibp"], "ibp"),
       device("pcn", ["avdd", "vcn"], "ibp"),
       device("prep", ["avdd", "vrep"], "vrep"),
       device("pm2b", ["vrep", "vg2"], "vg2", "vrep")]),
+    (phb_n, phb_p),
     (pre_n, pre_p),
     ([1.0, device("rstb", ["capb", "vrst"], "rsthv"), 1.0], []),
 ]
 
 GROUP_LOCAL = {
     "in": ["r.in", "p.in"],
-    "inb": ["r.inb", "p.inb", "drain1", "ibp"],
+    "inb": ["r.inb", "p.inb", "drain1"],
     "x": ["r.x", "p.x", "pd"],
-    "xb": ["r.xb", "p.xb", "vdump", "vrep"],
-    "out": ["prehv"],
+    "xb": ["r.xb", "p.xb", "vdump"],
     "outb": ["r.outb", "p.outb"],
 }
 slots = ["vrst", "rsthv", "tail", ("capa", "capb"), "ibn", "ibnf"]
@@ -668,7 +668,7 @@ for name in LOCAL:
     if name == "enb":
         nets.remove("d.enb")
     slots.append(tuple(nets))
-slots += ["d.en", "d.enb", "vcn", "vg2", "boost"]
+slots += ["d.en", "d.enb", "vcn", "vg2", "boost", "ibp", "vrep", "prehv"]
 
 band = Band("band", segments, slots)
 top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
