@@ -1,7 +1,8 @@
 import pya
 
-# device table
-SHIFT = {
+# device table: pcell, w, l, ng
+DEVICE = {
+    # level shifter
     "inp": ("pmos", "0.84u", "0.13u", 1),
     "inn": ("nmos", "0.55u", "0.13u", 1),
     "pdx": ("nmosHV", "6u", "0.6u", 2),
@@ -12,16 +13,14 @@ SHIFT = {
     "outn": ("nmosHV", "1u", "0.6u", 1),
     "outbp": ("pmosHV", "2u", "0.5u", 1),
     "outbn": ("nmosHV", "1u", "0.6u", 1),
-}
-GATE = {
+    # transmission gate logic and switches
     "invp": ("pmosHV", "1u", "0.5u", 1),
     "invn": ("nmosHV", "0.5u", "0.6u", 1),
     "norp": ("pmosHV", "2u", "0.5u", 1),
     "norn": ("nmosHV", "0.5u", "0.6u", 1),
     "tn": ("nmosHV", "0.3u", "0.6u", 1),
     "tp": ("pmosHV", "0.3u", "0.5u", 1),
-}
-DEV = {
+    # bias, filter bypass and input stage
     "nref": ("nmosHV", "1u", "1u", 1),
     "pref": ("pmosHV", "2u", "1u", 1),
     "bypass": ("nmosHV", "0.3u", "0.6u", 1),
@@ -38,10 +37,11 @@ DEV = {
     "cgcasc": ("nmosHV", "1u", "0.6u", 1),
     "rsta": ("nmosHV", "1u", "0.6u", 1),
     "rstb": ("nmosHV", "1u", "0.6u", 1),
+    # filter and integration capacitors
+    "rfil": ("rhigh", {"w": "0.5u", "l": "20u", "b": "26"}),
+    "cfil": ("cmim", {"w": "36.5u", "l": "36.5u"}),
+    "cunit": ("cmim", {"w": "25.82u", "l": "25.82u"}),
 }
-RFIL = {"w": "0.5u", "l": "20u", "b": "26"}
-CFIL = {"w": "36.5u", "l": "36.5u"}
-CUNIT = {"w": "25.82u", "l": "25.82u"}
 
 LAYER = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -99,12 +99,6 @@ def vwire(cell, layer, x, y1, y2, width=None):
     box(cell, layer, x - half, y1 - half, x + half, y2 + half)
 
 
-def stack(cell, x, y, low, high):
-    names = ["v1", "v2", "v3", "v4"]
-    for name in names[low - 1:high - 1]:
-        via(cell, name, x, y)
-
-
 def label(cell, layer, x, y, text):
     num = PIN[layer]
     cell.shapes(ly.layer(num, 2)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
@@ -112,9 +106,9 @@ def label(cell, layer, x, y, text):
     cell.shapes(ly.layer(num, 25)).insert(pya.DText(text, x, y))
 
 
-def pcell(cell, name, params, x, y, rot=0, mirror=False):
+def pcell(cell, name, params, x, y):
     master = ly.create_cell(name, "SG13_dev", params)
-    trans = pya.DCplxTrans(1, rot, mirror, snap(x), snap(y))
+    trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
     cell.insert(pya.DCellInstArray(master.cell_index(), trans))
     return master, trans
 
@@ -275,7 +269,8 @@ class Cluster:
         for group in self.groups:
             if group not in tapped:
                 x = (group[0].strip_x[-1] + group[1].strip_x[0]) / 2 - 0.5
-                self.taps.append((group[0].well, x, self.base + 0.3 + 1.0, group))
+                y = max(d.active.top for d in group) + 1.0
+                self.taps.append((group[0].well, x, y, group))
 
         for well, x, y, group in self.taps:
             left = min([d.bbox.left for d in group] + [x - 1.35])
@@ -566,23 +561,23 @@ def flip(devices, mirror):
     return out
 
 
-def shifter(prefix, out, outb, mirror=False):
+def shifter(prefix, out, outb):
     t = lambda net: prefix + net
     n = [
         Drop(t("in")),
-        Mos(t("inn"), SHIFT["inn"], ["vss", t("inb")], t("in")), 1.0,
-        Mos(t("pdx"), SHIFT["pdx"], ["vss", t("xb"), "vss"], t("in")),
-        Mos(t("pdxb"), SHIFT["pdxb"], ["vss", t("x"), "vss"], t("inb")),
-        Mos(t("outn"), SHIFT["outn"], ["vss", out], t("xb")),
-        Mos(t("outbn"), SHIFT["outbn"], ["vss", outb], t("x")),
+        Mos(t("inn"), DEVICE["inn"], ["vss", t("inb")], t("in")), 1.0,
+        Mos(t("pdx"), DEVICE["pdx"], ["vss", t("xb"), "vss"], t("in")),
+        Mos(t("pdxb"), DEVICE["pdxb"], ["vss", t("x"), "vss"], t("inb")),
+        Mos(t("outn"), DEVICE["outn"], ["vss", out], t("xb")),
+        Mos(t("outbn"), DEVICE["outbn"], ["vss", outb], t("x")),
     ]
     p = [
         0.4,
-        Mos(t("inp"), SHIFT["inp"], ["dvdd", t("inb")], t("in")),
-        Mos(t("lax"), SHIFT["lax"], ["avdd", t("x")], t("xb")),
-        Mos(t("laxb"), SHIFT["laxb"], ["avdd", t("xb")], t("x")),
-        Mos(t("outp"), SHIFT["outp"], ["avdd", out], t("xb")),
-        Mos(t("outbp"), SHIFT["outbp"], ["avdd", outb], t("x")),
+        Mos(t("inp"), DEVICE["inp"], ["dvdd", t("inb")], t("in")),
+        Mos(t("lax"), DEVICE["lax"], ["avdd", t("x")], t("xb")),
+        Mos(t("laxb"), DEVICE["laxb"], ["avdd", t("xb")], t("x")),
+        Mos(t("outp"), DEVICE["outp"], ["avdd", out], t("xb")),
+        Mos(t("outbp"), DEVICE["outbp"], ["avdd", outb], t("x")),
     ]
     return n, p
 
@@ -591,22 +586,22 @@ def tg_logic(prefix, mirror=False):
     t = lambda net: prefix + net
     n, p = shifter(prefix, t("out"), t("outb"))
     n += [
-        Mos(t("inv1n"), GATE["invn"], ["vss", t("outn")], t("out")),
-        Mos(t("norna"), GATE["norn"], ["vss", t("en")], t("outb")),
-        Mos(t("nornb"), GATE["norn"], ["vss", t("en")], t("outn")),
-        Mos(t("inv2n"), GATE["invn"], ["vss", t("enb")], t("en")),
+        Mos(t("inv1n"), DEVICE["invn"], ["vss", t("outn")], t("out")),
+        Mos(t("norna"), DEVICE["norn"], ["vss", t("en")], t("outb")),
+        Mos(t("nornb"), DEVICE["norn"], ["vss", t("en")], t("outn")),
+        Mos(t("inv2n"), DEVICE["invn"], ["vss", t("enb")], t("en")),
     ]
     p += [
-        Mos(t("inv1p"), GATE["invp"], ["avdd", t("outn")], t("out")),
-        Mos(t("norpa"), GATE["norp"], ["avdd", t("mid")], t("outb")),
-        Mos(t("norpb"), GATE["norp"], [t("mid"), t("en")], t("outn")),
-        Mos(t("inv2p"), GATE["invp"], ["avdd", t("enb")], t("en")),
+        Mos(t("inv1p"), DEVICE["invp"], ["avdd", t("outn")], t("out")),
+        Mos(t("norpa"), DEVICE["norp"], ["avdd", t("mid")], t("outb")),
+        Mos(t("norpb"), DEVICE["norp"], [t("mid"), t("en")], t("outn")),
+        Mos(t("inv2p"), DEVICE["invp"], ["avdd", t("enb")], t("en")),
     ]
     return flip(n, mirror), flip(p, mirror)
 
 
 def device(key, strips, gate, well=None):
-    return Mos(key, DEV[key], strips, gate, well)
+    return Mos(key, DEVICE[key], strips, gate, well)
 
 
 LOCAL = ["in", "inb", "x", "xb", "out", "outb", "outn", "mid", "en", "enb"]
@@ -621,6 +616,9 @@ dmp_n, dmp_p = tg_logic("d.")
 pha_n, pha_p = tg_logic("a.")
 phb_n, phb_p = tg_logic("b.", mirror=True)
 
+# the booster's output joins its sink and m1 on a metal3 bar over them
+gate_level = 2.6 + max(um(DEVICE[key][1]) / DEVICE[key][3] for key in ("boost", "m1")) + 1.4
+
 segments = [
     ([Drop("vrst"), device("rsta", ["vrst", "capa"], "rsthv"), 1.0] + rst_n, [3.0] + rst_p),
     (dmp_n, dmp_p),
@@ -631,18 +629,18 @@ segments = [
         "pd",
         device("m1", ["pd", "drain1", "pd"], "gate", "pd"),
         device("m2", ["drain1", "sense", "drain1"], "vg2", "pd"), 1.0,
-        Mos("d.tn", GATE["tn"], ["vdump", "sense"], "d.en"),
-        Mos("a.tn", GATE["tn"], ["capa", "sense"], "a.en"),
-        Mos("a.tp", GATE["tp"], ["capa", "sense"], "a.enb"),
-        Mos("d.tp", GATE["tp"], ["vdump", "sense"], "d.enb"),
-        Mos("b.tp", GATE["tp"], ["sense", "capb"], "b.enb"),
-        Mos("b.tn", GATE["tn"], ["sense", "capb"], "b.en"),
+        Mos("d.tn", DEVICE["tn"], ["vdump", "sense"], "d.en"),
+        Mos("a.tn", DEVICE["tn"], ["capa", "sense"], "a.en"),
+        Mos("a.tp", DEVICE["tp"], ["capa", "sense"], "a.enb"),
+        Mos("d.tp", DEVICE["tp"], ["vdump", "sense"], "d.enb"),
+        Mos("b.tp", DEVICE["tp"], ["sense", "capb"], "b.enb"),
+        Mos("b.tn", DEVICE["tn"], ["sense", "capb"], "b.en"),
         device("cgcasc", ["sense", "tail"], "vcn"),
         device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "ibnf"),
         device("bypass", ["ibn", "ibnf"], "prehv"),
         device("nref", ["vss", "ibn"], "ibn"),
         device("nm2", ["vss", "vg2"], "ibn"),
-        device("ncn", ["vss", "vcn"], "vcn")], {"gate": 9.0}),
+        device("ncn", ["vss", "vcn"], "vcn")], {"gate": gate_level}),
       Drop("vdump"), Drop("ibn"), Drop("ibp")],
      [device("pref", ["avdd", "ibp"], "ibp"),
       device("pcn", ["avdd", "vcn"], "ibp"),
@@ -720,11 +718,11 @@ def plate_tab(x, edge, island):
 
 
 # filter capacitor over the bias end of the band
-unit = um(CUNIT["w"])
-side = um(CFIL["w"])
+unit = um(DEVICE["cunit"][1]["w"])
+side = um(DEVICE["cfil"][1]["w"])
 cfil_x = snap(width - 0.6 - side)
 cfil_y = 0.3
-pcell(top, "cmim", CFIL, cfil_x, cfil_y)
+pcell(top, "cmim", DEVICE["cfil"][1], cfil_x, cfil_y)
 cfil_top = cfil_y + side
 cfil_tab = snap(cfil_x + side - 4.0)
 cfil_island = snap(cfil_top + 0.6 + 0.5 + 1.3)
@@ -733,8 +731,8 @@ riser("ibnf", cfil_tab, cfil_island)
 for x in (cfil_x + 8.0, cfil_x + side - 2.0):
     tower(snap(x), band.rail_n, 1, 5)
 
-# integration capacitors, a b b a over b a a b; a dummy ring would add a
-# third to the array's area, so the edge units have none
+# integration capacitors, a b b a over b a a b
+# the edge units have no dummy ring, which would add a third to the array's area
 gap = 1.5
 span = 4 * unit + 3 * gap
 array_x = snap(axis - span / 2)
@@ -751,7 +749,7 @@ box(top, "m5", min(cfil_x, array_x + span), cfil_top, cfil_tab - 2.0, row_b)
 for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
     for column in range(4):
         x = snap(array_x + column * (unit + gap))
-        pcell(top, "cmim", CUNIT, x, y)
+        pcell(top, "cmim", DEVICE["cunit"][1], x, y)
         net = pattern[row][column]
         tab = snap(x + unit / 2 + offset)
         island = channel - toward * 1.9
@@ -768,7 +766,7 @@ for net, x in (("capa", array_x - 2.0), ("capb", array_x + span + 2.0)):
     label(top, "m4", x, cell_top - 0.2, net)
 
 # filter resistor beside the array
-rfil, rtrans = pcell(top, "rhigh", RFIL, array_x + span + 4.0, band.height + 2.0)
+rfil, rtrans = pcell(top, "rhigh", DEVICE["rfil"][1], array_x + span + 4.0, band.height + 2.0)
 pins = sorted(shapes_of(rfil, "m1"), key=lambda b: b.bottom)
 for net, pin in zip(("ibn", "ibnf"), pins):
     centre = rtrans * pin.center()
