@@ -174,8 +174,9 @@ class Cluster:
     """the switch node's devices in one row under the tracks, their d
     terminals on a metal1 bar along the bottom so that d crosses no track"""
 
-    def __init__(self, devices, local, bar=1.7, base=2.6):
+    def __init__(self, devices, local, mirror, bar=1.7, base=2.6):
         self.devices = devices
+        self.mirror = mirror
         self.local = local
         self.spans = {}
         self.bar = bar
@@ -197,7 +198,8 @@ class Cluster:
     def group_of(self, device):
         return next(g for g in self.groups if device in g)
 
-    def place(self, band, x):
+    def place(self, band, x, cell):
+        start = x
         previous = None
         self.taps = []
         self.groups = []
@@ -222,7 +224,7 @@ class Cluster:
                     x += 0.4
                 elif previous is not None and d.p and previous.well == d.well:
                     x -= 0.57
-                x = d.build(band.cell, x, self.base, bottom=True)
+                x = d.build(cell, x, self.base, bottom=True)
                 if d.p and previous is not None and previous.p and previous.well == d.well:
                     self.groups[-1].append(d)
                 elif d.p:
@@ -231,7 +233,10 @@ class Cluster:
                         if tap[3] is None:
                             tap[3] = self.groups[-1]
                 previous = d
-        return x
+
+        # as far from the last b gate to the end as from the start to the first a gate
+        first, last = [d for d in self.devices if isinstance(d, Mos) and d.key in self.mirror]
+        return x + max(0.0, snap((first.active.left - start) - (x - last.active.right)))
 
     def wire(self, band):
         cell = band.cell
@@ -358,13 +363,23 @@ class Band:
     def place(self):
         x = 0.0
         self.well = None
-        for nlist, plist in self.segments:
-            xn = self.place_row(nlist, x, self.ybase_n + self.nmax)
+        for segment in self.segments:
+            nlist, plist = segment[:2]
             xp = self.place_row(plist, x, self.ybase_p - self.pmax)
+            start = x
+            if segment[2:] == ("right",):
+                # nmos flush with the pmos end, as in the mirrored group
+                scratch = ly.create_cell("scratch")
+                drops = len(self.drops)
+                length = self.place_row(nlist, x, self.ybase_n + self.nmax, scratch) - x
+                del self.drops[drops:]
+                ly.delete_cell(scratch.cell_index())
+                start = max(x, snap(xp - length))
+            xn = self.place_row(nlist, start, self.ybase_n + self.nmax)
             x = max(xn, xp)
         self.width = x
 
-    def place_row(self, devices, x, ybase):
+    def place_row(self, devices, x, ybase, cell=None):
         previous = None
         for device in devices:
             if isinstance(device, float):
@@ -374,7 +389,7 @@ class Band:
                 x += device.width
             elif isinstance(device, Cluster):
                 self.cluster = device
-                x = device.place(self, x)
+                x = device.place(self, x, cell or self.cell)
             else:
                 if device.p:
                     device.well = device.well or ("dvdd" if device.lv else "avdd")
@@ -385,7 +400,7 @@ class Band:
                         # pmos of one well share their n-well margin
                         x -= 0.57
                     self.well = device.well
-                x = device.build(self.cell, x, ybase)
+                x = device.build(cell or self.cell, x, ybase)
             previous = device if isinstance(device, Mos) else None
         return x
 
@@ -622,7 +637,7 @@ gate_level = 2.6 + max(um(DEVICE[key][1]) / DEVICE[key][3] for key in ("boost", 
 segments = [
     ([Drop("vrst"), device("rsta", ["vrst", "capa"], "rsthv"), 1.0] + rst_n, [3.0] + rst_p),
     (dmp_n, dmp_p),
-    (pha_n, pha_p),
+    (pha_n, pha_p, "right"),
     ([Drop("pd"), Drop("boost"), Cluster([
         device("bsink", ["vss", "gate", "vss", "gate", "vss"], "ibnf"),
         device("boost", ["avdd", "gate", "avdd", "gate", "avdd"], "boost"), "avdd", 1.8,
@@ -640,7 +655,7 @@ segments = [
         device("bypass", ["ibn", "ibnf"], "prehv"),
         device("nref", ["vss", "ibn"], "ibn"),
         device("nm2", ["vss", "vg2"], "ibn"),
-        device("ncn", ["vss", "vcn"], "vcn")], {"gate": gate_level}),
+        device("ncn", ["vss", "vcn"], "vcn")], {"gate": gate_level}, ("a.tn", "b.tn")),
       Drop("vdump"), Drop("ibn"), Drop("ibp")],
      [device("pref", ["avdd", "ibp"], "ibp"),
       device("pcn", ["avdd", "vcn"], "ibp"),
