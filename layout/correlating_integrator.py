@@ -635,7 +635,6 @@ phb_n, phb_p = tg_logic("b.", mirror=True)
 gate_level = 2.6 + max(um(DEVICE[key][1]) / DEVICE[key][3] for key in ("boost", "m1")) + 1.4
 
 segments = [
-    ([Drop("vrst"), device("rsta", ["vrst", "capa"], "rsthv"), 1.0] + rst_n, [3.0] + rst_p),
     (dmp_n, dmp_p),
     (pha_n, pha_p, "right"),
     ([Drop("pd"), Drop("boost"), Cluster([
@@ -663,15 +662,15 @@ segments = [
       device("pm2b", ["vrep", "vg2"], "vg2", "vrep")]),
     (phb_n, phb_p),
     (pre_n, pre_p),
-    ([1.0, device("rstb", ["capb", "vrst"], "rsthv"), 1.0], []),
+    ([1.0, device("rstb", ["capb", "vrst"], "rsthv"), Drop("vrst")], []),
 ]
 
 GROUP_LOCAL = {
-    "in": ["r.in", "p.in"],
-    "inb": ["r.inb", "p.inb", "drain1"],
-    "x": ["r.x", "p.x", "pd"],
-    "xb": ["r.xb", "p.xb", "vdump"],
-    "outb": ["r.outb", "p.outb"],
+    "in": ["p.in"],
+    "inb": ["p.inb", "drain1"],
+    "x": ["p.x", "pd"],
+    "xb": ["p.xb", "vdump"],
+    "outb": ["p.outb"],
 }
 slots = ["vrst", "rsthv", "tail", ("capa", "capb"), "ibn", "ibnf"]
 for name in LOCAL:
@@ -689,6 +688,7 @@ width = band.width
 switch_a, switch_b = [d for d in band.cluster.devices
                       if isinstance(d, Mos) and d.key in ("a.tn", "b.tn")]
 axis = snap((switch_a.active.center().x + switch_b.active.center().x) / 2)
+reset_y = snap(band.height + 1.0)
 
 
 def vias(name, x, y, count=1, pitch=0.0):
@@ -708,18 +708,23 @@ def tower(x, y, low, high):
         vias("v%d" % level, x, y)
 
 
-def riser(net, x, y2):
+risers = []
+
+
+def riser(net, x, y2, avoid=(), jog=True):
     """metal4 from a band track up to y2, moved clear of metal4 stubs"""
     y1 = band.track_y[net]
     start = x
+    stubs = band.upper + risers + [(ux, low + reset_y, high + reset_y) for ux, low, high in avoid]
     while any(abs(ux - x) < 0.6 and low < max(y1, y2) + 0.3 and min(y1, y2) < high + 0.3
-              for ux, low, high in band.upper):
+              for ux, low, high in stubs):
         x = snap(x + 0.8)
     band.extend(net, x)
-    vias("v3", x, y1)
-    box(top, "m3", x - 0.145, y1 - 0.1, x + 0.145, y1 + 0.1)
+    via(top, "v3", x, y1, (True, False))
     vwire(top, "m4", x, y1, y2, 0.3)
-    hwire(top, "m4", start, x, y2, 0.3)
+    if jog:
+        hwire(top, "m4", start, x, y2, 0.3)
+    risers.append((x, min(y1, y2), max(y1, y2)))
     return x
 
 
@@ -774,11 +779,35 @@ for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
 cell_top = row_t + unit + 0.6
 for net, x in (("capa", array_x - 2.0), ("capb", array_x + span + 2.0)):
     x = riser(net, x, cell_top)
+    if net == "capa":
+        capa_riser = x
     inner = array_x + span - 10.0 if net == "capa" else array_x + 10.0
     hwire(top, "m3", x, inner, track[net])
     vias("v3", x, track[net])
     box(top, "m3", x - 0.145, track[net] - 0.1, x + 0.145, track[net] + 0.1)
     label(top, "m4", x, cell_top - 0.2, net)
+
+# reset switch of cap a with its shifter, over the band left of the array
+reset = Band("reset", [([device("rsta", ["vrst", "capa"], "rsthv"), 1.0] + rst_n[1:],
+                        [3.0] + rst_p)],
+             ["vrst", "rsthv", "capa", "r.in", "r.inb", "r.x", "r.xb", "r.outb"])
+assert reset.width < array_x - 4.0
+top.insert(pya.DCellInstArray(reset.cell.cell_index(), pya.DTrans(0, reset_y)))
+for net, x in (("vrst", reset.width / 2), ("rsthv", reset.width / 2 + 1.6)):
+    x = riser(net, snap(x), reset_y + reset.track_y[net], reset.upper, jog=False)
+    reset.extend(net, x)
+    via(top, "v3", x, reset_y + reset.track_y[net], (True, False))
+reset.extend("capa", capa_riser)
+via(top, "v3", capa_riser, reset_y + reset.track_y["capa"], (True, False))
+for net, x in (("dvdd", 0.0), ("avdd", 0.6)):
+    low, high = band.strap[net], reset_y + reset.strap[net]
+    vwire(top, "m4", x, low, high, 0.3)
+    via(top, "v3", x, low, (True, False))
+    via(top, "v3", x, high, (True, False))
+hwire(top, "m1", reset.width, array_x + 1.0, reset_y + reset.rail_n, 0.6)
+tower(array_x + 1.0, reset_y + reset.rail_n, 1, 5)
+box(top, "m5", array_x + 0.7, reset_y + reset.rail_n, array_x + 1.3, row_b)
+reset.extend("r.in", -0.3)
 
 # filter resistor beside the array
 rfil, rtrans = pcell(top, "rhigh", DEVICE["rfil"][1], array_x + span + 4.0, band.height + 2.0)
@@ -790,10 +819,11 @@ for net, pin in zip(("ibn", "ibnf"), pins):
 
 # ports
 PORT = {"sense": "sense", "pd": "pd", "boost": "boost", "a.in": "pha", "b.in": "phb",
-        "d.in": "dmp", "r.in": "rst", "p.in": "pre", "ibn": "ibn", "ibp": "ibp",
+        "d.in": "dmp", "p.in": "pre", "ibn": "ibn", "ibp": "ibp",
         "vrst": "vrst", "vdump": "vdump"}
 for net, x in band.drops + [("sense", band.cluster.port)]:
     label(top, "m2", x, -0.2, PORT[net])
+label(top, "m3", -0.2, reset_y + reset.track_y["r.in"], "rst")
 label(top, "m1", 0.0, band.rail_n, "vss")
 label(top, "m3", 0.0, band.strap["avdd"], "avdd")
 label(top, "m3", 0.0, band.strap["dvdd"], "dvdd")
