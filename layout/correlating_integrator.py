@@ -174,13 +174,14 @@ class Cluster:
     """the switch node's devices in one row under the tracks, their d
     terminals on a metal1 bar along the bottom so that d crosses no track"""
 
-    def __init__(self, devices, local, mirror, bar=1.7, base=2.6):
+    bar = 1.7
+    base = 2.6
+
+    def __init__(self, devices, local, mirror):
         self.devices = devices
         self.mirror = mirror
         self.local = local
         self.spans = {}
-        self.bar = bar
-        self.base = base
 
     def route(self, band, net, x, y):
         if net not in self.local:
@@ -234,7 +235,7 @@ class Cluster:
                             tap[3] = self.groups[-1]
                 previous = d
 
-        # as far from the last b gate to the end as from the start to the first a gate
+        # pad the end so that the b gate is as far from it as the a gate from the start
         first, last = [d for d in self.devices if isinstance(d, Mos) and d.key in self.mirror]
         return x + max(0.0, snap((first.active.left - start) - (x - last.active.right)))
 
@@ -321,15 +322,15 @@ class Band:
             for item in segment[0] + segment[1]:
                 if isinstance(item, Mos):
                     self.devices.append(item)
+        self.ybase_n = 1.5
         nmax = max(d.finger for d in self.devices if not d.p)
         for segment in segments:
             for item in segment[0]:
                 if isinstance(item, Cluster):
                     for d in item.devices:
                         if isinstance(d, Mos):
-                            nmax = max(nmax, d.finger + item.base - 1.5)
+                            nmax = max(nmax, d.finger + item.base - self.ybase_n)
         pmax = max(d.finger for d in self.devices if d.p)
-        self.ybase_n = 1.5
         track0 = self.ybase_n + nmax + 0.18 + 0.32 + 0.08 + 0.2 + 0.6
         for index, slot in enumerate(slots):
             for net in (slot if isinstance(slot, tuple) else (slot,)):
@@ -632,7 +633,7 @@ pha_n, pha_p = tg_logic("a.")
 phb_n, phb_p = tg_logic("b.", mirror=True)
 
 # the booster's output joins its sink and m1 on a metal3 bar over them
-gate_level = 2.6 + max(um(DEVICE[key][1]) / DEVICE[key][3] for key in ("boost", "m1")) + 1.4
+gate_level = Cluster.base + max(um(DEVICE[key][1]) / DEVICE[key][3] for key in ("boost", "m1")) + 1.4
 
 segments = [
     (dmp_n, dmp_p),
