@@ -673,7 +673,7 @@ GROUP_LOCAL = {
     "xb": ["p.xb", "vdump"],
     "outb": ["p.outb"],
 }
-slots = ["vrst", "rsthv", "tail", ("capa", "capb"), "ibn", "ibnf"]
+slots = ["d.en", "d.enb", "vrst", "rsthv", "tail", ("capa", "capb"), "ibn", "ibnf"]
 for name in LOCAL:
     nets = [prefix + name for prefix in ("d.", "a.", "b.")] + GROUP_LOCAL.get(name, [])
     if name == "en":
@@ -681,7 +681,8 @@ for name in LOCAL:
     if name == "enb":
         nets.remove("d.enb")
     slots.append(tuple(nets))
-slots += ["d.en", "d.enb", "vcn", "vg2", "boost", "ibp", "vrep", "prehv"]
+# an empty track keeps the enable lines off the bias lines above them
+slots += [(), "vcn", "vg2", "boost", "ibp", "vrep", "prehv"]
 
 band = Band("band", segments, slots)
 top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
