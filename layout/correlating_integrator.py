@@ -762,7 +762,7 @@ row_b = snap(max(band.height + 1.5, cfil_island + 1.3 + 1.6))
 channel = snap(row_b + unit + 4.1)
 row_t = snap(channel + 4.1)
 pattern = [["capa", "capb", "capb", "capa"], ["capb", "capa", "capa", "capb"]]
-track = {"capa": channel + 0.25, "capb": channel - 0.25}
+track = {"capa": channel + 0.5, "capb": channel - 0.5}
 for y in (row_b, row_t):
     box(top, "m5", array_x - 0.6, y - 0.6, array_x + span + 0.6, y + unit + 0.6)
 for x in (array_x - 0.6, array_x + span):
