@@ -578,40 +578,40 @@ def flip(devices, mirror):
 
 
 def shifter(prefix, out, outb):
-    t = lambda net: prefix + net
+    net_of = lambda name: prefix + name
     n = [
-        Drop(t("in")),
-        Mos(t("inn"), DEVICE["inn"], ["vss", t("inb")], t("in")), 1.0,
-        Mos(t("pdx"), DEVICE["pdx"], ["vss", t("xb"), "vss"], t("in")),
-        Mos(t("pdxb"), DEVICE["pdxb"], ["vss", t("x"), "vss"], t("inb")),
-        Mos(t("outn"), DEVICE["outn"], ["vss", out], t("xb")),
-        Mos(t("outbn"), DEVICE["outbn"], ["vss", outb], t("x")),
+        Drop(net_of("in")),
+        Mos(net_of("inn"), DEVICE["inn"], ["vss", net_of("inb")], net_of("in")), 1.0,
+        Mos(net_of("pdx"), DEVICE["pdx"], ["vss", net_of("xb"), "vss"], net_of("in")),
+        Mos(net_of("pdxb"), DEVICE["pdxb"], ["vss", net_of("x"), "vss"], net_of("inb")),
+        Mos(net_of("outn"), DEVICE["outn"], ["vss", out], net_of("xb")),
+        Mos(net_of("outbn"), DEVICE["outbn"], ["vss", outb], net_of("x")),
     ]
     p = [
         0.4,
-        Mos(t("inp"), DEVICE["inp"], ["dvdd", t("inb")], t("in")),
-        Mos(t("lax"), DEVICE["lax"], ["avdd", t("x")], t("xb")),
-        Mos(t("laxb"), DEVICE["laxb"], ["avdd", t("xb")], t("x")),
-        Mos(t("outp"), DEVICE["outp"], ["avdd", out], t("xb")),
-        Mos(t("outbp"), DEVICE["outbp"], ["avdd", outb], t("x")),
+        Mos(net_of("inp"), DEVICE["inp"], ["dvdd", net_of("inb")], net_of("in")),
+        Mos(net_of("lax"), DEVICE["lax"], ["avdd", net_of("x")], net_of("xb")),
+        Mos(net_of("laxb"), DEVICE["laxb"], ["avdd", net_of("xb")], net_of("x")),
+        Mos(net_of("outp"), DEVICE["outp"], ["avdd", out], net_of("xb")),
+        Mos(net_of("outbp"), DEVICE["outbp"], ["avdd", outb], net_of("x")),
     ]
     return n, p
 
 
 def tg_logic(prefix, mirror=False):
-    t = lambda net: prefix + net
-    n, p = shifter(prefix, t("out"), t("outb"))
+    net_of = lambda name: prefix + name
+    n, p = shifter(prefix, net_of("out"), net_of("outb"))
     n += [
-        Mos(t("inv1n"), DEVICE["invn"], ["vss", t("outn")], t("out")),
-        Mos(t("norna"), DEVICE["norn"], ["vss", t("en")], t("outb")),
-        Mos(t("nornb"), DEVICE["norn"], ["vss", t("en")], t("outn")),
-        Mos(t("inv2n"), DEVICE["invn"], ["vss", t("enb")], t("en")),
+        Mos(net_of("inv1n"), DEVICE["invn"], ["vss", net_of("outn")], net_of("out")),
+        Mos(net_of("norna"), DEVICE["norn"], ["vss", net_of("en")], net_of("outb")),
+        Mos(net_of("nornb"), DEVICE["norn"], ["vss", net_of("en")], net_of("outn")),
+        Mos(net_of("inv2n"), DEVICE["invn"], ["vss", net_of("enb")], net_of("en")),
     ]
     p += [
-        Mos(t("inv1p"), DEVICE["invp"], ["avdd", t("outn")], t("out")),
-        Mos(t("norpa"), DEVICE["norp"], ["avdd", t("mid")], t("outb")),
-        Mos(t("norpb"), DEVICE["norp"], [t("mid"), t("en")], t("outn")),
-        Mos(t("inv2p"), DEVICE["invp"], ["avdd", t("enb")], t("en")),
+        Mos(net_of("inv1p"), DEVICE["invp"], ["avdd", net_of("outn")], net_of("out")),
+        Mos(net_of("norpa"), DEVICE["norp"], ["avdd", net_of("mid")], net_of("outb")),
+        Mos(net_of("norpb"), DEVICE["norp"], [net_of("mid"), net_of("en")], net_of("outn")),
+        Mos(net_of("inv2p"), DEVICE["invp"], ["avdd", net_of("enb")], net_of("en")),
     ]
     return flip(n, mirror), flip(p, mirror)
 
