@@ -744,12 +744,18 @@ unit = um(DEVICE["cunit"][1]["w"])
 side = um(DEVICE["cfil"][1]["w"])
 cfil_x = snap(width - 0.6 - side)
 cfil_y = 0.3
-pcell(top, "cmim", DEVICE["cfil"][1], cfil_x, cfil_y)
+cfil, cfil_trans = pcell(top, "cmim", DEVICE["cfil"][1], cfil_x, cfil_y)
 cfil_top = cfil_y + side
-cfil_tab = snap(cfil_x + side - 4.0)
-cfil_island = snap(cfil_top + 0.6 + 0.5 + 1.3)
-plate_tab(cfil_tab, cfil_top - 0.31, cfil_island)
-riser("ibnf", cfil_tab, cfil_island)
+cfil_plate = max((cfil_trans * b).top for b in shapes_of(cfil, "tm1"))
+# its top plate leaves sideways, so that the array can sit just above it
+island_x = snap(cfil_x - 0.6 - 0.6 - 1.3)
+island_y = snap(cfil_y + 4.0)
+box(top, "tm1", island_x - 1.3, island_y - 1.3, cfil_x + 1.0, island_y + 1.3)
+box(top, "m5", island_x - 1.3, island_y - 1.3, island_x + 1.3, island_y + 1.3)
+vias("tv1", island_x, island_y, 2, 0.84)
+vias("v4", island_x, island_y)
+box(top, "m4", island_x - 0.3, island_y - 0.3, island_x + 0.3, island_y + 0.3)
+riser("ibnf", island_x, island_y)
 for x in (cfil_x + 8.0, cfil_x + side - 2.0):
     tower(snap(x), band.rail_n, 1, 5)
 
@@ -758,7 +764,7 @@ for x in (cfil_x + 8.0, cfil_x + side - 2.0):
 gap = 1.5
 span = 4 * unit + 3 * gap
 array_x = snap(axis - span / 2)
-row_b = snap(max(band.height + 1.5, cfil_island + 1.3 + 1.6))
+row_b = snap(max(band.height + 1.5, cfil_top + 1.1, cfil_plate + 1.64 - 0.31 + 0.05))
 channel = snap(row_b + unit + 4.1)
 row_t = snap(channel + 4.1)
 pattern = [["capa", "capb", "capb", "capa"], ["capb", "capa", "capa", "capb"]]
@@ -767,7 +773,7 @@ for y in (row_b, row_t):
     box(top, "m5", array_x - 0.6, y - 0.6, array_x + span + 0.6, y + unit + 0.6)
 for x in (array_x - 0.6, array_x + span):
     box(top, "m5", x, row_b, x + 0.6, row_t + unit)
-box(top, "m5", min(cfil_x, array_x + span), cfil_top, cfil_tab - 2.0, row_b)
+box(top, "m5", min(cfil_x, array_x + span) - 0.6, cfil_top, array_x + span + 0.6, row_b)
 for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
     for column in range(4):
         x = snap(array_x + column * (unit + gap))
