@@ -53,7 +53,6 @@ xboost gate boost avdd avdd sg13_hv_pmos w=20u l=1u ng=4 $ 1.75 uA/um, same as v
 * stays on the unfiltered line: a gate held at ac ground by a filter cap takes
 * the booster loop from 63 to 21 degrees at tt
 xbsink gate ibn vss vss sg13_hv_nmos w=48u l=1u ng=4 $ 35 uA at tt
-cw_gate gate vss 2f $ m1 gate wire
 
 * common gate and cascode
 xm1 drain1 gate pd pd sg13_hv_pmos w=8u l=0.5u ng=2 $ 50 uS at 4 uA, small gate

@@ -3,14 +3,14 @@ import klayout.db as db
 # device table: pcell, w, l, ng (um)
 DEVICES = {
     'xnref': ('nmosHV', 1.0, 1.0, 1),
-    'xpref': ('pmosHV', 2.0, 1.0, 1),
+    'xpref': ('pmosHV', 2.0, 3.0, 1),
     'xncp': ('nmosHV', 1.0, 1.0, 1),
     'xpcp': ('pmosHV', 0.3, 4.0, 1),
-    'xpcm': ('pmosHV', 2.0, 1.0, 1),
+    'xpcm': ('pmosHV', 2.0, 3.0, 1),
     'xncm1': ('nmosHV', 1.0, 1.0, 1),
     'xncm2': ('nmosHV', 1.0, 1.0, 1),
     'xbypass': ('pmosHV', 0.3, 0.5, 1),
-    'xib1': ('pmosHV', 10.0, 1.0, 5),
+    'xib1': ('pmosHV', 10.0, 3.0, 5),
     'xib1c': ('pmosHV', 4.0, 0.5, 1),
     'xmem': ('nmosHV', 2.0, 8.0, 1),
     'xmemc': ('nmosHV', 4.0, 1.0, 1),

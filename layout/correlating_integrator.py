@@ -639,7 +639,7 @@ segments = [
     (dmp_n, dmp_p),
     (pha_n, pha_p, "right"),
     ([Drop("pd"), Drop("boost"), Cluster([
-        device("bsink", ["vss", "gate", "vss", "gate", "vss"], "ibnf"),
+        device("bsink", ["vss", "gate", "vss", "gate", "vss"], "ibn"),
         device("boost", ["avdd", "gate", "avdd", "gate", "avdd"], "boost"), "avdd", 1.8,
         "pd",
         device("m1", ["pd", "drain1", "pd"], "gate", "pd"),
