@@ -13,8 +13,8 @@ xncm1 vcm vcm mid vss sg13_hv_nmos w=1u l=1u $ two diodes, about 1.6 V
 xncm2 mid mid vss vss sg13_hv_nmos w=1u l=1u $ two diodes, about 1.6 V
 
 * ib1 gate line filter, as the sink's in the integrator
-xrfil ibp ibpf vss rhigh w=0.5u l=20u b=26 $ 1.6 meg, 50 khz with xcfil
-xcfil ibpf avdd cap_cmim w=36.5u l=36.5u $ 2 pf
+xrfil ibp ibpf vss rhigh w=0.5u l=20u b=26 $ 1.6 meg, 100 khz with xcfil
+xcfil ibpf avdd cap_cmim w=25.82u l=25.82u $ 1 pf, small enough to settle in the power-up hold
 xbypass ibp prehvb ibpf avdd sg13_hv_pmos w=0.3u l=0.5u $ small, little charge at release
 
 * ib1 into pd

@@ -15,7 +15,11 @@ xinjector avdd dvdd vss pd vpdr leg0 leg1 leg2 leg3 amb ibp_inj test_injector
 
 * wire estimates between blocks
 cw_pd pd vss 30f
-cw_sense sense vss 1f
+cw_sense sense vss 1f $ join between the abutting drawn cells
+
+* pd's n-well under m1 and m2, which the extraction leaves out: 60.8 um2 and
+* 32 um drawn, at an assumed 0.1 ff/um2 and 0.5 ff/um
+cw_pdwell pd vss 22f
 cw_capa capa vss 15f
 cw_capb capb vss 15f
 cw_vpdr vpdr vss 20f

@@ -30,11 +30,11 @@ xpref ibp ibp avdd avdd sg13_hv_pmos w=2u l=1u $ unit finger of every pmos mirro
 
 * sink gate line filter
 * the reference diode's noise, times the mirror ratio, lies in the correlation
-* window's main lobe, so the sink gates sit behind a 50 khz low-pass. The
+* window's main lobe, so the sink gate sits behind a 100 khz low-pass. The
 * resistor is shorted while pre is high, so the line settles in the power-up hold
 xshpre avdd dvdd vss pre prehv prehvb level_shifter
-xrfil ibn ibnf vss rhigh w=0.5u l=20u b=26 $ 1.6 meg, 50 khz with xcfil
-xcfil ibnf vss cap_cmim w=36.5u l=36.5u $ 2 pf
+xrfil ibn ibnf vss rhigh w=0.5u l=20u b=26 $ 1.6 meg, 100 khz with xcfil
+xcfil ibnf vss cap_cmim w=25.82u l=25.82u $ 1 pf, small enough to settle in the power-up hold
 xbypass ibn prehv ibnf vss sg13_hv_nmos w=0.3u l=0.6u $ small, little charge at release
 
 * cascode gate of the sinks

@@ -21,7 +21,7 @@ DEVICES = {
     'xpre': ('nmosHV', 0.3, 1.0, 1),
 }
 RESISTOR = {'w': 0.5, 'l': 20.0, 'b': 26}      # xrfil
-FILTER_CAP = {'w': 36.5, 'l': 36.5}            # xcfil
+FILTER_CAP = {'w': 25.82, 'l': 25.82}            # xcfil
 HOLD_CAP = {'w': 25.82, 'l': 25.82}            # xhold
 
 # level shifters xshpre and xshcmp
@@ -267,10 +267,11 @@ track_top = track_y0 + (len(TRACKS) - 1) * TRACK_PITCH
 Y_PMOS = track_top + 0.2 + pmos_height + 0.56
 AVDD_RAIL = (Y_PMOS + 0.6, Y_PMOS + 1.4)
 
-# cell width from the two capacitors side by side
+# cell width from the two capacitors side by side, or from the device rows,
+# which need 65.5 um
 filter_plate = FILTER_CAP['w'] + 1.2
 hold_plate = HOLD_CAP['w'] + 1.2
-WIDTH = snap(filter_plate + 0.8 + hold_plate)
+WIDTH = snap(max(filter_plate + 0.8 + hold_plate, 65.52))
 
 
 def row_width(group):

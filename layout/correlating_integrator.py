@@ -39,7 +39,7 @@ DEVICE = {
     "rstb": ("nmosHV", "1u", "0.6u", 1),
     # filter and integration capacitors
     "rfil": ("rhigh", {"w": "0.5u", "l": "20u", "b": "26"}),
-    "cfil": ("cmim", {"w": "36.5u", "l": "36.5u"}),
+    "cfil": ("cmim", {"w": "25.82u", "l": "25.82u"}),
     "cunit": ("cmim", {"w": "25.82u", "l": "25.82u"}),
 }
 
