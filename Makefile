@@ -11,7 +11,7 @@ KLAYOUT ?= klayout
 DRAWN := ambient_compensator correlating_integrator
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all rtl gds logic-bench reset-check test sim frame signoff results clean
+.PHONY: all rtl gds pictures logic-bench reset-check test sim frame signoff results clean
 
 all: rtl gds
 
@@ -26,6 +26,12 @@ gds: $(GDS)
 $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+
+# cell pictures for the documents, committed with their generator
+pictures: $(DRAWN:%=doc/%.png)
+
+doc/%.png: $(BUILD)/gds/%.gds layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 $(BUILD)/rtl/sequencer_tb.vvp: $(RTL) tb/sequencer_tb.sv
 	mkdir -p $(dir $@)

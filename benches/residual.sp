@@ -21,16 +21,18 @@ cpd pd 0 1p
 ical_a 0 capa pwl(0 0 1100n 0 1102n 100n 1600n 100n 1602n 0)
 ical_b 0 capb pwl(0 0 1800n 0 1802n 100n 2300n 100n 2302n 0)
 
-* frame controls: reset, compensate, hold, settle, eight beacon periods, dump
-vpre presrc 0 pwl(0 {vddl} 50n {vddl} 52n 0)
-rpre presrc pre 1k
+* frame controls: reset, compensate, hold, settle, eight beacon periods, dump.
+* The operating point is taken in the compensate state, as the previous frame
+* leaves the memory, with pre low, so the gate-line filters start settled and
+* the frame is a steady-state one; power-up is the startup bench's case
+vpre pre 0 0
 * rst is also held through cycle 0 so that the caps have a dc point
 vrst rstsrc 0 pwl(0 {vddl} 1000n {vddl} 1002n 0)
 rrst rstsrc rst 1k
-vdmp dmpsrc 0 pwl(0 {vddl} 1000n {vddl} 1002n 0 2500n 0 2502n {vddl} 3000n {vddl} 3002n 0
+vdmp dmpsrc 0 pwl(0 0 40n 0 42n {vddl} 1000n {vddl} 1002n 0 2500n 0 2502n {vddl} 3000n {vddl} 3002n 0
 + 11000n 0 11002n {vddl})
 rdmp dmpsrc dmp 1k
-vcmp cmpsrc 0 pwl(0 0 1062.5n 0 1064.5n {vddl} 2437.5n {vddl} 2439.5n 0)
+vcmp cmpsrc 0 pwl(0 {vddl} 20n {vddl} 22n 0 1062.5n 0 1064.5n {vddl} 2437.5n {vddl} 2439.5n 0)
 rcmp cmpsrc cmp 1k
 vpha phasrc 0 pwl(0 0 3000n 0 3002n {vddl} 3500n {vddl} 3502n 0 4000n 0 4002n {vddl} 4500n {vddl}
 + 4502n 0 5000n 0 5002n {vddl} 5500n {vddl} 5502n 0 6000n 0 6002n {vddl} 6500n {vddl} 6502n 0 7000n
@@ -44,7 +46,7 @@ vphb phbsrc 0 pwl(0 0 3500n 0 3502n {vddl} 4000n {vddl} 4002n 0 4500n 0 4502n {v
 rphb phbsrc phb 1k
 
 xcomp avdd dvdd 0 pd sense cmp pre vpre ibn1 ibp1 ambient_compensator
-xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst pre ibn2 ibp2 correlating_integrator
+xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst ibn2 ibp2 correlating_integrator
 
 .control
 set num_threads=1

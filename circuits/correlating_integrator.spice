@@ -23,19 +23,10 @@ xtn a en b vss sg13_hv_nmos w=0.3u l=0.6u $ minimum, d stays small
 xtp a enb b avdd sg13_hv_pmos w=0.3u l=0.5u $ minimum, d stays small
 .ends
 
-.subckt correlating_integrator avdd dvdd vss pd boost sense capa capb vrst vdump pha phb dmp rst pre ibn ibp
+.subckt correlating_integrator avdd dvdd vss pd boost sense capa capb vrst vdump pha phb dmp rst ibn ibp
 * bias references
 xnref ibn ibn vss vss sg13_hv_nmos w=1u l=1u $ unit finger of every nmos mirror
 xpref ibp ibp avdd avdd sg13_hv_pmos w=2u l=1u $ unit finger of every pmos mirror
-
-* sink gate line filter
-* the reference diode's noise, times the mirror ratio, lies in the correlation
-* window's main lobe, so the sink gate sits behind a 100 khz low-pass. The
-* resistor is shorted while pre is high, so the line settles in the power-up hold
-xshpre avdd dvdd vss pre prehv prehvb level_shifter
-xrfil ibn ibnf vss rhigh w=0.5u l=20u b=26 $ 1.6 meg, 100 khz with xcfil
-xcfil ibnf vss cap_cmim w=25.82u l=25.82u $ 1 pf, small enough to settle in the power-up hold
-xbypass ibn prehv ibnf vss sg13_hv_nmos w=0.3u l=0.6u $ small, little charge at release
 
 * cascode gate of the sinks
 xpcn vcn ibp avdd avdd sg13_hv_pmos w=2u l=1u $ 1 uA, one unit
@@ -47,19 +38,19 @@ xprep vrep vrep avdd avdd sg13_hv_pmos w=0.57u l=1u $ booster density, tracks pd
 xpm2b vg2 vg2 vrep vrep sg13_hv_pmos w=0.3u l=2u $ keeps m1 0.3 V out of triode
 
 * booster, gate on the boost pin so that a testbench can break the loop there
-xboost gate boost avdd avdd sg13_hv_pmos w=20u l=1u ng=4 $ 1.75 uA/um, same as vpdr
+xboost gate boost avdd avdd sg13_hv_pmos w=26u l=1u ng=4 $ 1.75 uA/um, same as vpdr
 * the wide fingers do not track the 1 um reference over corners (27 to 41 uA),
 * but unit fingers lower the sink's gds and cost the loop 10 degrees. Its gate
 * stays on the unfiltered line: a gate held at ac ground by a filter cap takes
 * the booster loop from 63 to 21 degrees at tt
-xbsink gate ibn vss vss sg13_hv_nmos w=48u l=1u ng=4 $ 35 uA at tt
+xbsink gate ibn vss vss sg13_hv_nmos w=64u l=1u ng=4 $ 46 uA at tt, for 60 degrees with the drawn gate and mirror lines
 
 * common gate and cascode
 xm1 drain1 gate pd pd sg13_hv_pmos w=8u l=0.5u ng=2 $ 50 uS at 4 uA, small gate
 xm2 sense vg2 drain1 pd sg13_hv_pmos w=4u l=0.5u ng=2 $ shared drain keeps d small
 
 * icg
-xcgsink tail ibnf vss vss sg13_hv_nmos w=4.4u l=1u ng=4 $ 4 uA at 0.35 V drain
+xcgsink tail ibn vss vss sg13_hv_nmos w=4.4u l=1u ng=4 $ 4 uA at 0.35 V drain
 xcgcasc sense vcn tail vss sg13_hv_nmos w=1u l=0.6u $ small drain on d
 
 * switches on d

@@ -23,14 +23,13 @@ DEVICE = {
     # bias, filter bypass and input stage
     "nref": ("nmosHV", "1u", "1u", 1),
     "pref": ("pmosHV", "2u", "1u", 1),
-    "bypass": ("nmosHV", "0.3u", "0.6u", 1),
     "pcn": ("pmosHV", "2u", "1u", 1),
     "ncn": ("nmosHV", "0.3u", "6u", 1),
     "nm2": ("nmosHV", "1u", "1u", 1),
     "prep": ("pmosHV", "0.57u", "1u", 1),
     "pm2b": ("pmosHV", "0.3u", "2u", 1),
-    "boost": ("pmosHV", "20u", "1u", 4),
-    "bsink": ("nmosHV", "48u", "1u", 4),
+    "boost": ("pmosHV", "26u", "1u", 4),
+    "bsink": ("nmosHV", "64u", "1u", 4),
     "m1": ("pmosHV", "8u", "0.5u", 2),
     "m2": ("pmosHV", "4u", "0.5u", 2),
     "cgsink": ("nmosHV", "4.4u", "1u", 4),
@@ -38,8 +37,6 @@ DEVICE = {
     "rsta": ("nmosHV", "1u", "0.6u", 1),
     "rstb": ("nmosHV", "1u", "0.6u", 1),
     # filter and integration capacitors
-    "rfil": ("rhigh", {"w": "0.5u", "l": "20u", "b": "26"}),
-    "cfil": ("cmim", {"w": "25.82u", "l": "25.82u"}),
     "cunit": ("cmim", {"w": "25.82u", "l": "25.82u"}),
 }
 
@@ -627,7 +624,6 @@ LOCAL = ["in", "inb", "x", "xb", "out", "outb", "outn", "mid", "en", "enb"]
 top = ly.create_cell("correlating_integrator")
 
 rst_n, rst_p = shifter("r.", "rsthv", "r.outb")
-pre_n, pre_p = shifter("p.", "prehv", "p.outb")
 dmp_n, dmp_p = tg_logic("d.")
 pha_n, pha_p = tg_logic("a.")
 phb_n, phb_p = tg_logic("b.", mirror=True)
@@ -638,7 +634,7 @@ gate_level = Cluster.base + max(um(DEVICE[key][1]) / DEVICE[key][3] for key in (
 segments = [
     (dmp_n, dmp_p),
     (pha_n, pha_p, "right"),
-    ([Drop("pd"), Drop("boost"), Cluster([
+    ([Cluster([
         device("bsink", ["vss", "gate", "vss", "gate", "vss"], "ibn"),
         device("boost", ["avdd", "gate", "avdd", "gate", "avdd"], "boost"), "avdd", 1.8,
         "pd",
@@ -651,29 +647,30 @@ segments = [
         Mos("b.tp", DEVICE["tp"], ["sense", "capb"], "b.enb"),
         Mos("b.tn", DEVICE["tn"], ["sense", "capb"], "b.en"),
         device("cgcasc", ["sense", "tail"], "vcn"),
-        device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "ibnf"),
-        device("bypass", ["ibn", "ibnf"], "prehv"),
+        device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "ibn"),
         device("nref", ["vss", "ibn"], "ibn"),
         device("nm2", ["vss", "vg2"], "ibn"),
         device("ncn", ["vss", "vcn"], "vcn")], {"gate": gate_level}, ("a.tn", "b.tn")),
-      Drop("vdump"), Drop("ibn"), Drop("ibp")],
+      Drop("pd"), Drop("boost"), Drop("ibn"), Drop("ibp"), Drop("vdump")],
      [device("pref", ["avdd", "ibp"], "ibp"),
       device("pcn", ["avdd", "vcn"], "ibp"),
       device("prep", ["avdd", "vrep"], "vrep"),
       device("pm2b", ["vrep", "vg2"], "vg2", "vrep")]),
     (phb_n, phb_p),
-    (pre_n, pre_p),
     ([1.0, device("rstb", ["capb", "vrst"], "rsthv"), Drop("vrst")], []),
 ]
 
 GROUP_LOCAL = {
-    "in": ["p.in"],
-    "inb": ["p.inb", "drain1"],
-    "x": ["p.x", "pd"],
-    "xb": ["p.xb", "vdump"],
-    "outb": ["p.outb"],
+    "in": [],
+    "inb": ["drain1"],
+    "x": ["pd"],
+    "xb": ["vdump"],
+    "outb": [],
 }
-slots = ["d.en", "d.enb", "vrst", "rsthv", "tail", ("capa", "capb"), "ibn", "ibnf"]
+# the filtered icg line sits between quiet lines, away from the caps and the
+# control inputs, because any charge coupled onto it stays for the filter's
+# 1.6 us and moves icg
+slots = ["d.en", "d.enb", "vrst", "rsthv", ("capa", "capb"), "tail", "ibn", "vcn", "boost", "vg2"]
 for name in LOCAL:
     nets = [prefix + name for prefix in ("d.", "a.", "b.")] + GROUP_LOCAL.get(name, [])
     if name == "en":
@@ -682,7 +679,7 @@ for name in LOCAL:
         nets.remove("d.enb")
     slots.append(tuple(nets))
 # an empty track keeps the enable lines off the bias lines above them
-slots += [(), "vcn", "vg2", "boost", "ibp", "vrep", "prehv"]
+slots += [(), "ibp", "vrep"]
 
 band = Band("band", segments, slots)
 top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
@@ -739,32 +736,13 @@ def plate_tab(x, edge, island):
     box(top, "m4", x - 0.3, island - 0.3, x + 0.3, island + 0.3)
 
 
-# filter capacitor over the bias end of the band
-unit = um(DEVICE["cunit"][1]["w"])
-side = um(DEVICE["cfil"][1]["w"])
-cfil_x = snap(width - 0.6 - side)
-cfil_y = 0.3
-cfil, cfil_trans = pcell(top, "cmim", DEVICE["cfil"][1], cfil_x, cfil_y)
-cfil_top = cfil_y + side
-cfil_plate = max((cfil_trans * b).top for b in shapes_of(cfil, "tm1"))
-# its top plate leaves sideways, so that the array can sit just above it
-island_x = snap(cfil_x - 0.6 - 0.6 - 1.3)
-island_y = snap(cfil_y + 4.0)
-box(top, "tm1", island_x - 1.3, island_y - 1.3, cfil_x + 1.0, island_y + 1.3)
-box(top, "m5", island_x - 1.3, island_y - 1.3, island_x + 1.3, island_y + 1.3)
-vias("tv1", island_x, island_y, 2, 0.84)
-vias("v4", island_x, island_y)
-box(top, "m4", island_x - 0.3, island_y - 0.3, island_x + 0.3, island_y + 0.3)
-riser("ibnf", island_x, island_y)
-for x in (cfil_x + 8.0, cfil_x + side - 2.0):
-    tower(snap(x), band.rail_n, 1, 5)
-
 # integration capacitors, a b b a over b a a b
 # the edge units have no dummy ring, which would add a third to the array's area
+unit = um(DEVICE["cunit"][1]["w"])
 gap = 1.5
 span = 4 * unit + 3 * gap
 array_x = snap(axis - span / 2)
-row_b = snap(max(band.height + 1.5, cfil_top + 1.1, cfil_plate + 1.64 - 0.31 + 0.05))
+row_b = snap(band.height + 1.5)
 channel = snap(row_b + unit + 4.1)
 row_t = snap(channel + 4.1)
 pattern = [["capa", "capb", "capb", "capa"], ["capb", "capa", "capa", "capb"]]
@@ -773,7 +751,6 @@ for y in (row_b, row_t):
     box(top, "m5", array_x - 0.6, y - 0.6, array_x + span + 0.6, y + unit + 0.6)
 for x in (array_x - 0.6, array_x + span):
     box(top, "m5", x, row_b, x + 0.6, row_t + unit)
-box(top, "m5", min(cfil_x, array_x + span) - 0.6, cfil_top, array_x + span + 0.6, row_b)
 for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
     for column in range(4):
         x = snap(array_x + column * (unit + gap))
@@ -784,6 +761,10 @@ for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
         plate_tab(tab, y + (0.31 if toward < 0 else unit - 0.31), island)
         vwire(top, "m4", tab, island, track[net], 0.3)
         vias("v3", tab, track[net])
+# the plates' metal5 frame joins the band's ground rail at both ends of the array
+for x in (array_x + 1.0, array_x + span - 1.0):
+    tower(snap(x), band.rail_n, 1, 5)
+    box(top, "m5", snap(x) - 0.3, band.rail_n, snap(x) + 0.3, row_b)
 cell_top = row_t + unit + 0.6
 for net, x in (("capa", array_x - 2.0), ("capb", array_x + span + 2.0)):
     x = riser(net, x, cell_top)
@@ -817,17 +798,9 @@ tower(array_x + 1.0, reset_y + reset.rail_n, 1, 5)
 box(top, "m5", array_x + 0.7, reset_y + reset.rail_n, array_x + 1.3, row_b)
 reset.extend("r.in", -0.3)
 
-# filter resistor beside the array
-rfil, rtrans = pcell(top, "rhigh", DEVICE["rfil"][1], array_x + span + 4.0, band.height + 2.0)
-pins = sorted(shapes_of(rfil, "m1"), key=lambda b: b.bottom)
-for net, pin in zip(("ibn", "ibnf"), pins):
-    centre = rtrans * pin.center()
-    tower(snap(centre.x), snap(centre.y), 1, 4)
-    riser(net, snap(centre.x), snap(centre.y))
-
 # ports
 PORT = {"sense": "sense", "pd": "pd", "boost": "boost", "a.in": "pha", "b.in": "phb",
-        "d.in": "dmp", "p.in": "pre", "ibn": "ibn", "ibp": "ibp",
+        "d.in": "dmp", "ibn": "ibn", "ibp": "ibp",
         "vrst": "vrst", "vdump": "vdump"}
 for net, x in band.drops + [("sense", band.cluster.port)]:
     label(top, "m2", x, -0.2, PORT[net])
