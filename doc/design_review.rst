@@ -173,7 +173,137 @@ Later cases
        9 fF costs about 0.67% more (8.9 Cd/C), which a schematic gain row
        cannot see.
      - serious
-     - The drawn core gets its own configuration of kind analog, and gain and
-       gain_typical run there with the extracted core in the channel and the
-       other blocks as schematics.
-     - not built yet (drawn core, pending)
+     - Both core cells are drawn and have layout keys in the channel's
+       configuration, so gain and gain_typical run with the extracted core in
+       the channel and the other blocks as schematics. The core's own
+       configuration of kind analog holds drc, lvs, pex, residual and
+       pm_booster.
+     - gain and gain_typical rows in the sign-off run; the core's run
+
+Review of the channel's first sign-off
+--------------------------------------
+
+The schematic channel that met every transistor row was reviewed before the
+core was drawn. Each case was run, not estimated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The dynamic range read 45.8 to 48.2 dB against the stretch row's
+       54 dB. The Ib1 and Icg mirror gate lines and their feeds gave 4.1 mV of
+       the 4.5 mV of output noise at tt.
+     - minor (stretch row)
+     - Three attempts, recorded in the notes: gate-line low-pass filters
+       shorted on pre, the memory at L = 8 um and the Ib1 mirror at
+       L = 3 um. The Icg filter was taken out again once drawn, and the row
+       stays unmet with its best figure.
+     - noise bench at every corner, extracted core
+   * - 17
+     - At ss_cold the noise bench reached its operating point only through
+       ngspice's transient fallback, in a state with 200 nA of dc current
+       into the caps and a 1.93 V output common mode.
+     - serious
+     - The integrating copy holds the hold node through the closed
+       diode-connect switch from d at the sampled voltage, and no device of
+       the bench is taken out of the sum. Every corner now converges by gmin
+       stepping, and the run log prints the dc current and common mode.
+     - noise bench at every corner
+   * - 18
+     - booster_loop and sampling_loop kept fcross and phcross across cases,
+       so a failed measure repeated the previous case's margin.
+     - minor
+     - Both are reset to a zero margin before each case.
+     - booster_loop, sampling_loop
+   * - 19
+     - The residual bench integrated only the first two periods, while the
+       held value droops through the window.
+     - minor
+     - The row takes the worse of the first and last two periods of the
+       eight, from the cap voltages.
+     - residual row at every corner
+   * - 20
+     - CI took 34 min 55 s against its 30-minute aim, before any extraction.
+     - minor
+     - The core's run goes beside the channel's. No row, corner or sample
+       is dropped.
+     - CI wall time in the README
+
+Review of the noise repair and the drawn core
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Benches probed devices inside the drawn cells (@r, @n and @c of the
+       caps, M1 and the memory), which are renumbered in an extracted netlist.
+     - fatal
+     - Benches read ports and labelled nets only. The residual comes from
+       the voltages of capa and capb with the caps calibrated in the same run
+       by a known charge, the booster's operating points are set by its
+       physical states (memory precharged off, d on vdump, light of -1 and
+       5 uA), and the noise bench finds the integration cap from its
+       admittance at 1 GHz. hold is labelled in the layout.
+     - residual, booster_loop, sampling_loop, frontend and noise on the
+       extracted core
+   * - D2
+     - The core's configuration of kind analog fails if it lists a cell
+       with no layout.
+     - fatal
+     - It lists only the two drawn cells. Its decks include the bias block
+       themselves.
+     - the core's sign-off run
+   * - D3
+     - A gate-line filter must settle within the 5 us power-up hold.
+     - serious
+     - Each filter resistor is shorted by a switch on pre. 2 pF caps did not
+       settle (first frame 465 mV against 490 mV), so the caps are 1 pF.
+     - startup, frame and ambient at every corner
+   * - D4
+     - A fault patched into a drawn cell's schematic is no longer simulated.
+     - serious
+     - The hold slip is the layout fault, planted in the layout script and
+       rebuilt by make gds. The circuit fault is a Cf slip in the amplifier,
+       which stays schematic.
+     - the faults check
+   * - D5
+     - CI grows with a second whole run and extraction.
+     - minor
+     - The core's run goes beside the channel's.
+     - CI wall time in the README
+   * - 21
+     - Found on the extracted integrator: the filtered Icg line picked up
+       5.5 fF from the pre and phb lines, and a coupled charge stays for the
+       filter's 1.6 us. The tt frame read 557 mV.
+     - fatal
+     - The Icg filter was taken out of the integrator.
+     - frame, gain and ambient on the extracted core
+   * - 22
+     - Found on the extracted integrator: 2.5 fF from ibn to vdump closed a
+       second path around the booster, 35 degrees at tt.
+     - serious
+     - The ibn and vdump drops were separated, and the booster and its sink
+       were widened (26 and 64 um).
+     - booster_loop at every corner, extracted
+   * - 23
+     - Found on the extracted integrator: the pha enable lines coupled
+       1.3 fF more into pd and boost than the phb lines, a charge of about
+       4 fC at every phase change, which read as 20 mV of output offset at tt.
+     - serious
+     - boost and pd were moved to tracks among the quiet bias lines. About
+       0.2 fF of imbalance remains on pd, ibn and vg2, which reads 8 mV at
+       tt.
+     - frame and gain on the extracted core

@@ -21,12 +21,12 @@ def write_spectra(path, columns):
             out.write(" " + " ".join(f"{value:.10e}" for value in values) + "\n")
 
 
-def stage_columns(density, bench_density):
+def stage_columns(density, second_density):
     devices = {
-        "onoise_n.xnoise.xint.xfront.xcgsink.nsg13_hv_nmos": density,
-        "onoise_n.xnoise.xcomp.xpre.nsg13_hv_nmos": bench_density,
+        "onoise_n.xnoise.xint.xcgsink.nsg13_hv_nmos": density,
+        "onoise_n.xnoise.xcomp.xmem.nsg13_hv_nmos": second_density,
     }
-    total = np.sqrt(density ** 2 + bench_density ** 2)
+    total = np.sqrt(density ** 2 + second_density ** 2)
     columns = {"frequency": FREQUENCY, "inoise_spectrum": total}
     for name, value in devices.items():
         columns[name] = value
@@ -35,8 +35,8 @@ def stage_columns(density, bench_density):
     return columns
 
 
-def write_run(folder, stage_density, bench_density, amplifier_density):
-    write_spectra(folder / "noise_stage.txt", stage_columns(stage_density, bench_density))
+def write_run(folder, stage_density, second_density, amplifier_density):
+    write_spectra(folder / "noise_stage.txt", stage_columns(stage_density, second_density))
     write_spectra(folder / "noise_amplifier.txt", {
         "inoise_spectrum": amplifier_density,
         "onoise_r.xcore.xcfp1.r1": amplifier_density,
@@ -91,9 +91,9 @@ def test_phase_order_does_not_change_the_variance():
 
 
 def test_dynamic_range_from_white_stage_noise(tmp_path, capsys):
-    # stage noise equal to the shot noise, the bench switch 10 times larger and taken out
+    # stage noise equal to the shot noise, split over two devices
     shot = math.sqrt(2 * noise.ELEMENTARY_CHARGE * 5e-6)
-    write_run(tmp_path, np.full(FREQUENCY.shape, shot), np.full(FREQUENCY.shape, 10 * shot),
+    write_run(tmp_path, np.full(FREQUENCY.shape, 0.6 * shot), np.full(FREQUENCY.shape, 0.8 * shot),
               np.full(FREQUENCY.shape, 1e-9))
     code, figures, _ = run_main(tmp_path, capsys)
     assert code == 0

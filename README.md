@@ -36,6 +36,15 @@ gain-of-2 switched-capacitor amplifier delivers at the end of the frame.
 | bollard_null_analog | circuits/channel.spice | the analog top cell |
 | sequencer | rtl/sequencer.sv | 192-cycle frame counter and decode |
 
+ambient_compensator and correlating_integrator are drawn. Each has a klayout.db script in
+layout/ that places the kit's PCells one at a time and draws every wire; `make gds` writes
+build/gds/CELL.gds, and `make pictures` writes the pictures doc/ambient_compensator.png and
+doc/correlating_integrator.png from it. Caps A and B form a common-centroid array of 1 pF units
+(A B B A over B A A B) with the pha and phb gates and their shifters mirrored about its axis.
+The hold capacitor sits beside the diode-connect switch and its dummy, and hold is labelled
+in the layout. Both cells pass the kit's DRC and match their schematics in LVS; every channel
+row runs with their extracted netlists.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -130,15 +139,23 @@ prints the differential output (frame1_vout_mv and vout_mv) and the power:
 
     make frame
 
+Draw the core and check it alone (DRC, LVS, extraction, and the residual and booster rows
+on the extracted cells):
+
+    make gds
+    signoff run signoff/bollard_null_core.toml
+
 Run the tests (the sequencer's self-checking bench and the measurement tests):
 
     make test
 
 `make sim BENCH=residual CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs
 the whole sign-off. CI (.ci/run) installs what it uses, builds from source, runs `make test`
-and then `signoff run signoff/bollard_null.toml`.
+and then `signoff run` on signoff/bollard_null.toml and, beside it, on
+signoff/bollard_null_core.toml.
 
-Tools: ngspice 45 with d_cosim and Icarus Verilog for the sequencer in the transistor runs,
+Tools: KLayout for the layout scripts and the kit's DRC, Magic and Netgen for extraction
+and LVS (run by the sign-off), ngspice 45 with d_cosim and Icarus Verilog for the sequencer in the transistor runs,
 Icarus Verilog for the logic benches, Python 3 with numpy, scipy and pytest for the
 measurements (bollard_null/), and the IHP SG13G2 PDK under $PDK_ROOT.
 
