@@ -58,3 +58,12 @@ reset-check: $(BUILD)/rtl/reset_check.vvp
 
 results:
 	$(PYTHON) -m bollard_null.results
+
+.PHONY: crossings mismatch
+SWEEP_JOBS ?= 5
+
+crossings: rtl
+	$(PYTHON) -m bollard_null.crossings --jobs $(SWEEP_JOBS)
+
+mismatch: rtl
+	$(PYTHON) -m bollard_null.mismatch --jobs $(SWEEP_JOBS) $(if $(SETS),--sets $(SETS))

@@ -1,0 +1,192 @@
+"""Run fixed-seed mismatch samples at the typical corner, and write doc/mismatch.md from
+the runs."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import sweeps
+from .sweeps import SweepError, format_value, markdown_table
+
+CONFIGURATION = "sweeps/mismatch.toml"
+OUT = "build/sweeps/mismatch"
+DOCUMENT = "doc/mismatch.md"
+CORNER = "tt"
+
+# bench, planned samples, and each figure with its sampled row and the locked row it answers
+SETS = {
+    "residual": (100, [("residual_na", "residual_mismatch", "residual")]),
+    "offset": (100, [("offset_0ua_mv", "offset_dark_mismatch", None),
+                     ("offset_2ua_mv", "offset_ambient_mismatch", None)]),
+    "ambient": (30, [("shift_mv", "ambient_shift_mismatch", "ambient_shift_mismatch")]),
+    "test_mode": (30, [("gain_error_pct", "test_gain", "test_gain")]),
+}
+
+
+def run_paths(out, bench):
+    return Path(out) / bench, Path(out) / f"{bench}.json"
+
+
+def run_set(root, configuration, out, bench, samples, jobs):
+    folder, record = run_paths(out, bench)
+    arguments = [configuration, bench, "--corner", CORNER, "--samples", str(samples), "-j", str(jobs)]
+    entry = sweeps.run_signoff(arguments, folder, root, record)
+    print(f"{bench}, {samples} samples: exit {entry['returncode']} after {entry['seconds']:.0f} s",
+          flush=True)
+    return entry
+
+
+def samples_requested(record):
+    words = record["command"].split()
+    if "--samples" not in words:
+        raise SweepError(f"the run record of {record['command']} names no sample count")
+    return int(words[words.index("--samples") + 1])
+
+
+def summarise(configuration, out, bench):
+    """One summary line per figure of a set, or None for each where the set was not run."""
+    planned, figures = SETS[bench]
+    folder, record_path = run_paths(out, bench)
+    record = sweeps.read_record(record_path)
+    if record is None:
+        return None, [None for _ in figures]
+    requested = samples_requested(record)
+    values = sweeps.read_values(folder / "spec" / "values.csv")
+    status = sweeps.read_status(folder / "spec" / "table.md")
+    lines = []
+    for figure, sample_row, locked_row in figures:
+        row = sweeps.row_by_name(configuration, sample_row)
+        numbered = sweeps.sample_values(values, sample_row)
+        samples = [value for _, value in numbered]
+        line = {"figure": f"{bench}.{figure}", "row": row, "locked": locked_row,
+                "unit": row.get("unit", ""), "planned": planned, "requested": requested,
+                "count": len(samples), "status": status.get(row.get("about", sample_row), "absent")}
+        if len(samples) >= 2:
+            line["worst"] = sweeps.worst_value(samples, row)
+            line["worst_sample"] = numbered[samples.index(line["worst"])][0]
+            line["mean"], line["sigma"] = sweeps.statistics(samples)
+            bounded = "min" in row or "max" in row
+            line["met"] = sum(sweeps.meets(value, row) for value in samples) if bounded else None
+        lines.append(line)
+    return record, lines
+
+
+def write_document(configuration, out, benches, path, configuration_path):
+    table, notes, records = [], [], []
+    for bench in benches:
+        planned, figures = SETS[bench]
+        record, lines = summarise(configuration, out, bench)
+        if record is None:
+            notes.append(f"The {bench} set ({planned} samples) was not run.")
+            for figure, sample_row, locked in figures:
+                row = sweeps.row_by_name(configuration, sample_row)
+                limit = sweeps.limit_text(row) if locked else "none"
+                table.append([f"{bench}.{figure}", locked or "none", 0, "", "", "",
+                              row.get("unit", ""), limit, "", "not run"])
+            continue
+        records.append(record)
+        for line in lines:
+            row = line["row"]
+            limit = sweeps.limit_text(row) if line["locked"] else "none"
+            met = "" if line.get("met") is None else f"{line['met']} of {line['count']}"
+            worst = (f"{format_value(line['worst'])} (sample {line['worst_sample']})"
+                     if "worst" in line else "")
+            table.append([line["figure"], line["locked"] or "none", line["count"],
+                          worst, format_value(line.get("mean")),
+                          format_value(line.get("sigma")), line["unit"], limit, met,
+                          line["status"] if line["locked"] else "recorded"])
+            if line["requested"] < planned:
+                notes.append(f"{line['figure']} ran {line['requested']} of its {planned} planned "
+                             "samples.")
+            if line["count"] < line["requested"]:
+                notes.append(f"{line['figure']} has values from {line['count']} of "
+                             f"{line['requested']} samples; the others gave none "
+                             f"(see {run_paths(out, bench)[0]}).")
+            if line.get("met") is not None and line["met"] < line["count"]:
+                notes.append(f"{line['figure']}: {line['count'] - line['met']} of {line['count']} "
+                             f"samples miss the row {line['locked']} ({limit}).")
+        if record["returncode"] != 0:
+            messages = sweeps.signoff_messages(record["stdout"], bench)
+            notes.append(f"signoff exited with {record['returncode']} on the {bench} set"
+                         + (f": {'; '.join(messages)}" if messages else "."))
+
+    commits = sorted({record["commit"] for record in records})
+    minutes = sum(record["seconds"] for record in records) / 60
+    lines = [
+        "# Mismatch samples",
+        "",
+        f"This file is generated by bollard_null/mismatch.py through `make mismatch` from the "
+        f"runs in {out}/, and is not edited by hand.",
+        "",
+        "The channel takes every error untrimmed, so the figures that matching moves are "
+        "sampled at the typical corner beyond the ten samples that CI runs. Each set is one "
+        f"`signoff sim {configuration_path} BENCH --corner {CORNER} --samples N`, on the kit's "
+        "mismatch libraries. Sample k is drawn with seed k, so a set repeats exactly and its "
+        "first ten samples are drawn as in CI. The configuration adds the offset bench and "
+        "sampled copies of the residual and offset figures to the project's own configuration, "
+        "whose locked rows stay as they are.",
+        "",
+        f"Commit: {', '.join(commits) if commits else 'none, since nothing was run'}.",
+        f"Simulation time: {minutes:.0f} min of wall time, with at most five runs at once.",
+        "",
+        "## Results",
+        "",
+        "Worst is the sample nearest to the row's limit, or of largest magnitude where there is "
+        "no row. Sigma is the sample standard deviation. Status is the sign-off's own verdict "
+        "on the sampled row.",
+        "",
+        markdown_table(["Figure", "Row", "Samples", "Worst", "Mean", "Sigma", "Unit", "Limit",
+                        "Met", "Status"], table),
+        "",
+        "The zero-signal offset (bench offset) is one frame with no beacon at 0 ambient and one "
+        "at 2 uA, in a single transient. The specification sets no bound on it, so it is "
+        "recorded and judged against nothing.",
+        "",
+        "## Not run or not met",
+        "",
+    ]
+    lines += [f"- {note}" for note in notes] if notes else [
+        "Every set ran all of its planned samples, and every sample met its row."]
+    lines.append("")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+    return notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--configuration", default=CONFIGURATION)
+    parser.add_argument("--out", default=OUT, help="folder of the runs")
+    parser.add_argument("--document", default=DOCUMENT)
+    parser.add_argument("--jobs", type=int, default=5, help="runs at once, one core each")
+    parser.add_argument("--sets", default=",".join(SETS),
+                        help="benches to sample, in this order, with commas between them")
+    parser.add_argument("--samples", type=int,
+                        help="samples of each set in place of the planned count")
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the document from the runs already made")
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        configuration = sweeps.load_configuration(args.configuration, root)
+        chosen = args.sets.split(",")
+        unknown = [bench for bench in chosen if bench not in SETS]
+        if unknown:
+            raise SweepError(f"no mismatch set named {', '.join(unknown)}")
+        if args.samples is not None and args.samples < 2:
+            raise SweepError("a set needs two or more samples")
+        if not args.report_only:
+            for bench in chosen:
+                samples = args.samples or SETS[bench][0]
+                run_set(root, args.configuration, args.out, bench, samples, args.jobs)
+        notes = write_document(configuration, args.out, list(SETS), args.document,
+                               args.configuration)
+    except SweepError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.document}: {len(notes)} notes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
