@@ -62,8 +62,8 @@ results:
 .PHONY: crossings mismatch
 SWEEP_JOBS ?= 5
 
-crossings: rtl
+crossings: rtl gds
 	$(PYTHON) -m bollard_null.crossings --jobs $(SWEEP_JOBS)
 
-mismatch: rtl
+mismatch: rtl gds
 	$(PYTHON) -m bollard_null.mismatch --jobs $(SWEEP_JOBS) $(if $(SETS),--sets $(SETS))
