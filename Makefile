@@ -66,4 +66,4 @@ crossings: rtl gds
 	$(PYTHON) -m bollard_null.crossings --jobs $(SWEEP_JOBS)
 
 mismatch: rtl gds
-	$(PYTHON) -m bollard_null.mismatch --jobs $(SWEEP_JOBS) $(if $(SETS),--sets $(SETS))
+	$(PYTHON) -m bollard_null.mismatch --jobs $(SWEEP_JOBS) $(if $(SETS),--sets $(SETS)) $(if $(SAMPLES),--samples $(SAMPLES))

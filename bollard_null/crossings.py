@@ -75,14 +75,15 @@ def collect(configuration, out, bench, corner):
     """What one run left: its record, figures, row values and statuses, and messages."""
     folder, record_path, run_folder = run_paths(out, bench, corner)
     record = sweeps.read_record(record_path)
-    result = {"record": record, "figures": {}, "rows": {}, "messages": [], "netlist": None}
+    result = {"record": record, "figures": {}, "rows": {}, "messages": [], "extracted": [],
+              "stopped": False}
     if record is None:
         return result
     result["messages"] = sweeps.signoff_messages(record["stdout"], bench)
-    for line in record["stdout"].splitlines():
-        if line.startswith("Not a sign-off.") and ";" in line:
-            result["netlist"] = line.removeprefix("Not a sign-off.").split(";")[0].strip()
-    if (run_folder / "run.log").is_file():
+    result["stopped"] = any(not message.startswith("row ") for message in result["messages"])
+    result["extracted"] = sweeps.extracted_cells(run_folder)
+    # a run that ngspice stopped is void, whatever it printed before
+    if (run_folder / "run.log").is_file() and not result["stopped"]:
         result["figures"] = sweeps.read_run_figures(run_folder)
     rows = applying_rows(configuration, bench)
     if rows:
@@ -136,16 +137,15 @@ def bench_section(configuration, results, bench, corners):
         result = results[(bench, corner)]
         if result["record"] is None:
             continue
-        if not result["figures"]:
-            reason = "; ".join(result["messages"]) or f"signoff exited with {result['record']['returncode']}"
-            failures.append(f"{bench} at {corner} stopped with no figure ({reason}).")
+        if result["stopped"] or not result["figures"]:
+            reason = "; ".join(message for message in result["messages"]
+                               if not message.startswith("row "))
+            reason = reason or f"signoff exited with {result['record']['returncode']}"
+            failures.append(f"{bench} at {corner} stopped, so none of its figures counts ({reason}).")
             continue
         missing = [name for name in names if name not in result["figures"]]
         if missing:
             failures.append(f"{bench} at {corner} printed no {', '.join(missing)}.")
-        for message in result["messages"]:
-            if not message.startswith("row "):
-                failures.append(f"{bench} at {corner}: {message}")
 
     table = []
     for name in names:
@@ -155,12 +155,12 @@ def bench_section(configuration, results, bench, corners):
             result = results[(bench, corner)]
             if result["record"] is None:
                 cells.append("not run")
+            elif result["stopped"] or not result["figures"]:
+                cells.append("stopped")
             elif name in result["figures"]:
                 cells.append(figure_cell(result["figures"][name]))
-            elif result["figures"]:
-                cells.append("missing")
             else:
-                cells.append("stopped")
+                cells.append("missing")
         table.append(cells)
     if not table:
         table = [["(none)", ""] + ["stopped" if results[(bench, c)]["record"] else "not run"
@@ -198,13 +198,23 @@ def rows_section(configuration, results, pairs, corners):
     return markdown_table(["Row", "Bench", "Limit", "Unit", *corners], table), misses
 
 
+def netlist_sentence(extracted):
+    if not extracted:
+        return "Every cell is simulated from its schematic."
+    parts = [f"{cell} in {', '.join(sorted(benches))}" for cell, benches in sorted(extracted.items())]
+    return ("Cells extracted from their layout: " + "; ".join(parts) + ". Every other cell is "
+            "simulated from its schematic.")
+
+
 def write_document(configuration, out, corners, path, configuration_path):
     pairs = plan(corners)
     results = {(bench, corner): collect(configuration, out, bench, corner) for bench, corner in pairs}
     records = [result["record"] for result in results.values() if result["record"]]
     commits = sorted({record["commit"] for record in records})
-    netlists = sorted({result["netlist"].split(" of ")[0].lower()
-                       for result in results.values() if result["netlist"]})
+    extracted = {}
+    for (bench, _), result in results.items():
+        for cell in result["extracted"]:
+            extracted.setdefault(cell, set()).add(bench)
     seconds = sum(record["seconds"] for record in records)
 
     rows_table, failures = rows_section(configuration, results, pairs, corners)
@@ -234,7 +244,7 @@ def write_document(configuration, out, corners, path, configuration_path):
         "and keeps its cells, benches and spice options.",
         "",
         f"Commit: {', '.join(commits) if commits else 'none, since nothing was run'}.",
-        f"Netlists, as signoff reports them: {', '.join(netlists) if netlists else 'none'}.",
+        netlist_sentence(extracted),
         f"Simulation time: {len(records)} runs of one core each, {seconds / 60:.0f} min in all.",
         "",
         "## Crossings",

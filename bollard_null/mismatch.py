@@ -110,6 +110,9 @@ def write_document(configuration, out, benches, path, configuration_path):
             notes.append(f"signoff exited with {record['returncode']} on the {bench} set"
                          + (f": {'; '.join(messages)}" if messages else "."))
 
+    extracted = sorted({cell for bench in benches
+                        for run in sorted((Path(out) / bench / "spec" / bench).glob("*"))
+                        for cell in sweeps.extracted_cells(run)})
     commits = sorted({record["commit"] for record in records})
     minutes = sum(record["seconds"] for record in records) / 60
     lines = [
@@ -128,6 +131,9 @@ def write_document(configuration, out, benches, path, configuration_path):
         "",
         f"Commit: {', '.join(commits) if commits else 'none, since nothing was run'}.",
         f"Simulation time: {minutes:.0f} min of wall time, with at most five runs at once.",
+        (f"Cells extracted from their layout: {', '.join(extracted)}. Every other cell is "
+         "simulated from its schematic." if extracted else
+         "Every cell is simulated from its schematic."),
         "",
         "## Results",
         "",

@@ -125,6 +125,19 @@ def read_run_figures(run_folder):
     return figures
 
 
+def extracted_cells(run_folder):
+    """Cells that a run simulated from an extracted layout, as its cells.spice names them."""
+    path = Path(run_folder) / "cells.spice"
+    if not path.is_file():
+        return []
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"^\* (\S+), extracted by (\S+)", line)
+        if match:
+            found.append(f"{match.group(1)} ({match.group(2)})")
+    return found
+
+
 def read_values(path):
     """Rows of the sign-off's values.csv: (row, where, value, unit)."""
     path = Path(path)
@@ -187,9 +200,12 @@ def git_commit(root):
     head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True)
     if head.returncode != 0:
         raise SweepError(f"git rev-parse failed: {head.stderr.strip()}")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                            capture_output=True, text=True).stdout
+    changed = [line[3:] for line in status.splitlines() if line.strip()]
+    if not changed:
+        return head.stdout.strip()
+    return f"{head.stdout.strip()} with uncommitted changes to {', '.join(changed)}"
 
 
 def run_signoff(arguments, out, root, record):

@@ -38,7 +38,7 @@ def test_typical_only_rows_are_not_judged(tmp_path):
 def test_failures_are_listed(tmp_path):
     _, text = write(tmp_path)
     failures = text.split("## Failures")[1].split("## Figures")[0]
-    assert "booster_loop at sf_cold_high stopped with no figure" in failures
+    assert "booster_loop at sf_cold_high stopped, so none of its figures counts" in failures
     assert "Too few parameters" in failures
     assert "residual at ss_hot_low printed no hold_end." in failures
     assert "bias was not run at sf_cold_high, ss_hot_low." in failures
@@ -83,3 +83,17 @@ def test_frame_runs_only_at_the_worst_ratio_and_first():
     order = crossings.run_order(pairs)
     assert order[0] == ("frame", "sf_cold_high")
     assert [bench for bench, _ in order[-2:]] == ["bias", "bias"]
+
+
+def test_figures_of_a_stopped_run_do_not_count(tmp_path):
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", runs)
+    record = runs / "ss_hot_low" / "booster_loop.json"
+    entry = json.loads(record.read_text())
+    entry["stdout"] = ("booster_loop ss_hot_low: ngspice: doAnalyses: Timestep too small\n"
+                       + entry["stdout"])
+    record.write_text(json.dumps(entry))
+    code, text = write(tmp_path, runs)
+    assert code == 0
+    assert "| pm_booster_4ua_deg |  | stopped | stopped |" in text
+    assert "booster_loop at ss_hot_low stopped, so none of its figures counts" in text
