@@ -95,5 +95,5 @@ def test_figures_of_a_stopped_run_do_not_count(tmp_path):
     record.write_text(json.dumps(entry))
     code, text = write(tmp_path, runs)
     assert code == 0
-    assert "| pm_booster_4ua_deg |  | stopped | stopped |" in text
+    assert "| (none) |  | stopped | stopped |" in text
     assert "booster_loop at ss_hot_low stopped, so none of its figures counts" in text
