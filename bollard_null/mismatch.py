@@ -43,24 +43,47 @@ def samples_requested(record):
     return int(words[words.index("--samples") + 1])
 
 
+def logged_samples(out, bench, figure):
+    """(sample number, value) of one figure from the run logs of a set that did not finish."""
+    found = []
+    for run in (Path(out) / bench / "spec" / bench).glob(f"{CORNER}_sample_*"):
+        number = run.name.rsplit("_", 1)[1]
+        if not number.isdigit() or not (run / "run.log").is_file():
+            continue
+        values = sweeps.read_run_figures(run).get(figure)
+        if values:
+            found.append((int(number), values[-1]))
+    return sorted(found)
+
+
 def summarise(configuration, out, bench):
-    """One summary line per figure of a set, or None for each where the set was not run."""
+    """The set's run record, or None, and one summary line per figure, or None where the
+    set left nothing."""
     planned, figures = SETS[bench]
     folder, record_path = run_paths(out, bench)
     record = sweeps.read_record(record_path)
-    if record is None:
+    unfinished = record is None
+    if unfinished and not (folder / "spec" / bench).is_dir():
         return None, [None for _ in figures]
-    requested = samples_requested(record)
-    values = sweeps.read_values(folder / "spec" / "values.csv")
-    status = sweeps.read_status(folder / "spec" / "table.md")
+    if not unfinished:
+        requested = samples_requested(record)
+        values = sweeps.read_values(folder / "spec" / "values.csv")
+        status = sweeps.read_status(folder / "spec" / "table.md")
     lines = []
     for figure, sample_row, locked_row in figures:
         row = sweeps.row_by_name(configuration, sample_row)
-        numbered = sweeps.sample_values(values, sample_row)
+        if unfinished:
+            numbered = logged_samples(out, bench, figure)
+            line_status = "unfinished, not judged"
+            started = len([run for run in (folder / "spec" / bench).glob(f"{CORNER}_sample_*")])
+        else:
+            numbered = sweeps.sample_values(values, sample_row)
+            line_status = status.get(row.get("about", sample_row), "absent")
+            started = requested
         samples = [value for _, value in numbered]
         line = {"figure": f"{bench}.{figure}", "row": row, "locked": locked_row,
-                "unit": row.get("unit", ""), "planned": planned, "requested": requested,
-                "count": len(samples), "status": status.get(row.get("about", sample_row), "absent")}
+                "unit": row.get("unit", ""), "planned": planned, "requested": started,
+                "count": len(samples), "status": line_status, "unfinished": unfinished}
         if len(samples) >= 2:
             line["worst"] = sweeps.worst_value(samples, row)
             line["worst_sample"] = numbered[samples.index(line["worst"])][0]
@@ -76,7 +99,7 @@ def write_document(configuration, out, benches, path, configuration_path):
     for bench in benches:
         planned, figures = SETS[bench]
         record, lines = summarise(configuration, out, bench)
-        if record is None:
+        if record is None and lines[0] is None:
             notes.append(f"The {bench} set ({planned} samples) was not run.")
             for figure, sample_row, locked in figures:
                 row = sweeps.row_by_name(configuration, sample_row)
@@ -84,7 +107,13 @@ def write_document(configuration, out, benches, path, configuration_path):
                 table.append([f"{bench}.{figure}", locked or "none", 0, "", "", "",
                               row.get("unit", ""), limit, "", "not run"])
             continue
-        records.append(record)
+        if record is not None:
+            records.append(record)
+        else:
+            notes.append(f"The {bench} set did not finish, so signoff wrote no table for it. "
+                         f"{lines[0]['requested']} of its {planned} samples had started, and the "
+                         f"figures of the {lines[0]['count']} that finished are taken from their "
+                         "run logs and are not judged by signoff.")
         for line in lines:
             row = line["row"]
             limit = sweeps.limit_text(row) if line["locked"] else "none"
@@ -95,17 +124,17 @@ def write_document(configuration, out, benches, path, configuration_path):
                           worst, format_value(line.get("mean")),
                           format_value(line.get("sigma")), line["unit"], limit, met,
                           line["status"] if line["locked"] else "recorded"])
-            if line["requested"] < planned:
+            if not line["unfinished"] and line["requested"] < planned:
                 notes.append(f"{line['figure']} ran {line['requested']} of its {planned} planned "
                              "samples.")
-            if line["count"] < line["requested"]:
+            if line["count"] < line["requested"] and not line["unfinished"]:
                 notes.append(f"{line['figure']} has values from {line['count']} of "
                              f"{line['requested']} samples; the others gave none "
                              f"(see {run_paths(out, bench)[0]}).")
             if line.get("met") is not None and line["met"] < line["count"]:
                 notes.append(f"{line['figure']}: {line['count'] - line['met']} of {line['count']} "
                              f"samples miss the row {line['locked']} ({limit}).")
-        if record["returncode"] != 0:
+        if record is not None and record["returncode"] != 0:
             messages = sweeps.signoff_messages(record["stdout"], bench)
             notes.append(f"signoff exited with {record['returncode']} on the {bench} set"
                          + (f": {'; '.join(messages)}" if messages else "."))

@@ -48,12 +48,29 @@ def test_offsets_keep_their_sign(tmp_path):
     assert table_line(text, "offset.offset_2ua_mv")[3] == "4 (sample 2)"
 
 
-def test_sets_not_run_or_short_are_listed(tmp_path):
+def test_short_sets_are_listed(tmp_path):
     _, text = write(tmp_path)
-    assert table_line(text, "ambient.shift_mv")[9] == "not run"
-    assert "The ambient set (30 samples) was not run." in text
     assert "test_mode.gain_error_pct has values from 2 of 3 samples" in text
     assert "test_mode.gain_error_pct ran 3 of its 30 planned samples." in text
+
+
+def test_unfinished_set_is_read_from_its_logs_and_not_judged(tmp_path):
+    _, text = write(tmp_path)
+    cells = table_line(text, "ambient.shift_mv")
+    assert cells[2] == "2" and cells[3] == "0.5 (sample 2)"
+    assert float(cells[4]) == pytest.approx(0.4)
+    assert cells[8] == "2 of 2" and cells[9] == "unfinished, not judged"
+    assert "3 of its 30 samples had started" in text
+    assert "the 2 that finished are taken from their run logs" in text
+
+
+def test_set_that_left_nothing_is_not_run(tmp_path):
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", runs)
+    shutil.rmtree(runs / "ambient")
+    _, text = write(tmp_path, runs)
+    assert table_line(text, "ambient.shift_mv")[9] == "not run"
+    assert "The ambient set (30 samples) was not run." in text
 
 
 def test_garbled_values_fail(tmp_path):
