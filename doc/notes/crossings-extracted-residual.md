@@ -1,6 +1,6 @@
 # Residual on the extracted core
 
-With the drawn core extracted (commit 530646f), the residual row is missed at every crossing, from 108.6 nA (tt, passives bcs) to 240.4 nA (ff, -20 C, 3.6 V) against at most 100 nA (doc/crossings.md). The same bench at the sign-off corner tt gives 169.3 nA on the extracted core and 8.9 nA with `--schematic`, and at tt with wcs passives 205.0 nA against 9.5 nA. These are single `signoff sim` runs of the residual bench on the same commit.
+With the drawn core extracted (commit 530646f), the residual row is missed at every crossing, from 108.6 nA (tt, passives bcs) to 240.4 nA (ff, -20 C, 3.6 V) against at most 100 nA (Corner crossings, Locked rows). The same bench at the sign-off corner tt gives 169.3 nA on the extracted core and 8.9 nA with `--schematic`, and at tt with wcs passives 205.0 nA against 9.5 nA. These are single `signoff sim` runs of the residual bench on the same commit.
 
 On the extracted core both caps lose charge over the integrate window at tt: capa falls from 0.795 V to 0.688 V and capb from 0.796 V to 0.603 V, while the schematic holds both within 5 mV. Current thus leaves both caps, and more of it leaves cap B.
 
