@@ -80,6 +80,8 @@ def collect(configuration, out, bench, corner):
     if record is None:
         return result
     result["messages"] = sweeps.signoff_messages(record["stdout"], bench)
+    if record["returncode"] is None:
+        result["messages"].append(f"{bench} {corner}: the run did not end")
     result["stopped"] = any(not message.startswith("row ") for message in result["messages"])
     result["extracted"] = sweeps.extracted_cells(run_folder)
     # a run that ngspice stopped is void, whatever it printed before

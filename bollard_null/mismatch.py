@@ -62,7 +62,7 @@ def summarise(configuration, out, bench):
     planned, figures = SETS[bench]
     folder, record_path = run_paths(out, bench)
     record = sweeps.read_record(record_path)
-    unfinished = record is None
+    unfinished = record is None or record["returncode"] is None
     if unfinished and not (folder / "spec" / bench).is_dir():
         return None, [None for _ in figures]
     if not unfinished:
@@ -95,7 +95,7 @@ def summarise(configuration, out, bench):
 
 
 def write_document(configuration, out, benches, path, configuration_path):
-    table, notes, records = [], [], []
+    table, notes, records, unrecorded = [], [], [], []
     for bench in benches:
         planned, figures = SETS[bench]
         record, lines = summarise(configuration, out, bench)
@@ -109,11 +109,23 @@ def write_document(configuration, out, benches, path, configuration_path):
             continue
         if record is not None:
             records.append(record)
-        else:
-            notes.append(f"The {bench} set did not finish, so signoff wrote no table for it. "
-                         f"{lines[0]['requested']} of its {planned} samples had started, and the "
-                         f"figures of the {lines[0]['count']} that finished are taken from their "
-                         "run logs and are not judged by signoff.")
+        if lines[0]["unfinished"]:
+            if record is None:
+                started = min(run.stat().st_mtime for run in
+                              (Path(out) / bench / "spec" / bench).iterdir())
+                try:
+                    unrecorded.append((bench, sweeps.source_commit(Path.cwd(), started)))
+                except SweepError:
+                    unrecorded.append((bench, None))
+            started, finished = lines[0]["requested"], lines[0]["count"]
+            if finished:
+                notes.append(f"The {bench} set did not finish, so signoff wrote no table for it. "
+                             f"{started} of its {planned} samples had started, and the figures "
+                             f"of the {finished} that finished are taken from their run logs and "
+                             "are not judged by signoff.")
+            else:
+                notes.append(f"The {bench} set did not finish, and none of the {started} samples "
+                             f"of its {planned} that had started finished.")
         for line in lines:
             row = line["row"]
             limit = sweeps.limit_text(row) if line["locked"] else "none"
@@ -134,7 +146,7 @@ def write_document(configuration, out, benches, path, configuration_path):
             if line.get("met") is not None and line["met"] < line["count"]:
                 notes.append(f"{line['figure']}: {line['count'] - line['met']} of {line['count']} "
                              f"samples miss the row {line['locked']} ({limit}).")
-        if record is not None and record["returncode"] != 0:
+        if record is not None and record["returncode"] not in (0, None):
             messages = sweeps.signoff_messages(record["stdout"], bench)
             notes.append(f"signoff exited with {record['returncode']} on the {bench} set"
                          + (f": {'; '.join(messages)}" if messages else "."))
@@ -143,7 +155,15 @@ def write_document(configuration, out, benches, path, configuration_path):
                         for run in sorted((Path(out) / bench / "spec" / bench).glob("*"))
                         for cell in sweeps.extracted_cells(run)})
     commits = sorted({record["commit"] for record in records})
-    minutes = sum(record["seconds"] for record in records) / 60
+    commit_lines = [f"Commit: {', '.join(commits)}."] if commits else []
+    for bench, commit in unrecorded:
+        if commit is None:
+            commit_lines.append(f"The {bench} set has no run record, and its commit is not known.")
+        else:
+            commit_lines.append(f"The {bench} set has no run record. Its run folders are newer "
+                                f"than commit {commit}, the last commit before them to change "
+                                "circuits/, benches/, rtl/, signoff/ or sweeps/.")
+    minutes = sum(record["seconds"] for record in records if record["returncode"] is not None) / 60
     lines = [
         "# Mismatch samples",
         "",
@@ -158,8 +178,9 @@ def write_document(configuration, out, benches, path, configuration_path):
         "sampled copies of the residual and offset figures to the project's own configuration, "
         "whose locked rows stay as they are.",
         "",
-        f"Commit: {', '.join(commits) if commits else 'none, since nothing was run'}.",
-        f"Simulation time: {minutes:.0f} min of wall time, with at most five runs at once.",
+        *commit_lines,
+        (f"Simulation time: {minutes:.0f} min of wall time, with at most five runs at once."
+         if minutes else "No set finished, so no simulation time is recorded."),
         (f"Cells extracted from their layout: {', '.join(extracted)}. Every other cell is "
          "simulated from its schematic." if extracted else
          "Every cell is simulated from its schematic."),

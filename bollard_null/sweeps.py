@@ -213,18 +213,28 @@ def run_signoff(arguments, out, root, record):
     out, record = Path(out), Path(record)
     record.parent.mkdir(parents=True, exist_ok=True)
     command = [SIGNOFF, "sim", *arguments, "--out", str(out)]
+
+    # the record is written before the run too, so that a run stopped from outside still
+    # names its commit
+    entry = {"command": " ".join(command), "returncode": None, "seconds": 0.0,
+             "commit": git_commit(root), "stdout": "", "stderr": ""}
+    record.write_text(json.dumps(entry, indent=1))
     start = time.monotonic()
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    entry = {
-        "command": " ".join(command),
-        "returncode": result.returncode,
-        "seconds": round(time.monotonic() - start, 1),
-        "commit": git_commit(root),
-        "stdout": result.stdout,
-        "stderr": result.stderr,
-    }
+    entry.update(returncode=result.returncode, seconds=round(time.monotonic() - start, 1),
+                 stdout=result.stdout, stderr=result.stderr)
     record.write_text(json.dumps(entry, indent=1))
     return entry
+
+
+def source_commit(root, before):
+    """The last commit before a time (seconds since the epoch) to change what a run reads."""
+    result = subprocess.run(["git", "log", "-1", "--format=%H", f"--before=@{int(before)}", "--",
+                             "circuits", "benches", "signoff", "sweeps", "rtl"],
+                            cwd=root, capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise SweepError(f"no commit before the run: {result.stderr.strip()}")
+    return result.stdout.strip()
 
 
 def run_all(jobs, workers):

@@ -62,6 +62,7 @@ def test_unfinished_set_is_read_from_its_logs_and_not_judged(tmp_path):
     assert cells[8] == "2 of 2" and cells[9] == "unfinished, not judged"
     assert "3 of its 30 samples had started" in text
     assert "the 2 that finished are taken from their run logs" in text
+    assert "The ambient set has no run record." in text
 
 
 def test_set_that_left_nothing_is_not_run(tmp_path):
