@@ -95,7 +95,7 @@ def summarise(configuration, out, bench):
 
 
 def write_document(configuration, out, benches, path, configuration_path):
-    table, notes, records, unrecorded = [], [], [], []
+    table, notes, records, unrecorded, ran_on = [], [], [], [], []
     for bench in benches:
         planned, figures = SETS[bench]
         record, lines = summarise(configuration, out, bench)
@@ -109,6 +109,7 @@ def write_document(configuration, out, benches, path, configuration_path):
             continue
         if record is not None:
             records.append(record)
+            ran_on.append((bench, record["commit"]))
         if lines[0]["unfinished"]:
             if record is None:
                 started = min(run.stat().st_mtime for run in
@@ -154,8 +155,7 @@ def write_document(configuration, out, benches, path, configuration_path):
     extracted = sorted({cell for bench in benches
                         for run in sorted((Path(out) / bench / "spec" / bench).glob("*"))
                         for cell in sweeps.extracted_cells(run)})
-    commits = sorted({record["commit"] for record in records})
-    commit_lines = [f"Commit: {', '.join(commits)}."] if commits else []
+    commit_lines = [f"The {bench} set ran on commit {commit}." for bench, commit in ran_on]
     for bench, commit in unrecorded:
         if commit is None:
             commit_lines.append(f"The {bench} set has no run record, and its commit is not known.")
