@@ -60,6 +60,11 @@ foreach light -1e-6 5e-6
   meas ac fcross when loopmag=1 fall=1
   meas ac phcross find loopph when loopmag=1 fall=1
   let pm = 180 + phcross
+
+  * cph can start a turn up, so the margin is brought into -180 to 180
+  if pm > 180
+    let pm = pm - 360
+  end
   let dcgain = loopmag[0]
   echo "light $light A: loop gain at dc $&dcgain, crossover $&fcross Hz, margin $&pm deg"
   if $light < 0

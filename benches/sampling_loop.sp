@@ -56,6 +56,11 @@ foreach amb 0 5e-6
   meas ac fcross when loopmag=1 fall=1
   meas ac phcross find loopph when loopmag=1 fall=1
   let pm = 180 + phcross
+
+  * cph can start a turn up, so the margin is brought into -180 to 180
+  if pm > 180
+    let pm = pm - 360
+  end
   let dcgain = loopmag[0]
   echo "ambient $amb: loop gain at dc $&dcgain, crossover $&fcross Hz, margin $&pm deg"
   if pm < worst

@@ -307,3 +307,12 @@ Review of the noise repair and the drawn core
        0.2 fF of imbalance remains on pd, ibn and vg2, which reads 8 mV at
        tt.
      - frame and gain on the extracted core
+   * - 24
+     - Found in the crossing runs: the loop benches took the margin as
+       180 degrees plus the crossover phase, and cph can start a turn up, so
+       a 15-degree margin printed as 375 degrees and the worst of both
+       operating points hid it.
+     - serious
+     - booster_loop and sampling_loop bring the margin into -180 to 180
+       degrees before taking the worst.
+     - booster_loop and sampling_loop at every corner
