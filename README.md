@@ -163,3 +163,9 @@ measurements (bollard_null/), and the IHP SG13G2 PDK under $PDK_ROOT.
 
 - doc/design_review.rst: the review of the plan, its findings and what covers each.
 - doc/notes/: design failures met on the way, each with its cause and fix.
+- doc/crossings.md: each block's shortest benches at the crossings of the supply, temperature
+  and process ranges, from `make crossings` (generated; runs outside CI).
+- doc/mismatch.md: fixed-seed mismatch samples beyond CI's ten, from `make mismatch`
+  (generated; runs outside CI).
+- doc/ambient_compensator.png, doc/correlating_integrator.png: the drawn cells, from
+  `make pictures`.
