@@ -1,6 +1,8 @@
 residual ambient current into the integration caps at 5 uA ambient
 
-* supplies and the bias block from a 1 uA reference
+* supplies and the bias block from a 1 uA reference; the deck reads the bias
+* block itself, because the core's own configuration lists only the drawn cells
+.include $ROOT/circuits/bias_distribution.spice
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddl}
 iiref avdd iref 1u
