@@ -29,9 +29,12 @@ rcf1 cf1_source cf1 1k
 vcf2 cf2_source 0 pwl(0n 0 125n 0 127n {vddl} 187.5n {vddl} 189.5n 0 375n 0 377n {vddl} 437.5n {vddl} 439.5n 0 625n 0 627n {vddl} 687.5n {vddl} 689.5n 0 875n 0 877n {vddl} 937.5n {vddl} 939.5n 0 1125n 0 1127n {vddl} 1187.5n {vddl} 1189.5n 0 1375n 0 1377n {vddl} 1437.5n {vddl} 1439.5n 0 1625n 0 1627n {vddl} 1687.5n {vddl} 1689.5n 0 1875n 0 1877n {vddl} 1937.5n {vddl} 1939.5n 0 2125n 0 2127n {vddl} 2187.5n {vddl} 2189.5n 0 2375n 0 2377n {vddl} 2437.5n {vddl} 2439.5n 0 2625n 0 2627n {vddl} 2687.5n {vddl} 2689.5n 0 2875n 0 2877n {vddl} 2937.5n {vddl} 2939.5n 0 3500n 0) r=0
 rcf2 cf2_source cf2 1k
 
-* integration caps, 4 pF each, precharged to va and vb until cycle 38
-vva va 0 pwl(0 1.05 3500n 1.05 3502n 0.925 7000n 0.925 7002n 1.3) td={tstart}
-vvb vb 0 pwl(0 1.05 3500n 1.05 3502n 0.8 7000n 0.8 7002n 1.05) td={tstart}
+* integration caps, 4 pF each, precharged to va and vb through 1 kohm until
+* cycle 38
+vva vasrc 0 pwl(0 1.05 3500n 1.05 3502n 0.925 7000n 0.925 7002n 1.3) td={tstart}
+vvb vbsrc 0 pwl(0 1.05 3500n 1.05 3502n 0.8 7000n 0.8 7002n 1.05) td={tstart}
+rva vasrc va 1k
+rvb vbsrc vb 1k
 vpre pre 0 pulse({vdd} 0 {tstart+2437.5n} 2n 2n 1058.5n 3500n)
 vpreb preb 0 pulse(0 {vdd} {tstart+2437.5n} 2n 2n 1058.5n 3500n)
 xpan va pre capa 0 sg13_hv_nmos w=4u l=0.6u

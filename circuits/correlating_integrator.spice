@@ -38,12 +38,12 @@ xprep vrep vrep avdd avdd sg13_hv_pmos w=0.57u l=1u $ booster density, tracks pd
 xpm2b vg2 vg2 vrep vrep sg13_hv_pmos w=0.3u l=2u $ keeps m1 0.3 V out of triode
 
 * booster, gate on the boost pin so that a testbench can break the loop there
-xboost gate boost avdd avdd sg13_hv_pmos w=26u l=1u ng=4 $ 1.75 uA/um, same as vpdr
+xboost gate boost avdd avdd sg13_hv_pmos w=39u l=1u ng=6 $ 1.75 uA/um, same as vpdr
 * the wide fingers do not track the 1 um reference over corners (27 to 41 uA),
 * but unit fingers lower the sink's gds and cost the loop 10 degrees. Its gate
 * stays on the unfiltered line: a gate held at ac ground by a filter cap takes
 * the booster loop from 63 to 21 degrees at tt
-xbsink gate ibn vss vss sg13_hv_nmos w=64u l=1u ng=4 $ 46 uA at tt, for 60 degrees with the drawn gate and mirror lines
+xbsink gate ibn vss vss sg13_hv_nmos w=96u l=1u ng=6 $ 69 uA at tt, for 60 degrees drawn at -20 C and 3.6 V
 
 * common gate and cascode
 xm1 drain1 gate pd pd sg13_hv_pmos w=8u l=0.5u ng=2 $ 50 uS at 4 uA, small gate
