@@ -22,7 +22,9 @@ rcode3 code3 0 1k
 .control
 set num_threads=1
 save v(outp) v(outn) v(valid) v(clk)
-tran 5n 42.35u uic
+* a 4 ns step limit: at 5 ns the ff_hot run with no ambient stops at the
+* compensate edge of its second frame with the widened booster
+tran 4n 42.35u uic
 let vdiff = v(outp) - v(outn)
 wrdata frames.txt vdiff v(valid) v(clk)
 .endc
