@@ -25,7 +25,9 @@ gds: $(GDS)
 
 $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+# no bytecode is written into the kit's PCell library: builds running side by
+# side once lost one of its modules while they did
+	PYTHONDONTWRITEBYTECODE=1 KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
 
 # cell pictures for the documents, committed with their generator
 pictures: $(DRAWN:%=doc/%.png)
