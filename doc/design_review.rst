@@ -316,3 +316,33 @@ Review of the noise repair and the drawn core
      - booster_loop and sampling_loop bring the margin into -180 to 180
        degrees before taking the worst.
      - booster_loop and sampling_loop at every corner
+   * - 25
+     - Found in the crossing runs of the drawn core: 58.2 and 57.9 degrees
+       of booster margin at ff and sf, -20 C, 3.6 V, at 10 uA through M1,
+       where the schematic gives 72 degrees.
+     - serious
+     - The booster and its sink were widened by half at the same current
+       density (39 and 96 um, 69 uA at tt), giving 65.9 degrees or more at
+       every crossing and 70.0 degrees or more at tt, ss_cold and ff_hot.
+     - booster_loop at every crossing and corner, extracted
+   * - 26
+     - Found in the crossing runs: the amplifier bench stopped at both sf
+       crossings with its precharge sources driving the switches with no
+       resistance.
+     - minor
+     - The precharge sources drive through 1 kohm.
+     - amplifier bench at every crossing
+   * - 27
+     - Found in the sign-off after the booster change: the gain run at
+       ff_hot with no ambient stopped on a too-small time step.
+     - serious
+     - The gain bench's step limit is 4 ns.
+     - gain at every corner
+   * - 28
+     - At ss_cold the OTA loop bench's transfer cases converge only through
+       ngspice's transient fallback, and its state is not the dc solution.
+     - serious
+     - None yet. A nodeset of the outputs and cmc mended four of five
+       cases tried and lost a fifth, so it was not kept, and the case is
+       listed as open.
+     - ota_loops at ss_cold, listed open
