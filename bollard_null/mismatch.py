@@ -80,6 +80,11 @@ def summarise(configuration, out, bench):
             numbered = sweeps.sample_values(values, sample_row)
             line_status = status.get(row.get("about", sample_row), "absent")
             started = requested
+            if not numbered and record["returncode"] != 0:
+                # runs that timed out leave the row unjudged, so the finished samples
+                # are read from their own logs
+                numbered = logged_samples(out, bench, figure)
+                line_status = "some runs failed, not judged"
         samples = [value for _, value in numbered]
         line = {"figure": f"{bench}.{figure}", "row": row, "locked": locked_row,
                 "unit": row.get("unit", ""), "planned": planned, "requested": started,
