@@ -73,3 +73,8 @@ crossings: rtl gds
 
 mismatch: rtl gds
 	$(PYTHON) -m bollard_null.mismatch --jobs $(SWEEP_JOBS) $(if $(SETS),--sets $(SETS)) $(if $(SAMPLES),--samples $(SAMPLES))
+
+# the channel's real-number model against one transistor frame, at one corner
+.PHONY: model
+model: rtl gds
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)

@@ -1,0 +1,849 @@
+"""Parameters of the channel's real-number model, fitted from block simulations at one corner,
+and the model bench that compares the model with a transistor frame."""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .frames import frame_outputs, transfer_end_outputs, worst_abs
+from .post import STILL_LIMIT_MV
+from .waveform import MeasurementError, read_wrdata, window_mean
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CLOCK = 62.5e-9
+PERIOD = 1e-6
+HALF = PERIOD / 2
+EDGE = 2e-9
+FULL_SCALE = 1.0
+
+# frontend sub-frames: ambient, beacon and the number of dark and lit periods
+FRONTEND_FRAMES = [
+    {"ambient": 2e-6, "beacon": 500e-9, "dark": 1, "lit": 4},
+    {"ambient": 0.0, "beacon": 500e-9, "dark": 1, "lit": 2},
+    {"ambient": 5e-6, "beacon": 500e-9, "dark": 1, "lit": 2},
+]
+# reset, compensate and settle ahead of the first period of a sub-frame
+FRONTEND_LEAD = 3e-6
+# calibration charge, put on and taken off each cap in the first compensate window
+CALIBRATION_CHARGE = 0.5e-12
+CALIBRATION_TIME = 250e-9
+CALIBRATION_A = 1.1e-6
+CALIBRATION_B = 1.8e-6
+
+
+def pwl(points):
+    """An ngspice pwl() source value from (time, value) points."""
+    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {value}" for time, value in points) + ")"
+
+
+def merged(windows):
+    """Windows sorted, with those that touch or overlap joined."""
+    joined = []
+    for start, stop in sorted(windows):
+        if joined and start <= joined[-1][1] + EDGE:
+            joined[-1] = (joined[-1][0], max(stop, joined[-1][1]))
+        else:
+            joined.append((start, stop))
+    return joined
+
+
+def window_points(windows, high, low=0, edge=EDGE):
+    """Points of a waveform that is high inside each (start, stop) window."""
+    windows = merged(windows)
+    points = [(0.0, high if windows and windows[0][0] <= 0 else low)]
+    for start, stop in windows:
+        if start > 0:
+            points += [(start, low), (start + edge, high)]
+        points += [(stop, high), (stop + edge, low)]
+    return points
+
+
+def control(name, windows):
+    """A control line at dvdd levels with 2 ns edges, through 1 kohm."""
+    return (source_lines(f"v{name}", f"{name}_source", "0", window_points(windows, "{vddl}"))
+            + f"r{name} {name}_source {name} 1k\n")
+
+
+def source_lines(name, positive, negative, points):
+    """A pwl source, its points wrapped over continuation lines."""
+    words = [f"{time * 1e9:.4f}n {value}" for time, value in points]
+    lines = [f"{name} {positive} {negative} pwl("]
+    for index in range(0, len(words), 6):
+        lines.append("+ " + " ".join(words[index:index + 6]))
+    lines[-1] += ")"
+    return "\n".join(lines) + "\n"
+
+
+def frontend_schedule(frames=FRONTEND_FRAMES):
+    """Absolute times of the frontend sub-frames: their starts, windows and read times."""
+    schedule = []
+    start = 0.0
+    for index, frame in enumerate(frames):
+        periods = frame["dark"] + frame["lit"]
+        integrate = start + FRONTEND_LEAD
+        phases = [(integrate + p * PERIOD, integrate + p * PERIOD + HALF) for p in range(periods)]
+        stop = integrate + periods * PERIOD
+        schedule.append({
+            **frame,
+            "start": start,
+            "integrate": integrate,
+            "stop": stop,
+            "phase_a": phases,
+            "phase_b": [(a + HALF, a + PERIOD) for a, _ in phases],
+            "lit_windows": phases[frame["dark"]:],
+            "first": index == 0,
+            # each cap is read while the other one takes the current
+            "read_a": [a + 0.75 * PERIOD for a, _ in phases],
+            "read_b": [a + 1.25 * PERIOD for a, _ in phases],
+            "read_start": integrate - 10e-9,
+        })
+        start = stop + HALF
+    return schedule, start
+
+
+def frontend_deck(header, netlist, frames=FRONTEND_FRAMES):
+    """Compensator and integrator with the bias block, sub-frames at several ambient levels."""
+    schedule, end = frontend_schedule(frames)
+    rst, dmp, cmp, pha, phb = [], [], [], [], []
+    for frame in schedule:
+        t0 = frame["start"]
+        if frame["first"]:
+            # operating point in the compensate state, as the previous frame leaves the memory
+            cmp.append((0.0, 20e-9))
+            rst.append((0.0, 1e-6))
+            dmp.append((40e-9, 1e-6))
+        else:
+            rst.append((t0 + CLOCK, t0 + 1e-6))
+            dmp.append((t0, t0 + 1e-6))
+        cmp.append((t0 + 17 * CLOCK, t0 + 39 * CLOCK))
+        dmp.append((t0 + 40 * CLOCK, frame["integrate"]))
+        dmp.append((frame["stop"], frame["stop"] + HALF))
+        pha += frame["phase_a"]
+        phb += frame["phase_b"]
+
+    ambient = [(0.0, schedule[0]["ambient"])]
+    beacon = [(0.0, 0.0)]
+    for frame in schedule:
+        if frame["start"] > 0:
+            ambient += [(frame["start"], ambient[-1][1]), (frame["start"] + 10e-9, frame["ambient"])]
+        for start, stop in frame["lit_windows"]:
+            beacon += [(start, 0.0), (start + EDGE, frame["beacon"]),
+                       (stop, frame["beacon"]), (stop + EDGE, 0.0)]
+
+    current = CALIBRATION_CHARGE / CALIBRATION_TIME
+    calibration = {}
+    for cap, at in (("a", CALIBRATION_A), ("b", CALIBRATION_B)):
+        calibration[cap] = [(0.0, 0.0),
+                            (at, 0.0), (at + EDGE, current),
+                            (at + CALIBRATION_TIME, current), (at + CALIBRATION_TIME + EDGE, 0.0),
+                            (at + 300e-9, 0.0), (at + 300e-9 + EDGE, -current),
+                            (at + 300e-9 + CALIBRATION_TIME, -current),
+                            (at + 300e-9 + CALIBRATION_TIME + EDGE, 0.0)]
+
+    text = f"""frontend of the channel model: sub-frames at three ambient levels
+.include {header}
+.include {netlist}
+
+* supplies and the bias block from a 1 uA reference
+vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{vddl}}
+iiref avdd iref 1u
+riref avdd iref 1g
+ciref iref 0 1p
+xbias avdd 0 iref ibn1 ibp1 ibn2 ibp2 ibnamp ibpamp ibpinj vrst vdump vpre vocm vpdr bias_distribution
+
+* the amplifier's and injector's bias lines end in their own diodes
+xloadn ibnamp ibnamp 0 0 sg13_hv_nmos w=2u l=2u
+xloadp ibpamp ibpamp avdd avdd sg13_hv_pmos w=1u l=1u
+xloadi ibpinj ibpinj avdd avdd sg13_hv_pmos w=1u l=1u
+
+* photodiode: ambient steps at each sub-frame's reset, beacon in phase a
+vcathode cathode 0 {{vdd}}
+cpd pd 0 1p
+{source_lines("iambient", "cathode", "pd", ambient)}{source_lines("ibeacon", "cathode", "pd", beacon)}
+* calibration: a known charge on and off each cap while it stands alone
+{source_lines("ical_a", "0", "capa", calibration["a"])}{source_lines("ical_b", "0", "capb", calibration["b"])}
+* controls; pre stays low, so the first sub-frame is a steady-state one
+vpre pre 0 0
+{control("rst", rst)}{control("dmp", dmp)}{control("cmp", cmp)}{control("pha", pha)}{control("phb", phb)}
+xcomp avdd dvdd 0 pd sense cmp pre vpre ibn1 ibp1 ambient_compensator
+xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst ibn2 ibp2 correlating_integrator
+
+* wire estimates of the channel
+cw_pd pd 0 30f
+cw_pdwell pd 0 22f
+cw_sense sense 0 1f
+cw_capa capa 0 15f
+cw_capb capb 0 15f
+cw_vrst vrst 0 20f
+cw_vdump vdump 0 20f
+
+.control
+set num_threads=1
+save v(capa) v(capb) v(sense) v(vrst) v(vdump) v(pd)
+tran 0.5n {end * 1e9:.4f}n
+wrdata frontend.txt v(capa) v(capb) v(sense) v(vrst) v(vdump) v(pd)
+.endc
+.end
+"""
+    return text, schedule
+
+
+# amplifier bench frames: charges on caps a and b as voltage steps on 4 pF, in V
+AMPLIFIER_STEPS = [(0.0, 0.0), (0.25, 0.0), (0.5, 0.0), (0.62, 0.0), (0.1, 0.35)]
+AMPLIFIER_START = 5e-6
+# a bench frame is cycles 136 to 191 of the channel frame
+BENCH_CYCLES = 56
+BENCH_FRAME = BENCH_CYCLES * CLOCK
+PRECHARGE_END = 1.0e-6
+INJECT = (1.2e-6, 2.2e-6)
+NOMINAL_CAPACITOR = 4e-12
+# the integrator's 1 pF unit
+CAPACITOR_UNIT = "cap_cmim w=25.82u l=25.82u"
+
+
+def amplifier_schedule(steps=AMPLIFIER_STEPS):
+    frames = []
+    for index, (step_a, step_b) in enumerate(steps):
+        start = AMPLIFIER_START + index * BENCH_FRAME
+        frames.append({
+            "start": start,
+            "step_a": step_a,
+            "step_b": step_b,
+            "transfer": start + 41 * CLOCK,
+            "end": start + BENCH_FRAME,
+            "read_before": start + INJECT[0] - 50e-9,
+            "read_after": start + INJECT[1] + 100e-9,
+            "read_held": start + 41 * CLOCK - 10e-9,
+        })
+    return frames, AMPLIFIER_START + len(steps) * BENCH_FRAME
+
+
+def amplifier_deck(header, netlist, steps=AMPLIFIER_STEPS):
+    """The amplifier with its bias block, transferring known charges from 4 pF caps."""
+    frames, end = amplifier_schedule(steps)
+    xfr, cf1, cf2, precharge = [], [], [], [(0.0, AMPLIFIER_START)]
+    for cycle in range(int(round(end / CLOCK))):
+        bench_cycle = (cycle - int(round(AMPLIFIER_START / CLOCK))) % BENCH_CYCLES
+        at = cycle * CLOCK
+        if cycle * CLOCK >= AMPLIFIER_START and bench_cycle >= 41:
+            xfr.append((at, at + CLOCK))
+        # refresh one cycle in four, two apart, up to channel cycle 183
+        channel_cycle = bench_cycle + 136 if at >= AMPLIFIER_START else cycle % 4
+        if channel_cycle <= 183 and channel_cycle % 4 == 0:
+            cf1.append((at, at + CLOCK))
+        if channel_cycle <= 183 and channel_cycle % 4 == 2:
+            cf2.append((at, at + CLOCK))
+    injections = {"a": [(0.0, 0.0)], "b": [(0.0, 0.0)], "ref": [(0.0, 0.0)]}
+    for frame in frames:
+        precharge.append((frame["start"], frame["start"] + PRECHARGE_END))
+        for cap, step in (("a", frame["step_a"]), ("b", frame["step_b"]), ("ref", 0.25)):
+            current = NOMINAL_CAPACITOR * step / (INJECT[1] - INJECT[0])
+            t0, t1 = frame["start"] + INJECT[0], frame["start"] + INJECT[1]
+            injections[cap] += [(t0, 0.0), (t0 + EDGE, current), (t1, current), (t1 + EDGE, 0.0)]
+    on = window_points(precharge, "{vdd}")
+    off = window_points(precharge, 0, low="{vdd}")
+    units = "\n".join(f"xc{cap}{unit} cap{cap} 0 {CAPACITOR_UNIT}"
+                      for cap in ("a", "b", "ref") for unit in range(1, 5))
+
+    text = f"""amplifier of the channel model: transfers of known charges
+.include {header}
+.include {netlist}
+
+* supplies ramp from zero and the first bench frame starts when the
+* common mode has settled
+vavdd avdd 0 pwl(0 0 1u {{vdd}})
+vdvdd dvdd 0 pwl(0 0 1u {{vddl}})
+vbench bench 0 pwl(0 0 1u {{vdd}})
+
+* bias from the bias block, its other outputs loaded by diodes
+iiref avdd iref 1u
+riref avdd iref 1g
+ciref iref 0 1p
+xbias avdd 0 iref ibn_cmp ibp_cmp ibn_int ibp_int ibn ibp ibp_inj vrst vdump vpre vocm vpdr
++ bias_distribution
+xloadcn ibn_cmp ibn_cmp 0 0 sg13_hv_nmos w=2u l=2u
+xloadin ibn_int ibn_int 0 0 sg13_hv_nmos w=2u l=2u
+xloadcp ibp_cmp ibp_cmp avdd avdd sg13_hv_pmos w=1u l=1u
+xloadip ibp_int ibp_int avdd avdd sg13_hv_pmos w=1u l=1u
+xloadjp ibp_inj ibp_inj avdd avdd sg13_hv_pmos w=1u l=1u
+
+* controls at dvdd levels through 1 kohm
+{control("xfr", xfr)}{control("cf1", cf1)}{control("cf2", cf2)}
+* caps a and b, 4 pF of the integrator's units, precharged to 0.8 V through
+* bench gates; a third cap with its own gate calibrates the units alone
+vprecharge level 0 0.8
+{source_lines("vpron", "pron", "0", on)}{source_lines("vproff", "proff", "0", off)}xpan level pron capa 0 sg13_hv_nmos w=4u l=0.6u
+xpap level proff capa bench sg13_hv_pmos w=4u l=0.5u
+xpbn level pron capb 0 sg13_hv_nmos w=4u l=0.6u
+xpbp level proff capb bench sg13_hv_pmos w=4u l=0.5u
+xprn level pron capref 0 sg13_hv_nmos w=4u l=0.6u
+xprp level proff capref bench sg13_hv_pmos w=4u l=0.5u
+{units}
+
+* known charges while the caps stand alone
+{source_lines("iqa", "0", "capa", injections["a"])}{source_lines("iqb", "0", "capb", injections["b"])}{source_lines("iqref", "0", "capref", injections["ref"])}
+xamp avdd dvdd 0 capa capb outp outn vocm xfr cf1 cf2 ibn ibp sc_amplifier
+
+* the integrator's side of caps a and b, and the sampler
+cw_capa capa 0 15f
+cw_capb capb 0 15f
+cload_p outp 0 1p
+cload_n outn 0 1p
+
+.control
+set num_threads=1
+save v(capa) v(capb) v(capref) v(outp) v(outn) v(xamp.xcore.inp) v(xamp.xcore.inn)
+tran 1n {end * 1e9:.4f}n
+wrdata amplifier.txt v(capa) v(capb) v(capref) v(outp) v(outn) v(xamp.xcore.inp) v(xamp.xcore.inn)
+.endc
+.end
+"""
+    return text, frames
+
+
+INJECTOR_CODES = [0, 1, 8, 15]
+
+
+def injector_deck(header, netlist):
+    """The injector into a pd node held by a replica of the booster, code by code."""
+    cases = []
+    for code in INJECTOR_CODES:
+        bits = [(code >> bit) & 1 for bit in range(4)]
+        cases.append((f"code{code}", bits, 0))
+    cases.append(("ambient_leg", [0, 0, 0, 0], 1))
+    steps = []
+    for name, bits, amb in cases:
+        for bit, value in enumerate(bits):
+            steps.append(f"alter vleg{bit} dc = {'$vl' if value else 0}")
+        steps.append(f"alter vamb dc = {'$vl' if amb else 0}")
+        steps.append("op")
+        if name == "code0":
+            steps.append("set vl = $&v(dvdd)")
+        steps.append(f"let {name} = i(vpdsense)")
+        steps.append(f'echo "injector_{name} = $&{name}"')
+    control = "\n".join(steps)
+    legs = "".join(f"vleg{bit} leg{bit}_source 0 dc 0\nrleg{bit} leg{bit}_source leg{bit} 1k\n"
+                   for bit in range(4))
+    return f"""injector of the channel model: current into pd at each code
+.include {header}
+.include {netlist}
+
+vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{vddl}}
+iiref avdd iref 1u
+riref avdd iref 1g
+ciref iref 0 1p
+xbias avdd 0 iref ibn_cmp ibp_cmp ibn_int ibp_int ibn_amp ibp_amp ibp_inj vrst vdump vpre vocm vpdr
++ bias_distribution
+xloadcn ibn_cmp ibn_cmp 0 0 sg13_hv_nmos w=2u l=2u
+xloadin ibn_int ibn_int 0 0 sg13_hv_nmos w=2u l=2u
+xloadan ibn_amp ibn_amp 0 0 sg13_hv_nmos w=2u l=2u
+xloadcp ibp_cmp ibp_cmp avdd avdd sg13_hv_pmos w=1u l=1u
+xloadip ibp_int ibp_int avdd avdd sg13_hv_pmos w=1u l=1u
+xloadap ibp_amp ibp_amp avdd avdd sg13_hv_pmos w=1u l=1u
+
+* pd held near its level in the channel by a replica of the booster, with the
+* injector's current read on its way in
+xreplica level level avdd avdd sg13_hv_pmos w=20u l=1u
+ireplica level 0 35u
+vpdsense pd level 0
+cpd pd 0 1p
+
+{legs}vamb amb_source 0 dc 0
+ramb amb_source amb 1k
+xinj avdd dvdd 0 pd vpdr leg0 leg1 leg2 leg3 amb ibp_inj test_injector
+
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def frame_deck(header, netlist, root=ROOT):
+    """The project's frame bench, with the run's models and cells in place of its own."""
+    source = (root / "benches" / "frame.sp").read_text().splitlines()
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MeasurementError("PDK_ROOT is not set")
+    lines = [source[0], f".include {header}", f".include {netlist}"]
+    for line in source[1:]:
+        lines.append(line.replace("$ROOT", str(root)).replace("$PDK_ROOT", pdk))
+    return "\n".join(lines) + "\n"
+
+
+# fitting
+
+
+def lag_step(start, target, lag, elapsed):
+    """Charge and end current of a first-order lag, as the model integrates it."""
+    if lag <= 0:
+        return target * elapsed, target
+    decay = math.exp(-elapsed / lag)
+    return target * elapsed + (start - target) * lag * (1 - decay), target + (start - target) * decay
+
+
+def integrate_frame(frame, gain, lag, switch_node, residual, switch_charge,
+                    capacitor_a, capacitor_b, start_a, start_b, vdump):
+    """Voltages of caps a and b at the frame's read times, by the model's equations.
+
+    d stands on vdump before the first period, the residual has settled, and
+    the beacon is lit from the first edge of each lit period's phase a.
+    """
+    level_a, level_b, node = start_a, start_b, vdump
+    current = gain * residual
+    read_a, read_b = [], []
+    for period, _ in enumerate(frame["phase_a"]):
+        lit = period >= frame["dark"]
+        for phase in ("a", "b"):
+            light = frame["beacon"] if lit and phase == "a" else 0.0
+            charge, current = lag_step(current, gain * (residual + light), lag, HALF)
+            if phase == "a":
+                level_a = (capacitor_a * level_a + switch_node * node) / (capacitor_a + switch_node)
+                level_a += charge / (capacitor_a + switch_node)
+                node = level_a
+                level_a += switch_charge / capacitor_a
+                read_a.append(level_a)
+            else:
+                level_b = (capacitor_b * level_b + switch_node * node) / (capacitor_b + switch_node)
+                level_b += charge / (capacitor_b + switch_node)
+                node = level_b
+                read_b.append(level_b)
+    return np.array(read_a + read_b)
+
+
+def gauss_newton(residuals, start, scales, iterations=30):
+    """Least squares by Gauss-Newton with a numerical Jacobian; start and scales per parameter."""
+    values = np.array(start, dtype=float)
+    scales = np.array(scales, dtype=float)
+    for _ in range(iterations):
+        error = residuals(values)
+        jacobian = np.empty((error.size, values.size))
+        for index in range(values.size):
+            shifted = values.copy()
+            shifted[index] += 1e-3 * scales[index]
+            jacobian[:, index] = (residuals(shifted) - error) / (1e-3 * scales[index])
+        step = np.linalg.lstsq(jacobian * scales, -error, rcond=None)[0] * scales
+        values += step
+        if np.all(np.abs(step) < 1e-6 * scales):
+            break
+    return values, residuals(values)
+
+
+# worst misfit that a fitted frame may leave, rms over its reads
+FIT_LIMIT = 0.3e-3
+
+
+def fit_frontend(time, columns, schedule):
+    """Capacitors, residual, lag, charge gain, switch-node capacitance and switch charge."""
+    capa, capb, _, vrst, vdump, pd = columns
+
+    def at(wave, when):
+        if not time[0] <= when <= time[-1]:
+            raise MeasurementError(f"the frontend run ends before {when:.4g} s")
+        return float(np.interp(when, time, wave))
+
+    capacitors = []
+    for wave, start in ((capa, CALIBRATION_A), (capb, CALIBRATION_B)):
+        before = at(wave, start - 10e-9)
+        charged = at(wave, start + CALIBRATION_TIME + 25e-9)
+        if not charged - before > 1e-3:
+            raise MeasurementError("a calibration charge did not raise its cap")
+        capacitors.append(CALIBRATION_CHARGE / (charged - before))
+    capacitor_a, capacitor_b = capacitors
+
+    fits = []
+    lag = switch_node = None
+    for frame in schedule:
+        start_a, start_b = at(capa, frame["read_start"]), at(capb, frame["read_start"])
+        level = at(vdump, frame["read_start"])
+        measured = np.array([at(capa, t) for t in frame["read_a"]]
+                            + [at(capb, t) for t in frame["read_b"]])
+        dark = (measured[0] - start_a) * capacitor_a + (measured[len(frame["read_a"])] - start_b) * capacitor_b
+        first_guess = dark / PERIOD
+
+        if lag is None:
+            def misfit(values):
+                gain, lag_ns, node_ff, residual_na, charge_fc = values
+                return integrate_frame(frame, gain, max(lag_ns, 0) * 1e-9, max(node_ff, 0) * 1e-15,
+                                       residual_na * 1e-9, charge_fc * 1e-15, capacitor_a,
+                                       capacitor_b, start_a, start_b, level) - measured
+            values, error = gauss_newton(misfit, [1.0, 1.0, 5.0, first_guess * 1e9, 0.0],
+                                         [0.01, 1.0, 1.0, 1.0, 0.1])
+            gain, lag_ns, node_ff, residual_na, charge_fc = values
+            lag, switch_node = max(lag_ns, 0) * 1e-9, max(node_ff, 0) * 1e-15
+        else:
+            def misfit(values):
+                gain, residual_na, charge_fc = values
+                return integrate_frame(frame, gain, lag, switch_node, residual_na * 1e-9,
+                                       charge_fc * 1e-15, capacitor_a, capacitor_b, start_a,
+                                       start_b, level) - measured
+            values, error = gauss_newton(misfit, [1.0, first_guess * 1e9, 0.0], [0.01, 1.0, 0.1])
+            gain, residual_na, charge_fc = values
+        rms = float(np.sqrt(np.mean(error ** 2)))
+        if not math.isfinite(rms) or rms > FIT_LIMIT:
+            raise MeasurementError(
+                f"the frontend sub-frame at {frame['ambient'] * 1e6:g} uA leaves {rms * 1e3:.3g} mV "
+                f"rms after the fit (at most {FIT_LIMIT * 1e3:g} mV)")
+        fits.append({"ambient": frame["ambient"], "gain": gain, "residual": residual_na * 1e-9,
+                     "switch_charge": charge_fc * 1e-15, "rms": rms,
+                     "start_a": start_a, "start_b": start_b, "vdump": level,
+                     "vrst": at(vrst, frame["read_start"]), "pd": at(pd, frame["read_start"])})
+    return {"capacitor_a": capacitor_a, "capacitor_b": capacitor_b, "lag": lag,
+            "switch_node": switch_node, "frames": fits}
+
+
+def quadratic(x, y):
+    """Coefficients (constant, linear, square) of the parabola through three or more points."""
+    if len(x) < 3 or len(set(x)) < 3:
+        raise MeasurementError("a fit against ambient needs three ambient levels")
+    square, linear, constant = np.polyfit(np.asarray(x, float), np.asarray(y, float), 2)
+    return constant, linear, square
+
+
+def fit_amplifier(time, columns, frames, wire=15e-15):
+    """Cf, OTA gain and compression, offset, input common mode and the amplifier's input load."""
+    capa, capb, capref, outp, outn, inp, inn = columns
+
+    def at(wave, when):
+        if not time[0] <= when <= time[-1]:
+            raise MeasurementError(f"the amplifier run ends before {when:.4g} s")
+        return float(np.interp(when, time, wave))
+
+    sizes = {"a": [], "b": [], "ref": []}
+    rows = []
+    for frame in frames:
+        for cap, wave, step in (("a", capa, frame["step_a"]), ("b", capb, frame["step_b"]),
+                                ("ref", capref, 0.25)):
+            if step > 0:
+                rise = at(wave, frame["read_after"]) - at(wave, frame["read_before"])
+                if not rise > 1e-3:
+                    raise MeasurementError(f"cap {cap} did not take its charge")
+                sizes[cap].append(NOMINAL_CAPACITOR * step / rise)
+        window = (frame["end"] - 50e-9, frame["end"])
+        rows.append({
+            "va": at(capa, frame["read_held"]), "vb": at(capb, frame["read_held"]),
+            "vout": window_mean(time, outp - outn, *window),
+            "cm": window_mean(time, (outp + outn) / 2, *window),
+            "vid": window_mean(time, inp - inn, *window),
+            "icm": window_mean(time, (inp + inn) / 2, *window),
+        })
+    if not sizes["a"] or not sizes["b"]:
+        raise MeasurementError("the amplifier run needs a charge on each cap")
+    bench_a, bench_b, units = (float(np.mean(sizes[cap])) for cap in ("a", "b", "ref"))
+
+    va = np.array([row["va"] for row in rows])
+    vb = np.array([row["vb"] for row in rows])
+    vout = np.array([row["vout"] for row in rows])
+    vid = np.array([row["vid"] for row in rows])
+    icm = np.array([row["icm"] for row in rows])
+    if np.ptp(vout) < 0.5:
+        raise MeasurementError(f"the amplifier's outputs span only {np.ptp(vout):.3g} V")
+
+    ota = np.linalg.lstsq(np.column_stack([np.ones_like(vout), vout, vout ** 3]), vid, rcond=None)[0]
+    input_offset, inverse_gain, cubic = ota
+    if not inverse_gain > 0:
+        raise MeasurementError("the OTA's input difference does not follow its output")
+    ota_gain = 1 / inverse_gain
+    compression = max(cubic / inverse_gain, 0.0)
+
+    common = np.linalg.lstsq(np.column_stack([np.ones_like(va), (va + vb) / 2]), icm, rcond=None)[0]
+
+    drive = bench_a * (va - icm) - bench_b * (vb - icm)
+    feedback = 2e-12
+    for _ in range(5):
+        beta = feedback / (feedback + (bench_a + bench_b) / 2)
+        slope, intercept = np.linalg.lstsq(np.column_stack([drive, np.ones_like(drive)]),
+                                           vout + vid / beta, rcond=None)[0]
+        feedback = 1 / slope
+    beta = feedback / (feedback + (bench_a + bench_b) / 2)
+    fitted = drive / feedback + intercept - vid / beta
+    worst = float(np.max(np.abs(fitted - vout)))
+    if worst > FIT_LIMIT:
+        raise MeasurementError(f"the amplifier's transfer misses its fit by {worst * 1e3:.3g} mV")
+    return {
+        "feedback": feedback,
+        "ota_gain": ota_gain,
+        "ota_compression": compression,
+        "amplifier_offset": intercept - input_offset / beta,
+        "input_common_mode_0": common[0],
+        "input_common_mode_1": common[1],
+        "vocm": float(np.mean([row["cm"] for row in rows])),
+        "input_load_a": bench_a - units - wire,
+        "input_load_b": bench_b - units - wire,
+        "bench_a": bench_a,
+        "bench_b": bench_b,
+        "units": units,
+        "misfit": worst,
+    }
+
+
+def read_echoes(path, names):
+    """Values of 'name = number' lines of an ngspice log, each of them required."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if " = " in line:
+            name, _, value = line.partition(" = ")
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                continue
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def fit_injector(values):
+    """DAC unit (least squares over the codes) and the ambient leg, above the code-0 current."""
+    codes = np.array(INJECTOR_CODES, dtype=float)
+    currents = np.array([values[f"injector_code{code}"] for code in INJECTOR_CODES])
+    unit, _ = np.polyfit(codes, currents, 1)
+    if not unit > 0:
+        raise MeasurementError("the injector's current does not rise with the code")
+    return {"injector_unit": float(unit),
+            "injector_ambient": values["injector_ambient_leg"] - values["injector_code0"]}
+
+
+# model bench
+
+AGREEMENT_POINT = (2e-6, 250e-9)
+GRID_AMBIENT = [step * 1e-6 for step in range(6)]
+GRID_SIGNAL = [step * 100e-9 for step in range(6)]
+SOURCES = ["model/channel_parameters.sv", "model/channel_equations.sv",
+           "model/test_injector.sv", "model/photodiode_node.sv", "model/ambient_compensator.sv",
+           "model/input_stage.sv", "model/correlating_integrator.sv", "model/sc_amplifier.sv",
+           "model/channel_model.sv", "rtl/sequencer.sv", "tb/channel_model_bench.sv"]
+DESIGN = {"ib1": 5e-6, "icg": 4e-6}
+
+
+def agreement_mv(model, transistor):
+    """Distance between the model's output and the transistors', in mV."""
+    if not (math.isfinite(model) and math.isfinite(transistor)):
+        raise MeasurementError("an output to compare is not a number")
+    return abs(model - transistor) * 1e3
+
+
+def grid_inl_percent(signal, vout, full_scale=FULL_SCALE):
+    """Largest distance of any grid point from one best-fit line of output against signal."""
+    signal = np.asarray(signal, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if signal.size < 3 or signal.size != vout.size or np.ptp(signal) == 0:
+        raise MeasurementError("the grid needs three or more points over two or more signals")
+    if not np.all(np.isfinite(vout)):
+        raise MeasurementError("the grid holds an output that is not a number")
+    fit = np.polyval(np.polyfit(signal, vout, 1), signal)
+    return float(np.max(np.abs(vout - fit)) / full_scale * 100)
+
+
+def model_parameters(frontend, amplifier, injector, vdd):
+    """The model's parameter file contents, from the three fits."""
+    frames = sorted(frontend["frames"], key=lambda frame: frame["ambient"])
+    ambient = [frame["ambient"] for frame in frames]
+    at_point = min(frames, key=lambda frame: abs(frame["ambient"] - AGREEMENT_POINT[0]))
+    parameters = dict(DESIGN)
+    parameters["lag"] = frontend["lag"]
+    for name, key in (("charge_gain", "gain"), ("residual", "residual"),
+                      ("switch_charge", "switch_charge")):
+        for order, value in enumerate(quadratic(ambient, [frame[key] for frame in frames])):
+            parameters[f"{name}_{order}"] = value
+    parameters["capacitor_a"] = frontend["capacitor_a"] + amplifier["input_load_a"]
+    parameters["capacitor_b"] = frontend["capacitor_b"] + amplifier["input_load_b"]
+    parameters["switch_node"] = frontend["switch_node"]
+    parameters["reset_level_a"] = at_point["start_a"]
+    parameters["reset_level_b"] = at_point["start_b"]
+    parameters["vdump"] = at_point["vdump"]
+    parameters["avdd"] = vdd
+    for name in ("feedback", "ota_gain", "ota_compression", "input_common_mode_0",
+                 "input_common_mode_1", "amplifier_offset", "vocm"):
+        parameters[name] = amplifier[name]
+    parameters.update(injector)
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"parameter {name} is not a number")
+    return parameters
+
+
+def write_parameters(path, parameters):
+    with open(path, "w") as handle:
+        handle.write("# generated by bollard_null.model from block simulations at one corner\n")
+        for name, value in parameters.items():
+            handle.write(f"{name} {value:.12e}\n")
+
+
+def run_logged(command, folder, log, env=None):
+    """Run a command in a folder with its output in a log; a failure raises.
+
+    Returns the command's own CPU time in seconds.
+    """
+    with open(folder / log, "w") as handle:
+        process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                   env=env)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise MeasurementError(f"{' '.join(command)} failed in {folder} (see {log})")
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(folder, deck, outputs):
+    """Run a deck in its own folder; an error line or a missing output file fails it."""
+    cpu = run_logged(["ngspice", "-b", deck], folder, "run.log")
+    for line in (folder / "run.log").read_text().splitlines():
+        lowered = line.lower()
+        if "error" in lowered or "aborted" in lowered or "timestep too small" in lowered:
+            raise MeasurementError(f"{folder / 'run.log'}: {line.strip()}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise MeasurementError(f"{folder / deck} wrote no {name}")
+    return cpu
+
+
+def build_model(folder, root=ROOT):
+    """Verilator binary of the model bench, built from source in the run folder."""
+    build = folder / "verilator"
+    if build.exists():
+        shutil.rmtree(build)
+    environment = dict(os.environ, OBJCACHE="")
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1",
+               "--top-module", "channel_model_bench", "-Mdir", str(build),
+               "-o", "channel_model_bench"] + [str(root / source) for source in SOURCES]
+    run_logged(command, folder, "verilator.log", env=environment)
+    return build / "channel_model_bench"
+
+
+def run_model(binary, folder, parameters_path, plan):
+    """Model outputs, one a frame of the plan, and the CPU time of the run."""
+    plan_path = folder / "model_plan.txt"
+    plan_path.write_text("".join(f"{ambient:.6e} {beacon:.6e}\n" for ambient, beacon in plan))
+    cpu = run_logged([str(binary), f"+model_params={parameters_path}", f"+model_plan={plan_path}"],
+                     folder, "model.log")
+    outputs = parse_model_log((folder / "model.log").read_text(), len(plan))
+    return outputs, cpu
+
+
+def parse_model_log(text, frames):
+    """Frame outputs that the model bench printed, exactly `frames` of them in order."""
+    outputs = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["frame"]:
+            if len(words) != 8 or words[2::2] != ["ambient", "beacon", "vout"]:
+                raise MeasurementError(f"model bench: unreadable line '{line}'")
+            if int(words[1]) != len(outputs):
+                raise MeasurementError(f"model bench: frame {words[1]} out of order")
+            value = float(words[7])
+            if not math.isfinite(value):
+                raise MeasurementError(f"model bench: frame {words[1]} output is not a number")
+            outputs.append(value)
+    if len(outputs) != frames:
+        raise MeasurementError(f"model bench: {len(outputs)} frames printed, expected {frames}")
+    return np.array(outputs)
+
+
+def transistor_output(folder, vddl):
+    """The transistor frame's held output, with the frame bench's stillness check."""
+    time, (vdiff, valid, clock) = read_wrdata(folder / "frames.txt", 3)
+    vout = frame_outputs(time, vdiff, valid, clock, 1, 0.5 * vddl)
+    held = transfer_end_outputs(time, vdiff, valid, clock, 1, 0.5 * vddl)
+    still = worst_abs(held - vout) * 1e3
+    if still > STILL_LIMIT_MV:
+        raise MeasurementError(f"the transistor frame moved {still:.3g} mV after valid fell")
+    return float(vout[0])
+
+
+def required(value, name):
+    if value in (None, ""):
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--vddl", default=os.environ.get("SIGNOFF_VDDL"))
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(required(args.dir, "SIGNOFF_DIR")).resolve()
+        header = Path(required(args.header, "SIGNOFF_HEADER")).resolve()
+        netlist = Path(required(args.netlist, "SIGNOFF_NETLIST")).resolve()
+        vdd = float(required(args.vdd, "SIGNOFF_VDD"))
+        vddl = float(required(args.vddl, "SIGNOFF_VDDL"))
+        for path in (header, netlist, ROOT / "build" / "rtl" / "sequencer.vvp"):
+            if not path.is_file():
+                raise MeasurementError(f"{path} is missing (make rtl builds the sequencer)")
+
+        # block decks and the transistor frame
+        frontend_text, schedule = frontend_deck(header, netlist)
+        amplifier_text, amplifier_frames = amplifier_deck(header, netlist)
+        decks = {
+            "frame": (frame_deck(header, netlist), ["frames.txt"]),
+            "frontend": (frontend_text, ["frontend.txt"]),
+            "amplifier": (amplifier_text, ["amplifier.txt"]),
+            "injector": (injector_deck(header, netlist), []),
+        }
+        for name, (text, _) in decks.items():
+            (folder / name).mkdir(parents=True, exist_ok=True)
+            (folder / name / f"{name}.sp").write_text(text)
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            runs = {name: pool.submit(run_ngspice, folder / name, f"{name}.sp", outputs)
+                    for name, (_, outputs) in decks.items()}
+            spice_cpu = {name: run.result() for name, run in runs.items()}
+
+        # fits
+        time, columns = read_wrdata(folder / "frontend" / "frontend.txt", 6)
+        frontend = fit_frontend(time, columns, schedule)
+        time, columns = read_wrdata(folder / "amplifier" / "amplifier.txt", 7)
+        amplifier = fit_amplifier(time, columns, amplifier_frames)
+        injector = fit_injector(read_echoes(
+            folder / "injector" / "run.log",
+            [f"injector_code{code}" for code in INJECTOR_CODES] + ["injector_ambient_leg"]))
+        parameters = model_parameters(frontend, amplifier, injector, vdd)
+        parameters_path = folder / "model_params.txt"
+        write_parameters(parameters_path, parameters)
+        for frame in frontend["frames"]:
+            print(f"frontend at {frame['ambient'] * 1e6:g} uA: charge gain {frame['gain']:.6f}, "
+                  f"residual {frame['residual'] * 1e9:.4g} nA, switch charge "
+                  f"{frame['switch_charge'] * 1e15:.4g} fC, fit {frame['rms'] * 1e6:.3g} uV rms")
+        print(f"amplifier: bench caps {amplifier['bench_a'] * 1e12:.5f} and "
+              f"{amplifier['bench_b'] * 1e12:.5f} pF, units alone {amplifier['units'] * 1e12:.5f} pF, "
+              f"fit {amplifier['misfit'] * 1e6:.3g} uV")
+        for name, value in parameters.items():
+            print(f"parameter {name} {value:.6e}")
+
+        # model against the transistors
+        binary = build_model(folder)
+        plan = [AGREEMENT_POINT] + [(a, s) for a in GRID_AMBIENT for s in GRID_SIGNAL]
+        outputs, model_cpu = run_model(binary, folder, parameters_path, plan)
+        transistor = transistor_output(folder / "frame", vddl)
+        agreement = agreement_mv(outputs[0], transistor)
+        inl = grid_inl_percent([s for _, s in plan[1:]], outputs[1:])
+        print(f"transistor_vout_mv = {transistor * 1e3:.4f}")
+        print(f"model_vout_mv = {outputs[0] * 1e3:.4f}")
+        print(f"model_cpu_ms_per_frame = {model_cpu / len(plan) * 1e3:.4g}")
+        for name, cpu in spice_cpu.items():
+            print(f"{name}_cpu_s = {cpu:.4g}")
+        print(f"agreement_mv = {agreement:.4f}")
+        print(f"grid_inl_pct = {inl:.5f}")
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

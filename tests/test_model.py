@@ -1,0 +1,207 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bollard_null import model
+from bollard_null.waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+IDEAL = {
+    "ib1": 5e-6, "icg": 4e-6, "lag": 0.0,
+    "charge_gain_0": 1.0, "charge_gain_1": 0.0, "charge_gain_2": 0.0,
+    "residual_0": 0.0, "residual_1": 0.0, "residual_2": 0.0,
+    "switch_charge_0": 0.0, "switch_charge_1": 0.0, "switch_charge_2": 0.0,
+    "capacitor_a": 4e-12, "capacitor_b": 4e-12, "switch_node": 0.0,
+    "reset_level_a": 0.8, "reset_level_b": 0.8, "vdump": 0.8, "avdd": 3.3,
+    "feedback": 2e-12, "ota_gain": 1e12, "ota_compression": 0.0,
+    "input_common_mode_0": 1.1, "input_common_mode_1": 0.0, "amplifier_offset": 0.0,
+    "vocm": 1.5, "injector_unit": 31.25e-9, "injector_ambient": 2e-6,
+}
+
+
+def frame(dark=1, lit=2, beacon=500e-9):
+    schedule, _ = model.frontend_schedule([{"ambient": 0.0, "beacon": beacon, "dark": dark, "lit": lit}])
+    return schedule[0]
+
+
+def test_ideal_integrator_collects_the_beacon_on_cap_a():
+    reads = model.integrate_frame(frame(), 1.0, 0.0, 0.0, 0.0, 0.0, 4e-12, 4e-12, 0.8, 0.8, 0.8)
+    read_a, read_b = reads[:3], reads[3:]
+    # 500 nA for 500 ns on 4 pF is 62.5 mV a lit period, and nothing in the dark
+    assert np.allclose(np.diff(np.concatenate(([0.8], read_a))), [0.0, 0.0625, 0.0625], atol=1e-12)
+    assert np.allclose(read_b, 0.8, atol=1e-12)
+
+
+def test_lag_moves_charge_from_a_to_b():
+    reads = model.integrate_frame(frame(dark=0, lit=1), 1.0, 2e-9, 0.0, 0.0, 0.0,
+                                  4e-12, 4e-12, 0.8, 0.8, 0.8)
+    moved = 500e-9 * 2e-9 / 4e-12
+    assert reads[0] == pytest.approx(0.8 + 0.0625 - moved, abs=1e-9)
+    assert reads[1] == pytest.approx(0.8 + moved, abs=1e-9)
+
+
+def synthetic_frontend(gain, lag, switch_node, residual, switch_charge):
+    """Waveforms that hold the model's own answers at every time the fit reads."""
+    schedule, end = model.frontend_schedule()
+    capacitor_a, capacitor_b = 4.1e-12, 4.09e-12
+    points = {0.0: (0.78, 0.78)}
+    step_a = model.CALIBRATION_CHARGE / capacitor_a
+    step_b = model.CALIBRATION_CHARGE / capacitor_b
+    points[model.CALIBRATION_A - 10e-9] = (0.78, 0.78)
+    points[model.CALIBRATION_A + model.CALIBRATION_TIME + 25e-9] = (0.78 + step_a, 0.78)
+    points[model.CALIBRATION_B - 10e-9] = (0.78, 0.78)
+    points[model.CALIBRATION_B + model.CALIBRATION_TIME + 25e-9] = (0.78, 0.78 + step_b)
+    for item in schedule:
+        points[item["read_start"]] = (0.78, 0.781)
+        reads = model.integrate_frame(item, gain, lag, switch_node, residual, switch_charge,
+                                      capacitor_a, capacitor_b, 0.78, 0.781, 0.79)
+        count = len(item["read_a"])
+        for index, when in enumerate(item["read_a"]):
+            points[when] = (reads[index], None)
+        for index, when in enumerate(item["read_b"]):
+            points[when] = (None, reads[count + index])
+    points[end] = (0.78, 0.78)
+    time = np.array(sorted(points))
+    capa = np.array([points[t][0] for t in time], dtype=object)
+    capb = np.array([points[t][1] for t in time], dtype=object)
+    # a cap that is not read at a time keeps its last value there
+    for wave in (capa, capb):
+        for index in range(1, wave.size):
+            if wave[index] is None:
+                wave[index] = wave[index - 1]
+    flat = np.full(time.size, 0.79)
+    return time, [capa.astype(float), capb.astype(float), flat, flat, flat, flat + 1.5], schedule
+
+
+def test_frontend_fit_recovers_known_parameters():
+    time, columns, schedule = synthetic_frontend(1.012, 1.5e-9, 8e-15, 5e-9, 0.6e-15)
+    fit = model.fit_frontend(time, columns, schedule)
+    assert fit["capacitor_a"] == pytest.approx(4.1e-12, rel=1e-6)
+    assert fit["capacitor_b"] == pytest.approx(4.09e-12, rel=1e-6)
+    assert fit["lag"] == pytest.approx(1.5e-9, rel=1e-3)
+    assert fit["switch_node"] == pytest.approx(8e-15, rel=1e-3)
+    for item in fit["frames"]:
+        assert item["gain"] == pytest.approx(1.012, rel=1e-5)
+        assert item["residual"] == pytest.approx(5e-9, rel=1e-3)
+        assert item["switch_charge"] == pytest.approx(0.6e-15, rel=1e-3)
+
+
+def test_frontend_fit_keeps_the_sign_of_the_residual():
+    time, columns, schedule = synthetic_frontend(1.0, 1e-9, 5e-15, -20e-9, -0.3e-15)
+    fit = model.fit_frontend(time, columns, schedule)
+    assert fit["frames"][0]["residual"] == pytest.approx(-20e-9, rel=1e-3)
+    assert fit["frames"][0]["switch_charge"] == pytest.approx(-0.3e-15, rel=1e-3)
+
+
+def test_frontend_fit_fails_on_a_short_run():
+    time, columns, schedule = synthetic_frontend(1.0, 1e-9, 5e-15, 5e-9, 0.0)
+    keep = time < schedule[-1]["read_a"][0]
+    with pytest.raises(MeasurementError, match="ends before"):
+        model.fit_frontend(time[keep], [column[keep] for column in columns], schedule)
+
+
+def test_frontend_fit_fails_where_the_model_cannot_follow():
+    time, columns, schedule = synthetic_frontend(1.0, 1e-9, 5e-15, 5e-9, 0.0)
+    columns[0] = columns[0] + np.where(np.isin(time, schedule[0]["read_a"][2:3]), 5e-3, 0.0)
+    with pytest.raises(MeasurementError, match="rms after the fit"):
+        model.fit_frontend(time, columns, schedule)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("where", [0, -1])
+def test_grid_inl_finds_a_bent_point_anywhere(sign, where):
+    signal = np.repeat(np.arange(6) * 100e-9, 6)
+    vout = signal * 2e6
+    vout[where] += sign * 0.01
+    # one point of 36 off the line by 10 mV: the fit moves by about 1/36 of it
+    assert model.grid_inl_percent(signal, vout) == pytest.approx(1.0, rel=0.1)
+    assert model.grid_inl_percent(signal, signal * 2e6 + 0.3) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_grid_inl_counts_a_gain_that_moves_with_ambient():
+    signal = np.tile(np.arange(6) * 100e-9, 6)
+    gain = np.repeat(2e6 * (1 + np.linspace(-0.01, 0.01, 6)), 6)
+    inl = model.grid_inl_percent(signal, signal * gain)
+    assert inl == pytest.approx(1.0, rel=0.02)
+
+
+def test_agreement_in_both_orders():
+    assert model.agreement_mv(0.503, 0.497) == pytest.approx(6.0)
+    assert model.agreement_mv(0.497, 0.503) == pytest.approx(6.0)
+    with pytest.raises(MeasurementError):
+        model.agreement_mv(float("nan"), 0.5)
+
+
+def test_injector_unit_and_leg():
+    values = {f"injector_code{code}": 1e-12 + code * 31e-9 for code in model.INJECTOR_CODES}
+    values["injector_ambient_leg"] = 1e-12 + 1.99e-6
+    fit = model.fit_injector(values)
+    assert fit["injector_unit"] == pytest.approx(31e-9, rel=1e-9)
+    assert fit["injector_ambient"] == pytest.approx(1.99e-6, rel=1e-9)
+
+
+def test_missing_echo_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("injector_code0 = 1e-12\ninjector_code1 = garbage\n")
+    with pytest.raises(MeasurementError, match="injector_code1"):
+        model.read_echoes(log, ["injector_code0", "injector_code1"])
+
+
+def test_model_log_must_hold_every_frame_in_order():
+    good = "frame 0 ambient 2e-6 beacon 2.5e-7 vout 0.5\nframe 1 ambient 0 beacon 0 vout -0.001\n"
+    assert list(model.parse_model_log(good, 2)) == [0.5, -0.001]
+    with pytest.raises(MeasurementError, match="1 frames"):
+        model.parse_model_log(good.splitlines()[0], 2)
+    with pytest.raises(MeasurementError, match="unreadable"):
+        model.parse_model_log("frame 0 ambient 2e-6 vout 0.5\n", 1)
+    with pytest.raises(MeasurementError, match="out of order"):
+        model.parse_model_log(good.replace("frame 1", "frame 3"), 2)
+
+
+@pytest.fixture(scope="module")
+def model_binary(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    return model.build_model(folder), folder
+
+
+def run_binary(binary, folder, parameters, plan):
+    path = folder / "params.txt"
+    if isinstance(parameters, str):
+        path.write_text(parameters)
+    else:
+        model.write_parameters(path, parameters)
+    plan_path = folder / "plan.txt"
+    plan_path.write_text("".join(f"{a} {b}\n" for a, b in plan))
+    return subprocess.run([str(binary), f"+model_params={path}", f"+model_plan={plan_path}"],
+                          capture_output=True, text=True)
+
+
+def test_ideal_model_gives_two_millivolts_a_nanoampere(model_binary):
+    binary, folder = model_binary
+    result = run_binary(binary, folder, IDEAL, [(2e-6, 250e-9), (5e-6, 0.0), (0.0, 500e-9)])
+    assert result.returncode == 0, result.stdout + result.stderr
+    outputs = model.parse_model_log(result.stdout, 3)
+    assert outputs == pytest.approx([0.5, 0.0, 1.0], abs=1e-9)
+
+
+def test_model_stops_on_a_missing_parameter(model_binary):
+    binary, folder = model_binary
+    parameters = dict(IDEAL)
+    del parameters["feedback"]
+    result = run_binary(binary, folder, parameters, [(0.0, 0.0)])
+    assert result.returncode != 0
+    assert "feedback is missing" in result.stdout + result.stderr
+
+
+def test_model_stops_on_a_garbled_line(model_binary):
+    binary, folder = model_binary
+    text = "".join(f"{name} {value}\n" for name, value in IDEAL.items()).replace(
+        "feedback 2e-12", "feedback 2p")
+    result = run_binary(binary, folder, text, [(0.0, 0.0)])
+    assert result.returncode != 0
+    assert "expected a name and a number" in result.stdout + result.stderr
