@@ -110,7 +110,7 @@ def frontend_schedule(frames=FRONTEND_FRAMES):
 
 
 def frontend_deck(header, netlist, frames=FRONTEND_FRAMES):
-    """Compensator and integrator with the bias block, sub-frames at several ambient levels."""
+    """Compensator, integrator and the injector on pd, with the bias block, at several ambient levels."""
     schedule, end = frontend_schedule(frames)
     rst, dmp, cmp, pha, phb = [], [], [], [], []
     for frame in schedule:
@@ -160,10 +160,14 @@ riref avdd iref 1g
 ciref iref 0 1p
 xbias avdd 0 iref ibn1 ibp1 ibn2 ibp2 ibnamp ibpamp ibpinj vrst vdump vpre vocm vpdr bias_distribution
 
-* the amplifier's and injector's bias lines end in their own diodes
+* the amplifier's bias lines end in their own diodes
 xloadn ibnamp ibnamp 0 0 sg13_hv_nmos w=2u l=2u
 xloadp ibpamp ibpamp avdd avdd sg13_hv_pmos w=1u l=1u
-xloadi ibpinj ibpinj avdd avdd sg13_hv_pmos w=1u l=1u
+
+* the injector loads pd with its legs steered away, as in optical use
+vlegs legs_source 0 0
+rlegs legs_source legs 1k
+xinj avdd dvdd 0 pd vpdr legs legs legs legs legs ibpinj test_injector
 
 * photodiode: ambient steps at each sub-frame's reset, beacon in phase a
 vcathode cathode 0 {{vdd}}
@@ -185,6 +189,7 @@ cw_capa capa 0 15f
 cw_capb capb 0 15f
 cw_vrst vrst 0 20f
 cw_vdump vdump 0 20f
+cw_vpdr vpdr 0 20f
 
 .control
 set num_threads=1
