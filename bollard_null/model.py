@@ -193,9 +193,9 @@ cw_vpdr vpdr 0 20f
 
 .control
 set num_threads=1
-save v(capa) v(capb) v(sense) v(vrst) v(vdump) v(pd)
+save v(capa) v(capb) v(vrst) v(vdump) v(pd)
 tran 0.5n {end * 1e9:.4f}n
-wrdata frontend.txt v(capa) v(capb) v(sense) v(vrst) v(vdump) v(pd)
+wrdata frontend.txt v(capa) v(capb) v(vrst) v(vdump) v(pd)
 .endc
 .end
 """
@@ -451,7 +451,7 @@ FIT_LIMIT = 0.3e-3
 
 def fit_frontend(time, columns, schedule):
     """Capacitors, residual, lag, charge gain, switch-node capacitance and switch charge."""
-    capa, capb, _, vrst, vdump, pd = columns
+    capa, capb, vrst, vdump, pd = columns
 
     def at(wave, when):
         if not time[0] <= when <= time[-1]:
@@ -810,7 +810,7 @@ def main(argv=None):
             spice_cpu = {name: run.result() for name, run in runs.items()}
 
         # fits
-        time, columns = read_wrdata(folder / "frontend" / "frontend.txt", 6)
+        time, columns = read_wrdata(folder / "frontend" / "frontend.txt", 5)
         frontend = fit_frontend(time, columns, schedule)
         time, columns = read_wrdata(folder / "amplifier" / "amplifier.txt", 7)
         amplifier = fit_amplifier(time, columns, amplifier_frames)
@@ -823,7 +823,8 @@ def main(argv=None):
         for frame in frontend["frames"]:
             print(f"frontend at {frame['ambient'] * 1e6:g} uA: charge gain {frame['gain']:.6f}, "
                   f"residual {frame['residual'] * 1e9:.4g} nA, switch charge "
-                  f"{frame['switch_charge'] * 1e15:.4g} fC, fit {frame['rms'] * 1e6:.3g} uV rms")
+                  f"{frame['switch_charge'] * 1e15:.4g} fC, fit {frame['rms'] * 1e6:.3g} uV rms, "
+                  f"pd {frame['pd']:.4g} V, vrst {frame['vrst']:.4g} V")
         print(f"amplifier: bench caps {amplifier['bench_a'] * 1e12:.5f} and "
               f"{amplifier['bench_b'] * 1e12:.5f} pF, units alone {amplifier['units'] * 1e12:.5f} pF, "
               f"fit {amplifier['misfit'] * 1e6:.3g} uV")

@@ -75,7 +75,7 @@ def synthetic_frontend(gain, lag, switch_node, residual, switch_charge):
             if wave[index] is None:
                 wave[index] = wave[index - 1]
     flat = np.full(time.size, 0.79)
-    return time, [capa.astype(float), capb.astype(float), flat, flat, flat, flat + 1.5], schedule
+    return time, [capa.astype(float), capb.astype(float), flat, flat, flat + 1.5], schedule
 
 
 def test_frontend_fit_recovers_known_parameters():
