@@ -26,9 +26,10 @@ FULL_SCALE = 1.0
 
 # frontend sub-frames: ambient, beacon and the number of dark and lit periods
 FRONTEND_FRAMES = [
-    {"ambient": 2e-6, "beacon": 500e-9, "dark": 1, "lit": 4},
-    {"ambient": 0.0, "beacon": 500e-9, "dark": 1, "lit": 2},
-    {"ambient": 5e-6, "beacon": 500e-9, "dark": 1, "lit": 2},
+    {"ambient": 3.5e-6, "beacon": 0.0, "dark": 0, "lit": 0},
+    {"ambient": 2e-6, "beacon": 500e-9, "dark": 1, "lit": 8},
+    {"ambient": 0.0, "beacon": 500e-9, "dark": 1, "lit": 8},
+    {"ambient": 5e-6, "beacon": 500e-9, "dark": 1, "lit": 8},
 ]
 # reset, compensate and settle ahead of the first period of a sub-frame
 FRONTEND_LEAD = 3e-6
@@ -194,7 +195,7 @@ cw_vpdr vpdr 0 20f
 .control
 set num_threads=1
 save v(capa) v(capb) v(vrst) v(vdump) v(pd)
-tran 0.5n {end * 1e9:.4f}n
+tran 2n {end * 1e9:.4f}n
 wrdata frontend.txt v(capa) v(capb) v(vrst) v(vdump) v(pd)
 .endc
 .end
@@ -398,7 +399,18 @@ def lag_step(start, target, lag, elapsed):
     return target * elapsed + (start - target) * lag * (1 - decay), target + (start - target) * decay
 
 
-def integrate_frame(frame, gain, lag, switch_node, residual, switch_charge,
+def leaky_level(level, charge, capacitance, conductance, reference, elapsed):
+    """A node that takes `charge` evenly over `elapsed` and leaks towards `reference`."""
+    offset = level - reference
+    if elapsed <= 0:
+        return level + charge / capacitance
+    decay = conductance * elapsed / capacitance
+    if decay < 1e-9:
+        return level + (charge - conductance * offset * elapsed) / capacitance
+    return reference + offset + (charge / (conductance * elapsed) - offset) * -math.expm1(-decay)
+
+
+def integrate_frame(frame, gain, lag, switch_node, conductance, residual, switch_charge,
                     capacitor_a, capacitor_b, start_a, start_b, vdump):
     """Voltages of caps a and b at the frame's read times, by the model's equations.
 
@@ -415,13 +427,15 @@ def integrate_frame(frame, gain, lag, switch_node, residual, switch_charge,
             charge, current = lag_step(current, gain * (residual + light), lag, HALF)
             if phase == "a":
                 level_a = (capacitor_a * level_a + switch_node * node) / (capacitor_a + switch_node)
-                level_a += charge / (capacitor_a + switch_node)
+                level_a = leaky_level(level_a, charge, capacitor_a + switch_node, conductance,
+                                      vdump, HALF)
                 node = level_a
                 level_a += switch_charge / capacitor_a
                 read_a.append(level_a)
             else:
                 level_b = (capacitor_b * level_b + switch_node * node) / (capacitor_b + switch_node)
-                level_b += charge / (capacitor_b + switch_node)
+                level_b = leaky_level(level_b, charge, capacitor_b + switch_node, conductance,
+                                      vdump, HALF)
                 node = level_b
                 read_b.append(level_b)
     return np.array(read_a + read_b)
@@ -450,7 +464,7 @@ FIT_LIMIT = 0.3e-3
 
 
 def fit_frontend(time, columns, schedule):
-    """Capacitors, residual, lag, charge gain, switch-node capacitance and switch charge."""
+    """Capacitors, residual, lag, charge gain, switch-node capacitance and conductance, switch charge."""
     capa, capb, vrst, vdump, pd = columns
 
     def at(wave, when):
@@ -467,45 +481,54 @@ def fit_frontend(time, columns, schedule):
         capacitors.append(CALIBRATION_CHARGE / (charged - before))
     capacitor_a, capacitor_b = capacitors
 
-    fits = []
-    lag = switch_node = None
+    # the lag, the switch node, its conductance and the switch charge are shared;
+    # each sub-frame has its own charge gain and residual
+    frames = []
     for frame in schedule:
+        if not frame["read_a"]:
+            continue
         start_a, start_b = at(capa, frame["read_start"]), at(capb, frame["read_start"])
-        level = at(vdump, frame["read_start"])
         measured = np.array([at(capa, t) for t in frame["read_a"]]
                             + [at(capb, t) for t in frame["read_b"]])
-        dark = (measured[0] - start_a) * capacitor_a + (measured[len(frame["read_a"])] - start_b) * capacitor_b
-        first_guess = dark / PERIOD
+        dark = ((measured[0] - start_a) * capacitor_a
+                + (measured[len(frame["read_a"])] - start_b) * capacitor_b)
+        frames.append((frame, start_a, start_b, at(vdump, frame["read_start"]), measured,
+                       dark / PERIOD))
+    if len(frames) < 3:
+        raise MeasurementError("the frontend fit needs three sub-frames with reads")
 
-        if lag is None:
-            def misfit(values):
-                gain, lag_ns, node_ff, residual_na, charge_fc = values
-                return integrate_frame(frame, gain, max(lag_ns, 0) * 1e-9, max(node_ff, 0) * 1e-15,
-                                       residual_na * 1e-9, charge_fc * 1e-15, capacitor_a,
-                                       capacitor_b, start_a, start_b, level) - measured
-            values, error = gauss_newton(misfit, [1.0, 1.0, 5.0, first_guess * 1e9, 0.0],
-                                         [0.01, 1.0, 1.0, 1.0, 0.1])
-            gain, lag_ns, node_ff, residual_na, charge_fc = values
-            lag, switch_node = max(lag_ns, 0) * 1e-9, max(node_ff, 0) * 1e-15
-        else:
-            def misfit(values):
-                gain, residual_na, charge_fc = values
-                return integrate_frame(frame, gain, lag, switch_node, residual_na * 1e-9,
-                                       charge_fc * 1e-15, capacitor_a, capacitor_b, start_a,
-                                       start_b, level) - measured
-            values, error = gauss_newton(misfit, [1.0, first_guess * 1e9, 0.0], [0.01, 1.0, 0.1])
-            gain, residual_na, charge_fc = values
-        rms = float(np.sqrt(np.mean(error ** 2)))
+    def misfit(values):
+        lag_ns, node_ff, conductance_ns, charge_fc = values[:4]
+        errors = []
+        for index, (frame, start_a, start_b, level, measured, _) in enumerate(frames):
+            gain, residual_na = values[4 + 2 * index:6 + 2 * index]
+            errors.append(integrate_frame(frame, gain, max(lag_ns, 0) * 1e-9,
+                                          max(node_ff, 0) * 1e-15, max(conductance_ns, 0) * 1e-9,
+                                          residual_na * 1e-9, charge_fc * 1e-15, capacitor_a,
+                                          capacitor_b, start_a, start_b, level) - measured)
+        return np.concatenate(errors)
+
+    start = [1.0, 5.0, 1.0, 0.0] + [value for item in frames for value in (1.0, item[5] * 1e9)]
+    scales = [1.0, 1.0, 1.0, 0.1] + [0.01, 1.0] * len(frames)
+    values, error = gauss_newton(misfit, start, scales)
+    lag, switch_node, conductance = (max(value, 0) * unit for value, unit in
+                                     zip(values[:3], (1e-9, 1e-15, 1e-9)))
+    switch_charge = values[3] * 1e-15
+    fits = []
+    for index, (frame, start_a, start_b, level, measured, _) in enumerate(frames):
+        gain, residual_na = values[4 + 2 * index:6 + 2 * index]
+        part = error[index * measured.size:(index + 1) * measured.size]
+        rms = float(np.sqrt(np.mean(part ** 2)))
         if not math.isfinite(rms) or rms > FIT_LIMIT:
             raise MeasurementError(
                 f"the frontend sub-frame at {frame['ambient'] * 1e6:g} uA leaves {rms * 1e3:.3g} mV "
                 f"rms after the fit (at most {FIT_LIMIT * 1e3:g} mV)")
         fits.append({"ambient": frame["ambient"], "gain": gain, "residual": residual_na * 1e-9,
-                     "switch_charge": charge_fc * 1e-15, "rms": rms,
-                     "start_a": start_a, "start_b": start_b, "vdump": level,
+                     "rms": rms, "start_a": start_a, "start_b": start_b, "vdump": level,
                      "vrst": at(vrst, frame["read_start"]), "pd": at(pd, frame["read_start"])})
     return {"capacitor_a": capacitor_a, "capacitor_b": capacitor_b, "lag": lag,
-            "switch_node": switch_node, "frames": fits}
+            "switch_node": switch_node, "switch_node_conductance": conductance,
+            "switch_charge": switch_charge, "frames": fits}
 
 
 def quadratic(x, y):
@@ -658,13 +681,14 @@ def model_parameters(frontend, amplifier, injector, vdd):
     at_point = min(frames, key=lambda frame: abs(frame["ambient"] - AGREEMENT_POINT[0]))
     parameters = dict(DESIGN)
     parameters["lag"] = frontend["lag"]
-    for name, key in (("charge_gain", "gain"), ("residual", "residual"),
-                      ("switch_charge", "switch_charge")):
+    for name, key in (("charge_gain", "gain"), ("residual", "residual")):
         for order, value in enumerate(quadratic(ambient, [frame[key] for frame in frames])):
             parameters[f"{name}_{order}"] = value
     parameters["capacitor_a"] = frontend["capacitor_a"] + amplifier["input_load_a"]
     parameters["capacitor_b"] = frontend["capacitor_b"] + amplifier["input_load_b"]
     parameters["switch_node"] = frontend["switch_node"]
+    parameters["switch_node_conductance"] = frontend["switch_node_conductance"]
+    parameters["switch_charge"] = frontend["switch_charge"]
     parameters["reset_level_a"] = at_point["start_a"]
     parameters["reset_level_b"] = at_point["start_b"]
     parameters["vdump"] = at_point["vdump"]
@@ -822,8 +846,7 @@ def main(argv=None):
         write_parameters(parameters_path, parameters)
         for frame in frontend["frames"]:
             print(f"frontend at {frame['ambient'] * 1e6:g} uA: charge gain {frame['gain']:.6f}, "
-                  f"residual {frame['residual'] * 1e9:.4g} nA, switch charge "
-                  f"{frame['switch_charge'] * 1e15:.4g} fC, fit {frame['rms'] * 1e6:.3g} uV rms, "
+                  f"residual {frame['residual'] * 1e9:.4g} nA, fit {frame['rms'] * 1e6:.3g} uV rms, "
                   f"pd {frame['pd']:.4g} V, vrst {frame['vrst']:.4g} V")
         print(f"amplifier: bench caps {amplifier['bench_a'] * 1e12:.5f} and "
               f"{amplifier['bench_b'] * 1e12:.5f} pF, units alone {amplifier['units'] * 1e12:.5f} pF, "

@@ -24,4 +24,19 @@ package channel_equations;
         return target * elapsed + (start - target) * lag * (1.0 - $exp(-elapsed / lag));
     endfunction
 
+    // a node of `capacitance` that takes `charge` evenly over `elapsed` and
+    // leaks through `conductance` towards `reference`
+    function automatic real leaky_level(real level, real charge, real capacitance,
+                                        real conductance, real reference, real elapsed);
+        real offset = level - reference;
+        real decay;
+        if (elapsed <= 0.0)
+            return level + charge / capacitance;
+        decay = conductance * elapsed / capacitance;
+        if (decay < 1e-9)
+            return level + (charge - conductance * offset * elapsed) / capacitance;
+        return reference + offset
+               + (charge / (conductance * elapsed) - offset) * (1.0 - $exp(-decay));
+    endfunction
+
 endpackage

@@ -48,7 +48,7 @@ module channel_model (
 
     correlating_integrator integrator (
         .rst(rst), .dmp(dmp), .pha(pha), .phb(phb), .charge(charge), .current(current),
-        .target(target), .since(since), .held_ambient(held_ambient), .capa(capa), .capb(capb)
+        .target(target), .since(since), .capa(capa), .capb(capb)
     );
 
     sc_amplifier amplifier (

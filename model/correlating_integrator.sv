@@ -9,7 +9,6 @@ module correlating_integrator (
     input  real  current,
     input  real  target,
     input  real  since,
-    input  real  held_ambient,
     output real  capa,
     output real  capb
 );
@@ -17,19 +16,19 @@ module correlating_integrator (
     real capacitor_a = channel_parameters::get("capacitor_a");
     real capacitor_b = channel_parameters::get("capacitor_b");
     real switch_node = channel_parameters::get("switch_node");
+    real conductance = channel_parameters::get("switch_node_conductance");
     real reset_level_a = channel_parameters::get("reset_level_a");
     real reset_level_b = channel_parameters::get("reset_level_b");
     real vdump = channel_parameters::get("vdump");
     real avdd = channel_parameters::get("avdd");
     real lag = channel_parameters::get("lag");
-    real switch_charge_0 = channel_parameters::get("switch_charge_0");
-    real switch_charge_1 = channel_parameters::get("switch_charge_1");
-    real switch_charge_2 = channel_parameters::get("switch_charge_2");
+    real switch_charge = channel_parameters::get("switch_charge");
 
     real  level_a = reset_level_a;
     real  level_b = reset_level_b;
     real  node = vdump;
     real  taken = 0.0;
+    real  last = 0.0;
     logic on_a = 1'b0;
     logic on_b = 1'b0;
     logic on_dump = 1'b0;
@@ -46,28 +45,34 @@ module correlating_integrator (
     always @(rst or dmp or pha or phb) begin
         real total;
         real step;
+        real elapsed;
         total = delivered();
         step = total - taken;
         taken = total;
+        elapsed = channel_equations::now() - last;
+        last += elapsed;
 
-        // the interval just ended, with the switches as they stood
+        // the interval just ended, with the switches as they stood; the Icg sink
+        // and M2 leave d a conductance, taken towards vdump
         if (on_dump) begin
             node = vdump;
         end else if (on_a) begin
-            level_a += step / (capacitor_a + switch_node);
+            level_a = channel_equations::leaky_level(level_a, step, capacitor_a + switch_node,
+                                                     conductance, vdump, elapsed);
             node = level_a;
         end else if (on_b) begin
-            level_b += step / (capacitor_b + switch_node);
+            level_b = channel_equations::leaky_level(level_b, step, capacitor_b + switch_node,
+                                                     conductance, vdump, elapsed);
             node = level_b;
         end else begin
-            node += step / switch_node;
+            node = channel_equations::leaky_level(node, step, switch_node, conductance, vdump,
+                                                  elapsed);
             node = node < 0.0 ? 0.0 : (node > avdd ? avdd : node);
         end
 
         // the phase-a gate leaves its own charge as it opens
         if (on_a && !pha)
-            level_a += channel_equations::polynomial(switch_charge_0, switch_charge_1,
-                                                        switch_charge_2, held_ambient) / capacitor_a;
+            level_a += switch_charge / capacitor_a;
 
         // new switch state; d shares its charge with the cap that it joins
         if (dmp)

@@ -15,8 +15,8 @@ IDEAL = {
     "ib1": 5e-6, "icg": 4e-6, "lag": 0.0,
     "charge_gain_0": 1.0, "charge_gain_1": 0.0, "charge_gain_2": 0.0,
     "residual_0": 0.0, "residual_1": 0.0, "residual_2": 0.0,
-    "switch_charge_0": 0.0, "switch_charge_1": 0.0, "switch_charge_2": 0.0,
-    "capacitor_a": 4e-12, "capacitor_b": 4e-12, "switch_node": 0.0,
+    "switch_charge": 0.0,
+    "capacitor_a": 4e-12, "capacitor_b": 4e-12, "switch_node": 0.0, "switch_node_conductance": 0.0,
     "reset_level_a": 0.8, "reset_level_b": 0.8, "vdump": 0.8, "avdd": 3.3,
     "feedback": 2e-12, "ota_gain": 1e12, "ota_compression": 0.0,
     "input_common_mode_0": 1.1, "input_common_mode_1": 0.0, "amplifier_offset": 0.0,
@@ -30,7 +30,7 @@ def frame(dark=1, lit=2, beacon=500e-9):
 
 
 def test_ideal_integrator_collects_the_beacon_on_cap_a():
-    reads = model.integrate_frame(frame(), 1.0, 0.0, 0.0, 0.0, 0.0, 4e-12, 4e-12, 0.8, 0.8, 0.8)
+    reads = model.integrate_frame(frame(), 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 4e-12, 4e-12, 0.8, 0.8, 0.8)
     read_a, read_b = reads[:3], reads[3:]
     # 500 nA for 500 ns on 4 pF is 62.5 mV a lit period, and nothing in the dark
     assert np.allclose(np.diff(np.concatenate(([0.8], read_a))), [0.0, 0.0625, 0.0625], atol=1e-12)
@@ -38,14 +38,23 @@ def test_ideal_integrator_collects_the_beacon_on_cap_a():
 
 
 def test_lag_moves_charge_from_a_to_b():
-    reads = model.integrate_frame(frame(dark=0, lit=1), 1.0, 2e-9, 0.0, 0.0, 0.0,
+    reads = model.integrate_frame(frame(dark=0, lit=1), 1.0, 2e-9, 0.0, 0.0, 0.0, 0.0,
                                   4e-12, 4e-12, 0.8, 0.8, 0.8)
     moved = 500e-9 * 2e-9 / 4e-12
     assert reads[0] == pytest.approx(0.8 + 0.0625 - moved, abs=1e-9)
     assert reads[1] == pytest.approx(0.8 + moved, abs=1e-9)
 
 
-def synthetic_frontend(gain, lag, switch_node, residual, switch_charge):
+def test_leaky_node_decays_and_settles():
+    # 1 pF through 1 nS is 1 ms: after 1 us the offset has lost 0.1 %
+    assert model.leaky_level(1.0, 0.0, 1e-12, 1e-9, 0.5, 1e-6) == pytest.approx(
+        0.5 + 0.5 * math.exp(-1e-3), rel=1e-12)
+    # a current that the conductance carries away leaves the node where it is
+    assert model.leaky_level(0.6, 1e-9 * 0.1 * 1e-6, 1e-12, 1e-9, 0.5, 1e-6) == pytest.approx(0.6, abs=1e-12)
+    assert model.leaky_level(0.5, 1e-15, 4e-12, 0.0, 0.5, 1e-6) == pytest.approx(0.50025, rel=1e-12)
+
+
+def synthetic_frontend(gain, lag, switch_node, residual, switch_charge, conductance=10e-9):
     """Waveforms that hold the model's own answers at every time the fit reads."""
     schedule, end = model.frontend_schedule()
     capacitor_a, capacitor_b = 4.1e-12, 4.09e-12
@@ -58,7 +67,7 @@ def synthetic_frontend(gain, lag, switch_node, residual, switch_charge):
     points[model.CALIBRATION_B + model.CALIBRATION_TIME + 25e-9] = (0.78, 0.78 + step_b)
     for item in schedule:
         points[item["read_start"]] = (0.78, 0.781)
-        reads = model.integrate_frame(item, gain, lag, switch_node, residual, switch_charge,
+        reads = model.integrate_frame(item, gain, lag, switch_node, conductance, residual, switch_charge,
                                       capacitor_a, capacitor_b, 0.78, 0.781, 0.79)
         count = len(item["read_a"])
         for index, when in enumerate(item["read_a"]):
@@ -85,17 +94,18 @@ def test_frontend_fit_recovers_known_parameters():
     assert fit["capacitor_b"] == pytest.approx(4.09e-12, rel=1e-6)
     assert fit["lag"] == pytest.approx(1.5e-9, rel=1e-3)
     assert fit["switch_node"] == pytest.approx(8e-15, rel=1e-3)
+    assert fit["switch_node_conductance"] == pytest.approx(10e-9, rel=1e-3)
+    assert fit["switch_charge"] == pytest.approx(0.6e-15, rel=1e-3)
     for item in fit["frames"]:
         assert item["gain"] == pytest.approx(1.012, rel=1e-5)
         assert item["residual"] == pytest.approx(5e-9, rel=1e-3)
-        assert item["switch_charge"] == pytest.approx(0.6e-15, rel=1e-3)
 
 
 def test_frontend_fit_keeps_the_sign_of_the_residual():
     time, columns, schedule = synthetic_frontend(1.0, 1e-9, 5e-15, -20e-9, -0.3e-15)
     fit = model.fit_frontend(time, columns, schedule)
     assert fit["frames"][0]["residual"] == pytest.approx(-20e-9, rel=1e-3)
-    assert fit["frames"][0]["switch_charge"] == pytest.approx(-0.3e-15, rel=1e-3)
+    assert fit["switch_charge"] == pytest.approx(-0.3e-15, rel=1e-3)
 
 
 def test_frontend_fit_fails_on_a_short_run():
@@ -107,7 +117,7 @@ def test_frontend_fit_fails_on_a_short_run():
 
 def test_frontend_fit_fails_where_the_model_cannot_follow():
     time, columns, schedule = synthetic_frontend(1.0, 1e-9, 5e-15, 5e-9, 0.0)
-    columns[0] = columns[0] + np.where(np.isin(time, schedule[0]["read_a"][2:3]), 5e-3, 0.0)
+    columns[0] = columns[0] + np.where(np.isin(time, schedule[1]["read_a"][2:3]), 5e-3, 0.0)
     with pytest.raises(MeasurementError, match="rms after the fit"):
         model.fit_frontend(time, columns, schedule)
 
