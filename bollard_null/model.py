@@ -583,7 +583,9 @@ def fit_amplifier(time, columns, frames, wire=15e-15):
     if not inverse_gain > 0:
         raise MeasurementError("the OTA's input difference does not follow its output")
     ota_gain = 1 / inverse_gain
-    compression = max(cubic / inverse_gain, 0.0)
+    # the output at which the OTA's gain has halved; none seen is taken as 1 kV
+    compression = cubic / inverse_gain
+    ota_swing = 1 / math.sqrt(compression) if compression > 1e-6 else 1e3
 
     common = np.linalg.lstsq(np.column_stack([np.ones_like(va), (va + vb) / 2]), icm, rcond=None)[0]
 
@@ -602,7 +604,7 @@ def fit_amplifier(time, columns, frames, wire=15e-15):
     return {
         "feedback": feedback,
         "ota_gain": ota_gain,
-        "ota_compression": compression,
+        "ota_swing": ota_swing,
         "amplifier_offset": intercept - input_offset / beta,
         "input_common_mode_0": common[0],
         "input_common_mode_1": common[1],
@@ -693,7 +695,7 @@ def model_parameters(frontend, amplifier, injector, vdd):
     parameters["reset_level_b"] = at_point["start_b"]
     parameters["vdump"] = at_point["vdump"]
     parameters["avdd"] = vdd
-    for name in ("feedback", "ota_gain", "ota_compression", "input_common_mode_0",
+    for name in ("feedback", "ota_gain", "ota_swing", "input_common_mode_0",
                  "input_common_mode_1", "amplifier_offset", "vocm"):
         parameters[name] = amplifier[name]
     parameters.update(injector)

@@ -12,7 +12,7 @@ module sc_amplifier (
     real capacitor_b = channel_parameters::get("capacitor_b");
     real feedback = channel_parameters::get("feedback");
     real ota_gain = channel_parameters::get("ota_gain");
-    real ota_compression = channel_parameters::get("ota_compression");
+    real ota_swing = channel_parameters::get("ota_swing");
     real input_cm_0 = channel_parameters::get("input_common_mode_0");
     real input_cm_1 = channel_parameters::get("input_common_mode_1");
     real offset = channel_parameters::get("amplifier_offset");
@@ -20,7 +20,7 @@ module sc_amplifier (
     real beta = feedback / (feedback + 0.5 * (capacitor_a + capacitor_b));
 
     // closed-loop output for an ideal-amplifier output `drive`, with the OTA's
-    // gain falling as ota_gain / (1 + ota_compression v^2); the left side rises
+    // gain halved at a differential output of ota_swing; the left side rises
     // monotonically in v, so bisection between 0 and drive finds it
     function automatic real settle(real drive);
         real low = drive < 0.0 ? drive : 0.0;
@@ -28,7 +28,7 @@ module sc_amplifier (
         real middle = 0.0;
         for (int step = 0; step < 60; step++) begin
             middle = 0.5 * (low + high);
-            if (middle * (1.0 + (1.0 + ota_compression * middle * middle) / (ota_gain * beta)) > drive)
+            if (middle * (1.0 + (1.0 + (middle / ota_swing) ** 2) / (ota_gain * beta)) > drive)
                 high = middle;
             else
                 low = middle;

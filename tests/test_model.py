@@ -18,7 +18,7 @@ IDEAL = {
     "switch_charge": 0.0,
     "capacitor_a": 4e-12, "capacitor_b": 4e-12, "switch_node": 0.0, "switch_node_conductance": 0.0,
     "reset_level_a": 0.8, "reset_level_b": 0.8, "vdump": 0.8, "avdd": 3.3,
-    "feedback": 2e-12, "ota_gain": 1e12, "ota_compression": 0.0,
+    "feedback": 2e-12, "ota_gain": 1e12, "ota_swing": 1e3,
     "input_common_mode_0": 1.1, "input_common_mode_1": 0.0, "amplifier_offset": 0.0,
     "vocm": 1.5, "injector_unit": 31.25e-9, "injector_ambient": 2e-6,
 }
@@ -215,3 +215,60 @@ def test_model_stops_on_a_garbled_line(model_binary):
     result = run_binary(binary, folder, text, [(0.0, 0.0)])
     assert result.returncode != 0
     assert "expected a name and a number" in result.stdout + result.stderr
+
+
+def synthetic_amplifier(feedback, ota_gain, ota_swing, bench=4.05e-12, units=4.02e-12):
+    """Amplifier waveforms that follow the model's transfer at every time the fit reads."""
+    frames, end = model.amplifier_schedule()
+    beta = feedback / (feedback + bench)
+    points = {0.0: [0.8, 0.8, 0.8, 1.5, 1.5, 1.1, 1.1]}
+    for frame in frames:
+        va, vb = 0.8 + frame["step_a"] * 4e-12 / bench, 0.8 + frame["step_b"] * 4e-12 / bench
+        icm = 0.5 + 0.6 * (va + vb) / 2
+        drive = bench * (va - icm - vb + icm) / feedback
+        low, high = -abs(drive), abs(drive)
+        for _ in range(100):
+            middle = (low + high) / 2
+            if middle * (1 + (1 + (middle / ota_swing) ** 2) / (ota_gain * beta)) > drive:
+                high = middle
+            else:
+                low = middle
+        vout = middle
+        vid = vout * (1 + (vout / ota_swing) ** 2) / ota_gain
+        ref = 0.8 + 0.25 * 4e-12 / units
+        for when in (frame["read_before"] - 1e-9, frame["read_before"]):
+            points[when] = [0.8, 0.8, 0.8, 1.5, 1.5, 1.1, 1.1]
+        points[frame["read_after"]] = [va, vb, ref, 1.5, 1.5, 1.1, 1.1]
+        points[frame["read_held"]] = [va, vb, ref, 1.5, 1.5, 1.1, 1.1]
+        held = [va, vb, ref, 1.5 + vout / 2, 1.5 - vout / 2, icm + vid / 2, icm - vid / 2]
+        points[frame["end"] - 60e-9] = held
+        points[frame["end"]] = held
+        points[frame["end"] + 1e-9] = [0.8, 0.8, 0.8, 1.5, 1.5, 1.1, 1.1]
+    time = np.array(sorted(points))
+    columns = np.array([points[t] for t in time]).T
+    return time, list(columns), frames
+
+
+def test_amplifier_fit_recovers_cf_gain_and_swing():
+    time, columns, frames = synthetic_amplifier(1.95e-12, 2000.0, 0.9)
+    fit = model.fit_amplifier(time, columns, frames)
+    assert fit["feedback"] == pytest.approx(1.95e-12, rel=1e-4)
+    assert fit["ota_gain"] == pytest.approx(2000.0, rel=1e-3)
+    assert fit["ota_swing"] == pytest.approx(0.9, rel=1e-3)
+    assert fit["input_load_a"] == pytest.approx(4.05e-12 - 4.02e-12 - 15e-15, rel=1e-6)
+    assert fit["input_common_mode_1"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_amplifier_fit_takes_no_compression_as_no_swing_limit():
+    time, columns, frames = synthetic_amplifier(2e-12, 1e4, 1e9)
+    fit = model.fit_amplifier(time, columns, frames)
+    assert fit["ota_swing"] == 1e3
+    assert fit["ota_gain"] == pytest.approx(1e4, rel=1e-3)
+
+
+def test_amplifier_fit_fails_on_an_output_that_does_not_move():
+    time, columns, frames = synthetic_amplifier(2e-12, 1e4, 1e9)
+    columns[3] = np.full_like(columns[3], 1.5)
+    columns[4] = np.full_like(columns[4], 1.5)
+    with pytest.raises(MeasurementError, match="span only"):
+        model.fit_amplifier(time, columns, frames)
