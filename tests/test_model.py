@@ -241,9 +241,9 @@ def synthetic_amplifier(feedback, ota_gain, ota_swing, bench=4.05e-12, units=4.0
         points[frame["read_after"]] = [va, vb, ref, 1.5, 1.5, 1.1, 1.1]
         points[frame["read_held"]] = [va, vb, ref, 1.5, 1.5, 1.1, 1.1]
         held = [va, vb, ref, 1.5 + vout / 2, 1.5 - vout / 2, icm + vid / 2, icm - vid / 2]
-        points[frame["end"] - 60e-9] = held
-        points[frame["end"]] = held
-        points[frame["end"] + 1e-9] = [0.8, 0.8, 0.8, 1.5, 1.5, 1.1, 1.1]
+        points[frame["read_out"] - 60e-9] = held
+        points[frame["read_out"]] = held
+        points[frame["read_out"] + 1e-9] = [0.8, 0.8, 0.8, 1.5, 1.5, 1.1, 1.1]
     time = np.array(sorted(points))
     columns = np.array([points[t] for t in time]).T
     return time, list(columns), frames
@@ -271,4 +271,14 @@ def test_amplifier_fit_fails_on_an_output_that_does_not_move():
     columns[3] = np.full_like(columns[3], 1.5)
     columns[4] = np.full_like(columns[4], 1.5)
     with pytest.raises(MeasurementError, match="span only"):
+        model.fit_amplifier(time, columns, frames)
+
+
+def test_amplifier_fit_fails_on_a_clipped_output():
+    time, columns, frames = synthetic_amplifier(2e-12, 1e4, 1e9)
+    # the 0.62 V step clipped at 1.1 V of output, with no sign of it at the OTA's inputs
+    window = (time >= frames[3]["read_out"] - 60e-9) & (time <= frames[3]["read_out"])
+    columns[3] = np.where(window, 1.5 + 0.55, columns[3])
+    columns[4] = np.where(window, 1.5 - 0.55, columns[4])
+    with pytest.raises(MeasurementError, match="misses its fit"):
         model.fit_amplifier(time, columns, frames)
