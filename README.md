@@ -84,6 +84,77 @@ to 183 only. While rst_n is low, pre, rst and dmp are high and every other contr
 the memory starts off and caps A and B start at vrst. Under test, legs 0 to 3 follow pha with the
 bits of code, and the 2 uA leg is on for the whole frame.
 
+## Model
+
+model/ holds a real-number model of the channel in SystemVerilog, one module a file, under
+the top module channel_model. It has no clock of its own. Each module acts on the edges of
+the sequencer's controls and of the light, and integrates between them in simulation time, so
+a testbench that drives channel_model from rtl/sequencer.sv runs it frame by frame. Its ports
+are the sequencer's outputs by their names, ambient and beacon (photocurrents in A), light
+(the beacon is on) and outp, outn (V).
+
+| Module | What it computes |
+|---|---|
+| photodiode_node | the current at pd: ambient, beacon while light is high, injector and Ib1 in, the memory out; M1 carries the rest |
+| ambient_compensator | the memory's current: zero while pre is high, such that M1 carries exactly Icg while cmp is high, and the sampled value less the residual once cmp falls |
+| input_stage | the current into d, a charge gain times the M1 current less Icg, through a first-order lag; M1 cuts off at zero current |
+| correlating_integrator | caps A and B and the switch node d: integration on the joined cap plus Cd, with a conductance at d towards vdump; charge sharing as a phase switch joins d to a cap; the switch charge left on cap A as pha opens; the reset levels; d held at vdump by dmp |
+| sc_amplifier | in transfer, the charge of caps A and B on Cf through an OTA whose gain halves at a differential output of ota_swing, with its offset and input common mode; no difference outside transfer; output common mode vocm |
+| test_injector | the leg code times the DAC unit, plus the 2 uA leg while amb is high |
+
+Parameters are read at time 0 from the file named by the plusarg +model_params=PATH, one name
+and one number a line in SI units, with # starting a comment line. A missing file or
+parameter, a repeated name or any other line stops the simulation with $fatal.
+
+| Parameter | Unit | Source |
+|---|---|---|
+| ib1, icg | A | design values, 5 and 4 uA; the memory cancels them, so they set only where M1 cuts off |
+| lag | s | frontend run |
+| charge_gain_0, _1, _2 | 1, 1/A, 1/A^2 | frontend run, a parabola in the held ambient |
+| residual_0, _1, _2 | A, 1, 1/A | frontend run, a parabola in the held ambient |
+| switch_charge | C | frontend run |
+| switch_node, switch_node_conductance | F, S | frontend run (Cd and the conductance at d) |
+| capacitor_a, capacitor_b | F | frontend run's calibration, plus the amplifier's own load from the amplifier run |
+| reset_level_a, reset_level_b, vdump | V | frontend run, 2 uA sub-frame |
+| avdd | V | the corner's analog supply |
+| feedback | F | amplifier run (Cf) |
+| ota_gain, ota_swing | 1, V | amplifier run |
+| input_common_mode_0, _1 | V, 1 | amplifier run, the OTA's input common mode in transfer against the caps' mean voltage |
+| amplifier_offset, vocm | V | amplifier run, output offset and output common mode |
+| injector_unit, injector_ambient | A | injector run |
+
+The command bench model (`make model CORNER=tt`) fits the parameters at each corner from three
+block runs. They simulate the sign-off's own netlists, so the drawn cells are extracted.
+
+- frontend: the compensator and the integrator, with the injector on pd (legs steered away)
+  and the bias block. A lead-in sub-frame at 3.5 uA of ambient is followed by sub-frames at 2,
+  0 and 5 uA, each with one dark period and eight periods of 500 nA of beacon, so that cap A
+  swings as far as at full scale. Known charges calibrate caps A and B. The lag, Cd, the
+  conductance at d and the switch charge are fitted jointly over the three sub-frames, and
+  each sub-frame has its own charge gain and residual.
+- amplifier: the amplifier with the bias block, transferring known charges from 4 pF of the
+  integrator's capacitor units, from 0 to 1.24 V of output and at -0.5 V with a raised common
+  mode. The OTA's gain and swing come from its input difference against its output.
+- injector: operating points at codes 0, 1, 8 and 15 and with the 2 uA leg.
+
+A fit that leaves more than 0.5 mV rms on a frontend sub-frame's cap voltages, or more than
+2 mV on an amplifier output, fails the bench. The bench then builds the model under Verilator
+in its run folder, runs one transistor frame (benches/frame.sp) at the corner, and prints:
+
+| Figure | Meaning |
+|---|---|
+| agreement_mv | distance between the model's frame output at 2 uA ambient and 250 nA beacon and the transistor frame's |
+| grid_inl_pct | integral nonlinearity of the model over the ambient-by-signal grid, in % of the 1.0 V full scale |
+| transistor_vout_mv, model_vout_mv | the two outputs that agreement_mv compares, both read up to the clock edge on which valid falls |
+| transistor_still_mv | how far the transistor frame's output moves in the cycle after valid falls |
+| frame_cpu_s, frontend_cpu_s, amplifier_cpu_s, injector_cpu_s | CPU time of each ngspice run |
+| model_cpu_ms_per_frame | CPU time of the model bench over its 37 frames, a frame |
+
+The grid is ambient 0 to 5 uA in steps of 1 uA by beacon 0 to 500 nA in steps of 100 nA. One
+least-squares line of output against beacon current is fitted through all 36 points, so that
+a gain or an offset that moves with ambient counts as nonlinearity. The INL is the largest
+distance of any point from that line.
+
 ## Results
 
 <!-- results: generated by `make results`; do not edit by hand -->
@@ -127,6 +198,11 @@ fresh clone, with the sign-off at every corner, 10 mismatch samples on two rows 
 faults) took 27 minutes 43 seconds of wall time on 8 cores, and 190 minutes of CPU time, in the
 run that made the results table above.
 
+The model bench ran once at each corner with `signoff sim signoff/bollard_null.toml model
+--corner CORNER`, on the extracted core. Its transistor frame took 120.6 to 155.8 s of CPU
+time, its three block runs 111 to 213 s together, and the model 0.13 to 0.22 ms a frame, so
+one model frame costs about a millionth of a transistor frame.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the project's machines. Its
@@ -156,7 +232,7 @@ signoff/bollard_null_core.toml.
 
 Tools: KLayout for the layout scripts and the kit's DRC, Magic and Netgen for extraction
 and LVS (run by the sign-off), ngspice 45 with d_cosim and Icarus Verilog for the sequencer in the transistor runs,
-Icarus Verilog for the logic benches, Python 3 with numpy, scipy and pytest for the
+Icarus Verilog for the logic benches, Verilator 5 for the channel's model, Python 3 with numpy, scipy and pytest for the
 measurements (bollard_null/), and the IHP SG13G2 PDK under $PDK_ROOT.
 
 ## Documents
