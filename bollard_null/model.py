@@ -23,12 +23,14 @@ HALF = PERIOD / 2
 EDGE = 2e-9
 FULL_SCALE = 1.0
 
-# frontend sub-frames: ambient, beacon and the number of dark and lit periods
+# frontend sub-frames: ambient and the beacon of each period, one dark period first;
+# the lit periods mix two levels, so the fit sees how the charge bends with the signal
+BEACONS = [0.0, 500e-9, 250e-9, 500e-9, 500e-9, 250e-9, 500e-9, 500e-9, 500e-9]
 FRONTEND_FRAMES = [
-    {"ambient": 3.5e-6, "beacon": 0.0, "dark": 0, "lit": 0},
-    {"ambient": 2e-6, "beacon": 500e-9, "dark": 1, "lit": 8},
-    {"ambient": 0.0, "beacon": 500e-9, "dark": 1, "lit": 8},
-    {"ambient": 5e-6, "beacon": 500e-9, "dark": 1, "lit": 8},
+    {"ambient": 3.5e-6, "beacons": []},
+    {"ambient": 2e-6, "beacons": BEACONS},
+    {"ambient": 0.0, "beacons": BEACONS},
+    {"ambient": 5e-6, "beacons": BEACONS},
 ]
 # reset, compensate and settle ahead of the first period of a sub-frame
 FRONTEND_LEAD = 3e-6
@@ -87,7 +89,7 @@ def frontend_schedule(frames=FRONTEND_FRAMES):
     schedule = []
     start = 0.0
     for index, frame in enumerate(frames):
-        periods = frame["dark"] + frame["lit"]
+        periods = len(frame["beacons"])
         integrate = start + FRONTEND_LEAD
         phases = [(integrate + p * PERIOD, integrate + p * PERIOD + HALF) for p in range(periods)]
         stop = integrate + periods * PERIOD
@@ -98,7 +100,8 @@ def frontend_schedule(frames=FRONTEND_FRAMES):
             "stop": stop,
             "phase_a": phases,
             "phase_b": [(a + HALF, a + PERIOD) for a, _ in phases],
-            "lit_windows": phases[frame["dark"]:],
+            "lit_windows": [(start, stop, level) for (start, stop), level
+                            in zip(phases, frame["beacons"]) if level > 0],
             "first": index == 0,
             # each cap is read while the other one takes the current
             "read_a": [a + 0.75 * PERIOD for a, _ in phases],
@@ -134,9 +137,8 @@ def frontend_deck(header, netlist, frames=FRONTEND_FRAMES):
     for frame in schedule:
         if frame["start"] > 0:
             ambient += [(frame["start"], ambient[-1][1]), (frame["start"] + 10e-9, frame["ambient"])]
-        for start, stop in frame["lit_windows"]:
-            beacon += [(start, 0.0), (start + EDGE, frame["beacon"]),
-                       (stop, frame["beacon"]), (stop + EDGE, 0.0)]
+        for start, stop, level in frame["lit_windows"]:
+            beacon += [(start, 0.0), (start + EDGE, level), (stop, level), (stop + EDGE, 0.0)]
 
     current = CALIBRATION_CHARGE / CALIBRATION_TIME
     calibration = {}
@@ -410,21 +412,24 @@ def leaky_level(level, charge, capacitance, conductance, reference, elapsed):
     return reference + offset + (charge / (conductance * elapsed) - offset) * -math.expm1(-decay)
 
 
-def integrate_frame(frame, gain, lag, switch_node, conductance, residual, switch_charge,
+def integrate_frame(frame, gain, curvature, lag, switch_node, conductance, residual, switch_charge,
                     capacitor_a, capacitor_b, start_a, start_b, vdump):
     """Voltages of caps a and b at the frame's read times, by the model's equations.
 
     d stands on vdump before the first period, the residual has settled, and
     the beacon is lit from the first edge of each lit period's phase a.
     """
+
+    def stage(current):
+        return gain * current * (1 + curvature * current)
+
     level_a, level_b, node = start_a, start_b, vdump
-    current = gain * residual
+    current = stage(residual)
     read_a, read_b = [], []
     for period, _ in enumerate(frame["phase_a"]):
-        lit = period >= frame["dark"]
         for phase in ("a", "b"):
-            light = frame["beacon"] if lit and phase == "a" else 0.0
-            charge, current = lag_step(current, gain * (residual + light), lag, HALF)
+            light = frame["beacons"][period] if phase == "a" else 0.0
+            charge, current = lag_step(current, stage(residual + light), lag, HALF)
             if phase == "a":
                 level_a = (capacitor_a * level_a + switch_node * node) / (capacitor_a + switch_node)
                 level_a = leaky_level(level_a, charge, capacitor_a + switch_node, conductance,
@@ -483,8 +488,8 @@ def fit_frontend(time, columns, schedule):
         capacitors.append(CALIBRATION_CHARGE / (charged - before))
     capacitor_a, capacitor_b = capacitors
 
-    # the lag, the switch node, its conductance and the switch charge are shared;
-    # each sub-frame has its own charge gain and residual
+    # the curvature, the lag, the switch node, its conductance and the switch charge
+    # are shared; each sub-frame has its own charge gain and residual
     frames = []
     for frame in schedule:
         if not frame["read_a"]:
@@ -500,25 +505,26 @@ def fit_frontend(time, columns, schedule):
         raise MeasurementError("the frontend fit needs three sub-frames with reads")
 
     def misfit(values):
-        lag_ns, node_ff, conductance_ns, charge_fc = values[:4]
+        curvature_per_ua, lag_ns, node_ff, conductance_ns, charge_fc = values[:5]
         errors = []
         for index, (frame, start_a, start_b, level, measured, _) in enumerate(frames):
-            gain, residual_na = values[4 + 2 * index:6 + 2 * index]
-            errors.append(integrate_frame(frame, gain, max(lag_ns, 0) * 1e-9,
+            gain, residual_na = values[5 + 2 * index:7 + 2 * index]
+            errors.append(integrate_frame(frame, gain, curvature_per_ua * 1e6, max(lag_ns, 0) * 1e-9,
                                           max(node_ff, 0) * 1e-15, max(conductance_ns, 0) * 1e-9,
                                           residual_na * 1e-9, charge_fc * 1e-15, capacitor_a,
                                           capacitor_b, start_a, start_b, level) - measured)
         return np.concatenate(errors)
 
-    start = [1.0, 5.0, 1.0, 0.0] + [value for item in frames for value in (1.0, item[5] * 1e9)]
-    scales = [1.0, 1.0, 1.0, 0.1] + [0.01, 1.0] * len(frames)
+    start = [0.0, 1.0, 5.0, 1.0, 0.0] + [value for item in frames for value in (1.0, item[5] * 1e9)]
+    scales = [0.01, 1.0, 1.0, 1.0, 0.1] + [0.01, 1.0] * len(frames)
     values, error = gauss_newton(misfit, start, scales)
+    curvature = values[0] * 1e6
     lag, switch_node, conductance = (max(value, 0) * unit for value, unit in
-                                     zip(values[:3], (1e-9, 1e-15, 1e-9)))
-    switch_charge = values[3] * 1e-15
+                                     zip(values[1:4], (1e-9, 1e-15, 1e-9)))
+    switch_charge = values[4] * 1e-15
     fits = []
     for index, (frame, start_a, start_b, level, measured, _) in enumerate(frames):
-        gain, residual_na = values[4 + 2 * index:6 + 2 * index]
+        gain, residual_na = values[5 + 2 * index:7 + 2 * index]
         part = error[index * measured.size:(index + 1) * measured.size]
         rms = float(np.sqrt(np.mean(part ** 2)))
         if not math.isfinite(rms) or rms > FRONTEND_FIT_LIMIT:
@@ -529,6 +535,7 @@ def fit_frontend(time, columns, schedule):
                      "rms": rms, "start_a": start_a, "start_b": start_b, "vdump": level,
                      "vrst": at(vrst, frame["read_start"]), "pd": at(pd, frame["read_start"])})
     return {"capacitor_a": capacitor_a, "capacitor_b": capacitor_b, "lag": lag,
+            "charge_curvature": curvature,
             "switch_node": switch_node, "switch_node_conductance": conductance,
             "switch_charge": switch_charge, "frames": fits}
 
@@ -686,6 +693,7 @@ def model_parameters(frontend, amplifier, injector, vdd):
     at_point = min(frames, key=lambda frame: abs(frame["ambient"] - AGREEMENT_POINT[0]))
     parameters = dict(DESIGN)
     parameters["lag"] = frontend["lag"]
+    parameters["charge_curvature"] = frontend["charge_curvature"]
     for name, key in (("charge_gain", "gain"), ("residual", "residual")):
         for order, value in enumerate(quadratic(ambient, [frame[key] for frame in frames])):
             parameters[f"{name}_{order}"] = value

@@ -11,6 +11,7 @@ module input_stage (
 
     real icg = channel_parameters::get("icg");
     real lag = channel_parameters::get("lag");
+    real curvature = channel_parameters::get("charge_curvature");
     real gain_0 = channel_parameters::get("charge_gain_0");
     real gain_1 = channel_parameters::get("charge_gain_1");
     real gain_2 = channel_parameters::get("charge_gain_2");
@@ -26,8 +27,9 @@ module input_stage (
         current = channel_equations::lag_current(current, target, lag, elapsed);
         since += elapsed;
         // M1 cuts off rather than carry a negative current
-        passed = common_gate > 0.0 ? common_gate : 0.0;
-        target = channel_equations::polynomial(gain_0, gain_1, gain_2, held_ambient) * (passed - icg);
+        passed = (common_gate > 0.0 ? common_gate : 0.0) - icg;
+        target = channel_equations::polynomial(gain_0, gain_1, gain_2, held_ambient)
+                 * passed * (1.0 + curvature * passed);
     end
 
 endmodule

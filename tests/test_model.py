@@ -12,7 +12,7 @@ from bollard_null.waveform import MeasurementError
 ROOT = Path(__file__).resolve().parents[1]
 
 IDEAL = {
-    "ib1": 5e-6, "icg": 4e-6, "lag": 0.0,
+    "ib1": 5e-6, "icg": 4e-6, "lag": 0.0, "charge_curvature": 0.0,
     "charge_gain_0": 1.0, "charge_gain_1": 0.0, "charge_gain_2": 0.0,
     "residual_0": 0.0, "residual_1": 0.0, "residual_2": 0.0,
     "switch_charge": 0.0,
@@ -25,20 +25,27 @@ IDEAL = {
 
 
 def frame(dark=1, lit=2, beacon=500e-9):
-    schedule, _ = model.frontend_schedule([{"ambient": 0.0, "beacon": beacon, "dark": dark, "lit": lit}])
+    schedule, _ = model.frontend_schedule([{"ambient": 0.0, "beacons": [0.0] * dark + [beacon] * lit}])
     return schedule[0]
 
 
 def test_ideal_integrator_collects_the_beacon_on_cap_a():
-    reads = model.integrate_frame(frame(), 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 4e-12, 4e-12, 0.8, 0.8, 0.8)
+    reads = model.integrate_frame(frame(), 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 4e-12, 4e-12, 0.8, 0.8, 0.8)
     read_a, read_b = reads[:3], reads[3:]
     # 500 nA for 500 ns on 4 pF is 62.5 mV a lit period, and nothing in the dark
     assert np.allclose(np.diff(np.concatenate(([0.8], read_a))), [0.0, 0.0625, 0.0625], atol=1e-12)
     assert np.allclose(read_b, 0.8, atol=1e-12)
 
 
+def test_curvature_bends_the_charge_down():
+    reads = model.integrate_frame(frame(dark=0, lit=1), 1.0, -2e4, 0.0, 0.0, 0.0, 0.0, 0.0,
+                                  4e-12, 4e-12, 0.8, 0.8, 0.8)
+    # 500 nA loses 1 % at -2e4 per ampere
+    assert reads[0] == pytest.approx(0.8 + 0.0625 * 0.99, abs=1e-12)
+
+
 def test_lag_moves_charge_from_a_to_b():
-    reads = model.integrate_frame(frame(dark=0, lit=1), 1.0, 2e-9, 0.0, 0.0, 0.0, 0.0,
+    reads = model.integrate_frame(frame(dark=0, lit=1), 1.0, 0.0, 2e-9, 0.0, 0.0, 0.0, 0.0,
                                   4e-12, 4e-12, 0.8, 0.8, 0.8)
     moved = 500e-9 * 2e-9 / 4e-12
     assert reads[0] == pytest.approx(0.8 + 0.0625 - moved, abs=1e-9)
@@ -54,7 +61,8 @@ def test_leaky_node_decays_and_settles():
     assert model.leaky_level(0.5, 1e-15, 4e-12, 0.0, 0.5, 1e-6) == pytest.approx(0.50025, rel=1e-12)
 
 
-def synthetic_frontend(gain, lag, switch_node, residual, switch_charge, conductance=10e-9):
+def synthetic_frontend(gain, lag, switch_node, residual, switch_charge, conductance=10e-9,
+                       curvature=-2e4):
     """Waveforms that hold the model's own answers at every time the fit reads."""
     schedule, end = model.frontend_schedule()
     capacitor_a, capacitor_b = 4.1e-12, 4.09e-12
@@ -67,7 +75,8 @@ def synthetic_frontend(gain, lag, switch_node, residual, switch_charge, conducta
     points[model.CALIBRATION_B + model.CALIBRATION_TIME + 25e-9] = (0.78, 0.78 + step_b)
     for item in schedule:
         points[item["read_start"]] = (0.78, 0.781)
-        reads = model.integrate_frame(item, gain, lag, switch_node, conductance, residual, switch_charge,
+        reads = model.integrate_frame(item, gain, curvature, lag, switch_node, conductance, residual,
+                                      switch_charge,
                                       capacitor_a, capacitor_b, 0.78, 0.781, 0.79)
         count = len(item["read_a"])
         for index, when in enumerate(item["read_a"]):
@@ -95,6 +104,7 @@ def test_frontend_fit_recovers_known_parameters():
     assert fit["lag"] == pytest.approx(1.5e-9, rel=1e-3)
     assert fit["switch_node"] == pytest.approx(8e-15, rel=1e-3)
     assert fit["switch_node_conductance"] == pytest.approx(10e-9, rel=1e-3)
+    assert fit["charge_curvature"] == pytest.approx(-2e4, rel=1e-3)
     assert fit["switch_charge"] == pytest.approx(0.6e-15, rel=1e-3)
     for item in fit["frames"]:
         assert item["gain"] == pytest.approx(1.012, rel=1e-5)
