@@ -23,9 +23,10 @@ HALF = PERIOD / 2
 EDGE = 2e-9
 FULL_SCALE = 1.0
 
-# frontend sub-frames: ambient and the beacon of each period, one dark period first;
-# the lit periods mix two levels, so the fit sees how the charge bends with the signal
-BEACONS = [0.0, 500e-9, 250e-9, 500e-9, 500e-9, 250e-9, 500e-9, 500e-9, 500e-9]
+# frontend sub-frames: ambient and the beacon of each period. A dark period after the
+# dump and one between phases tell the two switch charges apart, and the lit periods mix
+# two levels, so that the fit sees how the charge bends with the signal
+BEACONS = [0.0, 500e-9, 250e-9, 500e-9, 500e-9, 0.0, 500e-9, 250e-9, 500e-9, 500e-9]
 FRONTEND_FRAMES = [
     {"ambient": 3.5e-6, "beacons": []},
     {"ambient": 2e-6, "beacons": BEACONS},
@@ -413,7 +414,7 @@ def leaky_level(level, charge, capacitance, conductance, reference, elapsed):
 
 
 def integrate_frame(frame, gain, curvature, lag, switch_node, conductance, residual, switch_charge,
-                    capacitor_a, capacitor_b, start_a, start_b, vdump):
+                    changeover_charge, capacitor_a, capacitor_b, start_a, start_b, vdump):
     """Voltages of caps a and b at the frame's read times, by the model's equations.
 
     d stands on vdump before the first period, the residual has settled, and
@@ -432,6 +433,8 @@ def integrate_frame(frame, gain, curvature, lag, switch_node, conductance, resid
             charge, current = lag_step(current, stage(residual + light), lag, HALF)
             if phase == "a":
                 level_a = (capacitor_a * level_a + switch_node * node) / (capacitor_a + switch_node)
+                if period > 0:
+                    level_a += changeover_charge / capacitor_a
                 level_a = leaky_level(level_a, charge, capacitor_a + switch_node, conductance,
                                       vdump, HALF)
                 node = level_a
@@ -504,27 +507,32 @@ def fit_frontend(time, columns, schedule):
     if len(frames) < 3:
         raise MeasurementError("the frontend fit needs three sub-frames with reads")
 
+    shared = 6
+
     def misfit(values):
-        curvature_per_ua, lag_ns, node_ff, conductance_ns, charge_fc = values[:5]
+        curvature_per_ua, lag_ns, node_ff, conductance_ns, charge_fc, changeover_fc = values[:shared]
         errors = []
         for index, (frame, start_a, start_b, level, measured, _) in enumerate(frames):
-            gain, residual_na = values[5 + 2 * index:7 + 2 * index]
+            gain, residual_na = values[shared + 2 * index:shared + 2 + 2 * index]
             errors.append(integrate_frame(frame, gain, curvature_per_ua * 1e6, max(lag_ns, 0) * 1e-9,
                                           max(node_ff, 0) * 1e-15, max(conductance_ns, 0) * 1e-9,
-                                          residual_na * 1e-9, charge_fc * 1e-15, capacitor_a,
-                                          capacitor_b, start_a, start_b, level) - measured)
+                                          residual_na * 1e-9, charge_fc * 1e-15,
+                                          changeover_fc * 1e-15, capacitor_a, capacitor_b,
+                                          start_a, start_b, level) - measured)
         return np.concatenate(errors)
 
-    start = [0.0, 1.0, 5.0, 1.0, 0.0] + [value for item in frames for value in (1.0, item[5] * 1e9)]
-    scales = [0.01, 1.0, 1.0, 1.0, 0.1] + [0.01, 1.0] * len(frames)
+    start = [0.0, 1.0, 5.0, 1.0, 0.0, 0.0] + [value for item in frames
+                                              for value in (1.0, item[5] * 1e9)]
+    scales = [0.01, 1.0, 1.0, 1.0, 0.1, 0.1] + [0.01, 1.0] * len(frames)
     values, error = gauss_newton(misfit, start, scales)
     curvature = values[0] * 1e6
     lag, switch_node, conductance = (max(value, 0) * unit for value, unit in
                                      zip(values[1:4], (1e-9, 1e-15, 1e-9)))
     switch_charge = values[4] * 1e-15
+    changeover_charge = values[5] * 1e-15
     fits = []
     for index, (frame, start_a, start_b, level, measured, _) in enumerate(frames):
-        gain, residual_na = values[5 + 2 * index:7 + 2 * index]
+        gain, residual_na = values[shared + 2 * index:shared + 2 + 2 * index]
         part = error[index * measured.size:(index + 1) * measured.size]
         rms = float(np.sqrt(np.mean(part ** 2)))
         if not math.isfinite(rms) or rms > FRONTEND_FIT_LIMIT:
@@ -537,7 +545,8 @@ def fit_frontend(time, columns, schedule):
     return {"capacitor_a": capacitor_a, "capacitor_b": capacitor_b, "lag": lag,
             "charge_curvature": curvature,
             "switch_node": switch_node, "switch_node_conductance": conductance,
-            "switch_charge": switch_charge, "frames": fits}
+            "switch_charge": switch_charge, "changeover_charge": changeover_charge,
+            "frames": fits}
 
 
 def quadratic(x, y):
@@ -702,6 +711,7 @@ def model_parameters(frontend, amplifier, injector, vdd):
     parameters["switch_node"] = frontend["switch_node"]
     parameters["switch_node_conductance"] = frontend["switch_node_conductance"]
     parameters["switch_charge"] = frontend["switch_charge"]
+    parameters["changeover_charge"] = frontend["changeover_charge"]
     parameters["reset_level_a"] = at_point["start_a"]
     parameters["reset_level_b"] = at_point["start_b"]
     parameters["vdump"] = at_point["vdump"]

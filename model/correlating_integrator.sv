@@ -23,6 +23,7 @@ module correlating_integrator (
     real avdd = channel_parameters::get("avdd");
     real lag = channel_parameters::get("lag");
     real switch_charge = channel_parameters::get("switch_charge");
+    real changeover_charge = channel_parameters::get("changeover_charge");
 
     real  level_a = reset_level_a;
     real  level_b = reset_level_b;
@@ -74,11 +75,14 @@ module correlating_integrator (
         if (on_a && !pha)
             level_a += switch_charge / capacitor_a;
 
-        // new switch state; d shares its charge with the cap that it joins
+        // new switch state; d shares its charge with the cap that it joins, and a
+        // changeover from phase b to phase a leaves a charge of its own on cap A
         if (dmp)
             node = vdump;
         if (pha && !on_a) begin
             level_a = (capacitor_a * level_a + switch_node * node) / (capacitor_a + switch_node);
+            if (on_b)
+                level_a += changeover_charge / capacitor_a;
             node = level_a;
         end
         if (phb && !on_b) begin

@@ -15,7 +15,7 @@ IDEAL = {
     "ib1": 5e-6, "icg": 4e-6, "lag": 0.0, "charge_curvature": 0.0,
     "charge_gain_0": 1.0, "charge_gain_1": 0.0, "charge_gain_2": 0.0,
     "residual_0": 0.0, "residual_1": 0.0, "residual_2": 0.0,
-    "switch_charge": 0.0,
+    "switch_charge": 0.0, "changeover_charge": 0.0,
     "capacitor_a": 4e-12, "capacitor_b": 4e-12, "switch_node": 0.0, "switch_node_conductance": 0.0,
     "reset_level_a": 0.8, "reset_level_b": 0.8, "vdump": 0.8, "avdd": 3.3,
     "feedback": 2e-12, "ota_gain": 1e12, "ota_swing": 1e3,
@@ -30,7 +30,8 @@ def frame(dark=1, lit=2, beacon=500e-9):
 
 
 def test_ideal_integrator_collects_the_beacon_on_cap_a():
-    reads = model.integrate_frame(frame(), 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 4e-12, 4e-12, 0.8, 0.8, 0.8)
+    reads = model.integrate_frame(frame(), 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 4e-12, 4e-12,
+                                  0.8, 0.8, 0.8)
     read_a, read_b = reads[:3], reads[3:]
     # 500 nA for 500 ns on 4 pF is 62.5 mV a lit period, and nothing in the dark
     assert np.allclose(np.diff(np.concatenate(([0.8], read_a))), [0.0, 0.0625, 0.0625], atol=1e-12)
@@ -38,14 +39,21 @@ def test_ideal_integrator_collects_the_beacon_on_cap_a():
 
 
 def test_curvature_bends_the_charge_down():
-    reads = model.integrate_frame(frame(dark=0, lit=1), 1.0, -2e4, 0.0, 0.0, 0.0, 0.0, 0.0,
+    reads = model.integrate_frame(frame(dark=0, lit=1), 1.0, -2e4, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
                                   4e-12, 4e-12, 0.8, 0.8, 0.8)
     # 500 nA loses 1 % at -2e4 per ampere
     assert reads[0] == pytest.approx(0.8 + 0.0625 * 0.99, abs=1e-12)
 
 
+def test_changeover_charge_lands_on_cap_a_from_the_second_period():
+    reads = model.integrate_frame(frame(dark=3, lit=0), 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 4e-15,
+                                  4e-12, 4e-12, 0.8, 0.8, 0.8)
+    assert reads[:3] == pytest.approx([0.8, 0.801, 0.802], abs=1e-12)
+    assert reads[3:] == pytest.approx([0.8] * 3, abs=1e-12)
+
+
 def test_lag_moves_charge_from_a_to_b():
-    reads = model.integrate_frame(frame(dark=0, lit=1), 1.0, 0.0, 2e-9, 0.0, 0.0, 0.0, 0.0,
+    reads = model.integrate_frame(frame(dark=0, lit=1), 1.0, 0.0, 2e-9, 0.0, 0.0, 0.0, 0.0, 0.0,
                                   4e-12, 4e-12, 0.8, 0.8, 0.8)
     moved = 500e-9 * 2e-9 / 4e-12
     assert reads[0] == pytest.approx(0.8 + 0.0625 - moved, abs=1e-9)
@@ -62,7 +70,7 @@ def test_leaky_node_decays_and_settles():
 
 
 def synthetic_frontend(gain, lag, switch_node, residual, switch_charge, conductance=10e-9,
-                       curvature=-2e4):
+                       curvature=-2e4, changeover_charge=2e-15):
     """Waveforms that hold the model's own answers at every time the fit reads."""
     schedule, end = model.frontend_schedule()
     capacitor_a, capacitor_b = 4.1e-12, 4.09e-12
@@ -76,7 +84,7 @@ def synthetic_frontend(gain, lag, switch_node, residual, switch_charge, conducta
     for item in schedule:
         points[item["read_start"]] = (0.78, 0.781)
         reads = model.integrate_frame(item, gain, curvature, lag, switch_node, conductance, residual,
-                                      switch_charge,
+                                      switch_charge, changeover_charge,
                                       capacitor_a, capacitor_b, 0.78, 0.781, 0.79)
         count = len(item["read_a"])
         for index, when in enumerate(item["read_a"]):
@@ -105,6 +113,7 @@ def test_frontend_fit_recovers_known_parameters():
     assert fit["switch_node"] == pytest.approx(8e-15, rel=1e-3)
     assert fit["switch_node_conductance"] == pytest.approx(10e-9, rel=1e-3)
     assert fit["charge_curvature"] == pytest.approx(-2e4, rel=1e-3)
+    assert fit["changeover_charge"] == pytest.approx(2e-15, rel=1e-3)
     assert fit["switch_charge"] == pytest.approx(0.6e-15, rel=1e-3)
     for item in fit["frames"]:
         assert item["gain"] == pytest.approx(1.012, rel=1e-5)
@@ -292,3 +301,12 @@ def test_amplifier_fit_fails_on_a_clipped_output():
     columns[4] = np.where(window, 1.5 - 0.55, columns[4])
     with pytest.raises(MeasurementError, match="misses its fit"):
         model.fit_amplifier(time, columns, frames)
+
+
+def test_model_changeover_charge_sets_the_zero_signal_output(model_binary):
+    binary, folder = model_binary
+    parameters = dict(IDEAL, changeover_charge=4e-15)
+    result = run_binary(binary, folder, parameters, [(1e-6, 0.0)])
+    assert result.returncode == 0, result.stdout + result.stderr
+    # seven changeovers from phase b to phase a a frame, 1 mV each on cap A, twice at the output
+    assert model.parse_model_log(result.stdout, 1) == pytest.approx([0.014], abs=1e-9)
