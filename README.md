@@ -90,29 +90,32 @@ model/ holds a real-number model of the channel in SystemVerilog, one module a f
 the top module channel_model. It has no clock of its own. Each module acts on the edges of
 the sequencer's controls and of the light, and integrates between them in simulation time, so
 a testbench that drives channel_model from rtl/sequencer.sv runs it frame by frame. Its ports
-are the sequencer's outputs by their names, ambient and beacon (photocurrents in A), light
-(the beacon is on) and outp, outn (V).
+are the sequencer's outputs by their names (valid aside), ambient and beacon (photocurrents
+in A), light (the beacon is on) and outp, outn (V).
 
 | Module | What it computes |
 |---|---|
 | photodiode_node | the current at pd: ambient, beacon while light is high, injector and Ib1 in, the memory out; M1 carries the rest |
 | ambient_compensator | the memory's current: zero while pre is high, such that M1 carries exactly Icg while cmp is high, and the sampled value less the residual once cmp falls |
-| input_stage | the current into d, a charge gain times the M1 current less Icg, through a first-order lag; M1 cuts off at zero current |
-| correlating_integrator | caps A and B and the switch node d: integration on the joined cap plus Cd, with a conductance at d towards vdump; charge sharing as a phase switch joins d to a cap; the switch charge left on cap A as pha opens; the reset levels; d held at vdump by dmp |
+| input_stage | the current into d, a charge gain times the M1 current less Icg, bent by a curvature, through a first-order lag; M1 cuts off at zero current |
+| correlating_integrator | caps A and B and the switch node d: integration on the joined cap plus Cd, with a conductance at d towards vdump; charge sharing as a phase switch joins d to a cap; the switch charge left on cap A as pha opens, and the changeover charge as phase a follows phase b; the reset levels; d held at vdump by dmp |
 | sc_amplifier | in transfer, the charge of caps A and B on Cf through an OTA whose gain halves at a differential output of ota_swing, with its offset and input common mode; no difference outside transfer; output common mode vocm |
 | test_injector | the leg code times the DAC unit, plus the 2 uA leg while amb is high |
 
 Parameters are read at time 0 from the file named by the plusarg +model_params=PATH, one name
 and one number a line in SI units, with # starting a comment line. A missing file or
-parameter, a repeated name or any other line stops the simulation with $fatal.
+parameter, a repeated name or any other line stops the simulation with $fatal. The model is
+built with Verilator 5 and --timing. Icarus Verilog 13 does not compile its parameter reader,
+which keeps the parameters in an associative array keyed by name.
 
 | Parameter | Unit | Source |
 |---|---|---|
 | ib1, icg | A | design values, 5 and 4 uA; the memory cancels them, so they set only where M1 cuts off |
 | lag | s | frontend run |
+| charge_curvature | 1/A | frontend run; the charge gain is scaled by 1 plus this times the current |
 | charge_gain_0, _1, _2 | 1, 1/A, 1/A^2 | frontend run, a parabola in the held ambient |
 | residual_0, _1, _2 | A, 1, 1/A | frontend run, a parabola in the held ambient |
-| switch_charge | C | frontend run |
+| switch_charge, changeover_charge | C | frontend run |
 | switch_node, switch_node_conductance | F, S | frontend run (Cd and the conductance at d) |
 | capacitor_a, capacitor_b | F | frontend run's calibration, plus the amplifier's own load from the amplifier run |
 | reset_level_a, reset_level_b, vdump | V | frontend run, 2 uA sub-frame |
@@ -128,10 +131,11 @@ block runs. They simulate the sign-off's own netlists, so the drawn cells are ex
 
 - frontend: the compensator and the integrator, with the injector on pd (legs steered away)
   and the bias block. A lead-in sub-frame at 3.5 uA of ambient is followed by sub-frames at 2,
-  0 and 5 uA, each with one dark period and eight periods of 500 nA of beacon, so that cap A
-  swings as far as at full scale. Known charges calibrate caps A and B. The lag, Cd, the
-  conductance at d and the switch charge are fitted jointly over the three sub-frames, and
-  each sub-frame has its own charge gain and residual.
+  0 and 5 uA. Each has ten periods: the first and the sixth are dark, and of the eight lit
+  ones six carry 500 nA and two 250 nA, so that cap A swings nearly as far as at full scale.
+  Known charges calibrate caps A and B. The curvature, the lag, Cd, the conductance at d and
+  the two switch charges are fitted jointly over the three sub-frames, and each sub-frame has
+  its own charge gain and residual.
 - amplifier: the amplifier with the bias block, transferring known charges from 4 pF of the
   integrator's capacitor units, from 0 to 1.24 V of output and at -0.5 V with a raised common
   mode. The OTA's gain and swing come from its input difference against its output.
@@ -199,9 +203,9 @@ faults) took 27 minutes 43 seconds of wall time on 8 cores, and 190 minutes of C
 run that made the results table above.
 
 The model bench ran once at each corner with `signoff sim signoff/bollard_null.toml model
---corner CORNER`, on the extracted core. Its transistor frame took 120.6 to 155.8 s of CPU
-time, its three block runs 111 to 213 s together, and the model 0.13 to 0.22 ms a frame, so
-one model frame costs about a millionth of a transistor frame.
+--corner CORNER`, on the extracted core. Its transistor frame took 118.8 to 148.7 s of CPU
+time, its three block runs 130 to 214 s together, and the model about 0.14 ms a frame, so one
+model frame costs about a millionth of a transistor frame.
 
 ## Sign-off
 
