@@ -42,11 +42,6 @@ CALIBRATION_A = 1.1e-6
 CALIBRATION_B = 1.8e-6
 
 
-def pwl(points):
-    """An ngspice pwl() source value from (time, value) points."""
-    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {value}" for time, value in points) + ")"
-
-
 def merged(windows):
     """Windows sorted, with those that touch or overlap joined."""
     joined = []
@@ -101,7 +96,7 @@ def frontend_schedule(frames=FRONTEND_FRAMES):
             "stop": stop,
             "phase_a": phases,
             "phase_b": [(a + HALF, a + PERIOD) for a, _ in phases],
-            "lit_windows": [(start, stop, level) for (start, stop), level
+            "lit_windows": [(opens, closes, level) for (opens, closes), level
                             in zip(phases, frame["beacons"]) if level > 0],
             "first": index == 0,
             # each cap is read while the other one takes the current
@@ -558,7 +553,7 @@ def quadratic(x, y):
 
 
 def fit_amplifier(time, columns, frames, wire=15e-15):
-    """Cf, OTA gain and compression, offset, input common mode and the amplifier's input load."""
+    """Cf, the OTA's gain and swing, offset, input common mode and the amplifier's input load."""
     capa, capb, capref, outp, outn, inp, inn = columns
 
     def at(wave, when):
