@@ -11,7 +11,7 @@ KLAYOUT ?= klayout
 DRAWN := ambient_compensator correlating_integrator
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all rtl gds pictures logic-bench reset-check test sim frame signoff results clean
+.PHONY: all rtl gds pictures logic-bench reset-check flow test sim frame signoff results clean
 
 all: rtl gds
 
@@ -64,6 +64,10 @@ reset-check: $(BUILD)/rtl/reset_check.vvp
 
 results:
 	$(PYTHON) -m bollard_null.results
+
+# the sequencer through the stock ORFS flow, timed at the slow and fast corners
+flow:
+	flow/run.sh $(BUILD)/flow
 
 .PHONY: crossings mismatch
 SWEEP_JOBS ?= 5
