@@ -11,7 +11,7 @@ KLAYOUT ?= klayout
 DRAWN := ambient_compensator correlating_integrator
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all rtl gds pictures logic-bench reset-check flow test sim frame signoff results clean
+.PHONY: all rtl gds pictures logic-bench reset-check logic logic-check flow test sim frame signoff results clean
 
 all: rtl gds
 
@@ -64,6 +64,29 @@ reset-check: $(BUILD)/rtl/reset_check.vvp
 
 results:
 	$(PYTHON) -m bollard_null.results
+
+# the sequencer around the channel model, in Verilator
+MODEL ?= model
+MODEL_PARAMS ?= tests/cases/model_nominal.params
+VERILATOR ?= verilator
+LOGIC_BUILD := $(BUILD)/logic
+MODEL_PACKAGES = $(shell grep -l '^package' $(MODEL)/*.sv 2>/dev/null)
+MODEL_SOURCES = $(MODEL_PACKAGES) $(filter-out $(MODEL_PACKAGES),$(wildcard $(MODEL)/*.sv))
+
+# verilator is run every time, because MODEL may name another folder than the last build
+logic:
+	@test -f $(MODEL)/channel_model.sv || { echo "no channel_model.sv in $(MODEL)/ (give MODEL=PATH)"; exit 1; }
+	@test -f $(MODEL_PARAMS) || { echo "no model parameters at $(MODEL_PARAMS)"; exit 1; }
+	@mkdir -p $(LOGIC_BUILD)
+	$(VERILATOR) --binary --timing -j 2 -Wno-fatal --top-module logic_bench \
+		-Mdir $(LOGIC_BUILD) -o logic_bench $(MODEL_SOURCES) $(RTL) tb/logic_bench.sv > $(LOGIC_BUILD)/verilator.log 2>&1 \
+		|| { tail -n 30 $(LOGIC_BUILD)/verilator.log; exit 1; }
+	$(LOGIC_BUILD)/logic_bench +model_params=$(MODEL_PARAMS)
+
+logic-check:
+	@mkdir -p $(BUILD)
+	$(MAKE) -s logic | tee $(BUILD)/logic_check.log
+	@grep -qx "failures = 0" $(BUILD)/logic_check.log
 
 # the sequencer through the stock ORFS flow, timed at the slow and fast corners
 flow:

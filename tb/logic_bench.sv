@@ -1,0 +1,313 @@
+`timescale 1ns / 1ps
+
+module logic_bench;
+
+    localparam real PERIOD = 62.5;
+    localparam int  FRAME_CYCLES = 192;
+    localparam real POWER_UP_HOLD = 5000.0;
+
+    // limits of the specification, used as tolerances around the ideal channel
+    localparam real GAIN = 2.0e6;
+    localparam real GAIN_TOLERANCE = 0.03;
+    localparam real TEST_GAIN_TOLERANCE = 0.04;
+    localparam real SHIFT_LIMIT = 10e-3;
+    localparam real STILL_LIMIT = 1e-3;
+    localparam real INJECTOR_UNIT = 31.25e-9;
+
+    typedef enum {DARK, IN_PHASE_A, IN_PHASE_B} light_phase_t;
+
+    typedef struct packed {
+        logic       rst, cmp, pre, dmp, pha, phb, xfr, cf1, cf2;
+        logic [3:0] leg;
+        logic       amb, valid;
+    } controls_t;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       test = 1'b0;
+    logic [3:0] code = 4'd0;
+    logic       rst, cmp, pre, dmp, pha, phb, xfr, cf1, cf2, amb, valid;
+    logic [3:0] leg;
+    real        ambient = 0.0;
+    real        beacon = 0.0;
+    logic       light = 1'b0;
+    real        outp, outn;
+
+    sequencer dut (.*);
+    channel_model channel (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    int           failures = 0;
+    int           cycle = -1;
+    logic         test_at_edge = 1'b0;
+    logic [3:0]   code_at_edge = 4'd0;
+    light_phase_t light_phase = DARK;
+
+    task automatic fail(string message);
+        failures++;
+        $display("FAIL at %0.1f ns: %s", $realtime, message);
+    endtask
+
+    // the frame table
+    function automatic controls_t window(int n, logic test_mode, logic [3:0] code_bits);
+        controls_t c = '0;
+        if (n < 0) begin
+            c.rst = 1'b1;
+            c.pre = 1'b1;
+            c.dmp = 1'b1;
+            return c;
+        end
+        c.rst = n >= 1 && n <= 15;
+        c.cmp = n >= 17 && n <= 38;
+        c.dmp = n <= 15 || (n >= 40 && n <= 47) || n >= 176;
+        c.pha = n >= 48 && n <= 175 && (n - 48) % 16 < 8;
+        c.phb = n >= 48 && n <= 175 && (n - 48) % 16 >= 8;
+        c.xfr = n >= 177;
+        c.cf1 = n <= 183 && n % 4 == 0;
+        c.cf2 = n <= 183 && n % 4 == 2;
+        c.leg = (test_mode && c.pha) ? code_bits : 4'd0;
+        c.amb = test_mode;
+        c.valid = n >= 188 && n <= 190;
+        return c;
+    endfunction
+
+    function automatic controls_t observed();
+        return '{rst, cmp, pre, dmp, pha, phb, xfr, cf1, cf2, leg, amb, valid};
+    endfunction
+
+    function automatic string differences(controls_t got, controls_t want);
+        string text = "";
+        if (got.rst !== want.rst) text = {text, $sformatf(" rst=%b", got.rst)};
+        if (got.cmp !== want.cmp) text = {text, $sformatf(" cmp=%b", got.cmp)};
+        if (got.pre !== want.pre) text = {text, $sformatf(" pre=%b", got.pre)};
+        if (got.dmp !== want.dmp) text = {text, $sformatf(" dmp=%b", got.dmp)};
+        if (got.pha !== want.pha) text = {text, $sformatf(" pha=%b", got.pha)};
+        if (got.phb !== want.phb) text = {text, $sformatf(" phb=%b", got.phb)};
+        if (got.xfr !== want.xfr) text = {text, $sformatf(" xfr=%b", got.xfr)};
+        if (got.cf1 !== want.cf1) text = {text, $sformatf(" cf1=%b", got.cf1)};
+        if (got.cf2 !== want.cf2) text = {text, $sformatf(" cf2=%b", got.cf2)};
+        if (got.leg !== want.leg) text = {text, $sformatf(" leg=%b (want %b)", got.leg, want.leg)};
+        if (got.amb !== want.amb) text = {text, $sformatf(" amb=%b", got.amb)};
+        if (got.valid !== want.valid) text = {text, $sformatf(" valid=%b", got.valid)};
+        return text;
+    endfunction
+
+    // bench cycle count and light, on the edge that the sequencer uses
+    always @(posedge clk) begin
+        if (!rst_n)
+            cycle = -1;
+        else
+            cycle = (cycle < 0 || cycle == FRAME_CYCLES - 1) ? 0 : cycle + 1;
+        test_at_edge = test;
+        code_at_edge = code;
+        light = light_phase != DARK && cycle >= 48 && cycle <= 175
+                && (((cycle - 48) % 16 < 8) == (light_phase == IN_PHASE_A));
+    end
+
+    // Every control must match the frame table in the middle of every cycle. Held in
+    // reset, and until the first rising edge after release, only rst, pre and dmp are
+    // high. test and code act from the next rising edge, never latched for a frame.
+    always @(negedge clk) begin
+        controls_t want;
+        controls_t got;
+        want = rst_n ? window(cycle, test_at_edge, code_at_edge) : window(-1, 1'b0, 4'd0);
+        got = observed();
+        if (got !== want)
+            fail($sformatf("cycle %0d:%s", cycle, differences(got, want)));
+    end
+
+    function automatic real magnitude(real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    function automatic real differential();
+        return outp - outn;
+    endfunction
+
+    task automatic next_frame(real ambient_level, real beacon_level, light_phase_t phase,
+                              logic test_mode, logic [3:0] code_bits);
+        ambient = ambient_level;
+        beacon = beacon_level;
+        light_phase = phase;
+        test = test_mode;
+        code = code_bits;
+    endtask
+
+    task automatic wait_for_cycle(int n);
+        int edges = 0;
+        do begin
+            @(negedge clk);
+            edges++;
+        end while (cycle != n && edges <= 2 * FRAME_CYCLES);
+        if (cycle != n)
+            $fatal(1, "the bench never reached cycle %0d", n);
+    endtask
+
+    // The output is read when valid falls, and must not move by more than 1 mV
+    // from the first cycle of valid to the last cycle of the frame.
+    task automatic finish_frame(string name, output real vout);
+        real first;
+        wait_for_cycle(188);
+        first = differential();
+        wait_for_cycle(191);
+        vout = differential();
+        if (magnitude(vout - first) > STILL_LIMIT)
+            fail($sformatf("%s: output moved %.2f mV while valid", name, (vout - first) * 1e3));
+        $display("%-40s %9.2f mV", name, vout * 1e3);
+    endtask
+
+    task automatic run_frame(string name, real ambient_level, real beacon_level,
+                             light_phase_t phase, logic test_mode, logic [3:0] code_bits,
+                             output real vout);
+        next_frame(ambient_level, beacon_level, phase, test_mode, code_bits);
+        finish_frame(name, vout);
+    endtask
+
+    task automatic check_near(string name, real value, real target, real tolerance, string unit);
+        if (magnitude(value - target) > magnitude(tolerance))
+            fail($sformatf("%s: %.4g %s, expected %.4g +- %.3g", name, value, unit, target,
+                           magnitude(tolerance)));
+    endtask
+
+    task automatic check_gain(string name, real step, real current, real expected_gain);
+        check_near(name, step / current * 1e-6, expected_gain * 1e-6,
+                   magnitude(expected_gain) * GAIN_TOLERANCE * 1e-6, "mV/nA");
+    endtask
+
+    task automatic check_reset_state(string when);
+        controls_t got;
+        got = observed();
+        if (got !== window(-1, 1'b0, 4'd0))
+            fail($sformatf("%s: not in the reset state at once:%s", when,
+                           differences(got, window(-1, 1'b0, 4'd0))));
+    endtask
+
+    function automatic int phase_a_cycles_before(int n);
+        int count = 0;
+        for (int i = 48; i < n && i <= 175; i++)
+            if ((i - 48) % 16 < 8)
+                count++;
+        return count;
+    endfunction
+
+    real dark, dark_first, a250, a500, b250, b500, a250_no_ambient, a250_full_ambient;
+    real optical_gain, test_zero, test_one, test_eight, test_fifteen, vout;
+    real early_cycles, mean_code;
+
+    initial begin
+        $display("logic bench: sequencer around the channel model");
+        next_frame(2e-6, 0.0, DARK, 1'b0, 4'd0);
+        #(POWER_UP_HOLD);
+        @(negedge clk);
+        rst_n = 1'b1;
+
+        // optical frames at 2 uA ambient; no beacon gives no more than the output-shift limit
+        finish_frame("dark, first frame after power-up", dark_first);
+        check_near("dark, first frame after power-up", dark_first, 0.0, SHIFT_LIMIT, "V");
+        run_frame("dark, 2 uA", 2e-6, 0.0, DARK, 1'b0, 4'd0, dark);
+        check_near("dark, 2 uA", dark, 0.0, SHIFT_LIMIT, "V");
+
+        // beacon in phase with pha gives +2.0 mV/nA, with phb the sign flips
+        run_frame("beacon with pha, 250 nA", 2e-6, 250e-9, IN_PHASE_A, 1'b0, 4'd0, a250);
+        check_gain("gain with pha, 250 nA", a250 - dark, 250e-9, GAIN);
+        run_frame("beacon with pha, 500 nA", 2e-6, 500e-9, IN_PHASE_A, 1'b0, 4'd0, a500);
+        check_gain("gain with pha, 500 nA", a500 - dark, 500e-9, GAIN);
+        run_frame("beacon with phb, 250 nA", 2e-6, 250e-9, IN_PHASE_B, 1'b0, 4'd0, b250);
+        check_gain("gain with phb, 250 nA", b250 - dark, 250e-9, -GAIN);
+        run_frame("beacon with phb, 500 nA", 2e-6, 500e-9, IN_PHASE_B, 1'b0, 4'd0, b500);
+        check_gain("gain with phb, 500 nA", b500 - dark, 500e-9, -GAIN);
+        optical_gain = (a250 - dark) / 250e-9;
+
+        // ambient from 0 to 5 uA moves the output by no more than the shift limit
+        run_frame("beacon with pha, 250 nA, no ambient", 0.0, 250e-9, IN_PHASE_A, 1'b0, 4'd0,
+                  a250_no_ambient);
+        run_frame("beacon with pha, 250 nA, 5 uA", 5e-6, 250e-9, IN_PHASE_A, 1'b0, 4'd0,
+                  a250_full_ambient);
+        check_near("output shift, ambient 0 to 5 uA", a250_full_ambient - a250_no_ambient, 0.0,
+                   SHIFT_LIMIT, "V");
+
+        // test mode, light off: the injector follows pha at 31.25 nA a code step, and
+        // its gain is within 4% of the optical gain measured above
+        run_frame("test, code 0", 0.0, 0.0, DARK, 1'b1, 4'd0, test_zero);
+        check_near("test, code 0", test_zero, 0.0, SHIFT_LIMIT, "V");
+        run_frame("test, code 1", 0.0, 0.0, DARK, 1'b1, 4'd1, test_one);
+        run_frame("test, code 8", 0.0, 0.0, DARK, 1'b1, 4'd8, test_eight);
+        run_frame("test, code 15", 0.0, 0.0, DARK, 1'b1, 4'd15, test_fifteen);
+        check_near("test gain, code 1", (test_one - test_zero) / INJECTOR_UNIT, optical_gain,
+                   TEST_GAIN_TOLERANCE * optical_gain, "V/A");
+        check_near("test gain, code 8", (test_eight - test_zero) / (8 * INJECTOR_UNIT),
+                   optical_gain, TEST_GAIN_TOLERANCE * optical_gain, "V/A");
+        check_near("test gain, code 15", (test_fifteen - test_zero) / (15 * INJECTOR_UNIT),
+                   optical_gain, TEST_GAIN_TOLERANCE * optical_gain, "V/A");
+
+        // Code changed in cycle 100 of a test frame: the legs take the new code from
+        // the next edge, so the output is that of the mean code over the phase-A cycles.
+        next_frame(0.0, 0.0, DARK, 1'b1, 4'd8);
+        wait_for_cycle(100);
+        code = 4'd3;
+        finish_frame("test, code 8 then 3 from cycle 101", vout);
+        early_cycles = phase_a_cycles_before(101);
+        mean_code = (8.0 * early_cycles + 3.0 * (64.0 - early_cycles)) / 64.0;
+        check_near("code changed in mid-frame", vout - test_zero,
+                   mean_code * (test_eight - test_zero) / 8.0,
+                   GAIN_TOLERANCE * mean_code * (test_eight - test_zero) / 8.0, "V");
+
+        // test dropped in cycle 100: the legs and the 2 uA leg stop at the next edge and
+        // the frame carries no result; the next whole optical frame is dark again
+        next_frame(0.0, 0.0, DARK, 1'b1, 4'd8);
+        wait_for_cycle(100);
+        test = 1'b0;
+        finish_frame("test dropped in cycle 100 (not judged)", vout);
+        run_frame("dark, 2 uA, after test dropped", 2e-6, 0.0, DARK, 1'b0, 4'd0, vout);
+        check_near("dark after test dropped", vout - dark, 0.0, SHIFT_LIMIT, "V");
+
+        // test raised in cycle 100: amb and the legs start at the next edge, the frame
+        // carries no result, and the next whole test frame gives the code-8 output
+        next_frame(0.0, 0.0, DARK, 1'b0, 4'd8);
+        wait_for_cycle(100);
+        test = 1'b1;
+        finish_frame("test raised in cycle 100 (not judged)", vout);
+        run_frame("test, code 8, after test raised", 0.0, 0.0, DARK, 1'b1, 4'd8, vout);
+        check_near("code 8 after test raised", vout, test_eight,
+                   GAIN_TOLERANCE * magnitude(test_eight - test_zero), "V");
+
+        // rst_n low in cycle 100: every control takes its reset level at once, without
+        // a clock edge, and the frame restarts at cycle 0 on the first edge after release
+        next_frame(2e-6, 250e-9, IN_PHASE_A, 1'b0, 4'd0);
+        wait_for_cycle(100);
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #1;
+        check_reset_state("rst_n low in cycle 100");
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        finish_frame("beacon with pha, 250 nA, after reset", vout);
+        check_near("first frame after a reset in mid-frame", vout, a250,
+                   GAIN_TOLERANCE * magnitude(a250 - dark), "V");
+
+        // rst_n low while valid is high ends the pulse at once; the frame gives no result
+        next_frame(2e-6, 250e-9, IN_PHASE_A, 1'b0, 4'd0);
+        wait_for_cycle(189);
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #1;
+        check_reset_state("rst_n low in cycle 189");
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        run_frame("dark, 2 uA, after reset in valid", 2e-6, 0.0, DARK, 1'b0, 4'd0, vout);
+        check_near("dark after a reset in valid", vout - dark, 0.0, SHIFT_LIMIT, "V");
+
+        $display("failures = %0d", failures);
+        if (failures != 0)
+            $display("LOGIC BENCH FAILED with %0d failures", failures);
+        $finish;
+    end
+
+    // watchdog
+    initial begin
+        #(POWER_UP_HOLD + 40 * FRAME_CYCLES * PERIOD);
+        $fatal(1, "logic bench: watchdog expired");
+    end
+
+endmodule
