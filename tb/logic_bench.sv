@@ -93,7 +93,8 @@ module logic_bench;
         return text;
     endfunction
 
-    // bench cycle count and light, on the edge that the sequencer uses
+    // Bench cycle count and light, on the edge that the sequencer uses. Blocking
+    // assignments let the light change in the same time step as pha and phb.
     always @(posedge clk) begin
         if (!rst_n)
             cycle = -1;
@@ -144,8 +145,8 @@ module logic_bench;
             $fatal(1, "the bench never reached cycle %0d", n);
     endtask
 
-    // The output is read when valid falls, and must not move by more than 1 mV
-    // from the first cycle of valid to the last cycle of the frame.
+    // The output is read in cycle 191, after valid has fallen, and must not have
+    // moved by more than 1 mV since the first cycle of valid.
     task automatic finish_frame(string name, output real vout);
         real first;
         wait_for_cycle(188);
