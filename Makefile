@@ -65,6 +65,11 @@ reset-check: $(BUILD)/rtl/reset_check.vvp
 results:
 	$(PYTHON) -m bollard_null.results
 
+# from the runs of a whole sign-off; MODEL_RUNS and MISMATCH_RUNS point elsewhere
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m bollard_null.datasheet --build $(BUILD) $(if $(MODEL_RUNS),--model-runs $(MODEL_RUNS)) $(if $(MISMATCH_RUNS),--mismatch $(MISMATCH_RUNS))
+
 .PHONY: crossings mismatch
 SWEEP_JOBS ?= 5
 

@@ -154,10 +154,16 @@ the whole sign-off. CI (.ci/run) installs what it uses, builds from source, runs
 and then `signoff run` on signoff/bollard_null.toml and, beside it, on
 signoff/bollard_null_core.toml.
 
+After a whole run of both configurations, `make datasheet` writes doc/datasheet.md and its
+plots from build/. `BUILD=path` reads another run's build folder, and `MODEL_RUNS` and
+`MISMATCH_RUNS` name the model's and the mismatch sets' run folders where they are not in it.
+It stops with the missing or unreadable path rather than leave a figure out.
+
 Tools: KLayout for the layout scripts and the kit's DRC, Magic and Netgen for extraction
 and LVS (run by the sign-off), ngspice 45 with d_cosim and Icarus Verilog for the sequencer in the transistor runs,
 Icarus Verilog for the logic benches, Python 3 with numpy, scipy and pytest for the
-measurements (bollard_null/), and the IHP SG13G2 PDK under $PDK_ROOT.
+measurements (bollard_null/), matplotlib for the datasheet's plots, and the IHP SG13G2 PDK
+under $PDK_ROOT.
 
 ## Documents
 
@@ -169,3 +175,6 @@ measurements (bollard_null/), and the IHP SG13G2 PDK under $PDK_ROOT.
   (generated; runs outside CI).
 - doc/ambient_compensator.png, doc/correlating_integrator.png: the drawn cells, from
   `make pictures`.
+- doc/datasheet.md and doc/datasheet_*.png: the datasheet, from `make datasheet` (generated
+  from the runs of a whole sign-off of both configurations, the model's runs at tt, ss_cold and
+  ff_hot, and the mismatch sets of `make mismatch`).
