@@ -10,6 +10,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -289,6 +290,12 @@ def commit_text(head, changed, short=False):
     return text
 
 
+def netlist_label(folder):
+    """A legend's words for the netlists of one transistor run."""
+    source = value_source({"name": Path(folder).parent.name}, folder, "")
+    return "extracted core" if source == "extracted" else "schematic"
+
+
 def read_figures(folder, names):
     """Named figures of one run, the last value printed under each name."""
     try:
@@ -409,9 +416,18 @@ def pyplot():
     return plt
 
 
-def finish(plt, figure, caption, stamp):
-    figure.text(0.01, 0.005, stamp, fontsize=5, color="0.4", va="bottom")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+def finish(plt, figure, caption, stamp, columns=4):
+    labels = {}
+    for axis in figure.axes:
+        for handle, label in zip(*axis.get_legend_handles_labels()):
+            labels.setdefault(label, handle)
+    rows = math.ceil(len(labels) / columns) if labels else 0
+    bottom = 0.05 + 0.045 * rows
+    if labels:
+        figure.legend(list(labels.values()), list(labels), loc="lower center", ncol=columns,
+                      bbox_to_anchor=(0.5, 0.04), frameon=False)
+    figure.text(0.01, 0.005, textwrap.fill(stamp, 190), fontsize=5, color="0.4", va="bottom")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=110,
                    metadata={"Title": caption, "Description": stamp, "Software": GENERATOR})
@@ -424,7 +440,7 @@ def finish(plt, figure, caption, stamp):
 
 def gain_plot(configuration, spec, models, stamp):
     plt = pyplot()
-    figure, axes = plt.subplots(1, 3, figsize=(7.2, 2.8), sharey=True)
+    figure, axes = plt.subplots(1, 3, figsize=(7.2, 3.4), sharey=True)
     reads = []
     for axis, corner in zip(axes, CORNERS):
         ambients, signals, outputs = read_model_grid(models[corner])
@@ -433,14 +449,14 @@ def gain_plot(configuration, spec, models, stamp):
         for colour, index in enumerate((0, len(ambients) - 1)):
             gain = ((outputs[index, nonzero] - outputs[index, signals == 0][0]) * 1e3
                     / (signals[nonzero] * 1e9))
-            axis.plot(signals[nonzero] * 1e9, gain, "-", color=f"C{colour}",
+            axis.plot(signals[nonzero] * 1e9, gain, "-" if colour == 0 else "--", color=f"C{colour}",
                       label=f"model, {ambients[index] * 1e6:g} uA")
         for index, ambient in enumerate(("0", "5e-06")):
             folder = run_folder(spec, "gain", f"{corner} iamb={ambient}")
             reads.append(folder)
             measured = read_figures(folder, ["gain_mv_per_na"])["gain_mv_per_na"]
             axis.plot([max(FRAME_PLANS["gain"])], [measured], "o", color=f"C{index}",
-                      label=f"extracted core, {float(ambient) * 1e6:g} uA")
+                      label=f"{netlist_label(folder)}, {float(ambient) * 1e6:g} uA")
         if corner == "tt":
             folder = run_folder(spec, "linearity", corner)
             reads.append(folder)
@@ -448,7 +464,7 @@ def gain_plot(configuration, spec, models, stamp):
             plan = np.array(FRAME_PLANS["linearity"][1:], dtype=float)
             steps = vout[1:][plan > 0] - vout[1:][plan == 0][0]
             axis.plot(plan[plan > 0], steps * 1e3 / plan[plan > 0], "s", color="C2",
-                      markersize=4, label="extracted core, 1 uA")
+                      markersize=4, label=f"{netlist_label(folder)}, 1 uA")
         low, high = row_limits(configuration, "gain" if corner != "tt" else "gain_typical")
         for bound in (low, high):
             axis.axhline(bound, color="0.5", linestyle="--", linewidth=0.8)
@@ -456,13 +472,12 @@ def gain_plot(configuration, spec, models, stamp):
         axis.set_xlabel("beacon current (nA)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("signal gain (mV/nA)")
-    axes[0].legend(loc="lower right")
     return finish(plt, figure, "signal gain against beacon current", stamp), reads
 
 
 def shift_plot(configuration, spec, models, stamp):
     plt = pyplot()
-    figure, axes = plt.subplots(1, 3, figsize=(7.2, 2.8), sharey=True)
+    figure, axes = plt.subplots(1, 3, figsize=(7.2, 3.4), sharey=True)
     reads = []
     colours = plt.get_cmap("viridis")
     for axis, corner in zip(axes, CORNERS):
@@ -476,25 +491,25 @@ def shift_plot(configuration, spec, models, stamp):
         reads.append(folder)
         before, after = frame_outputs_v(folder, "ambient")
         axis.plot([5], [(after - before) * 1e3], "o", color="C3",
-                  label=f"extracted core, step at {FRAME_PLANS['ambient'][0]} nA")
+                  label=f"{netlist_label(folder)}, step at {FRAME_PLANS['ambient'][0]} nA")
         dark = [run_folder(spec, "gain", f"{corner} iamb={ambient}") for ambient in ("0", "5e-06")]
         reads += dark
         low_ambient, high_ambient = (frame_outputs_v(folder, "gain") for folder in dark)
         for frame, marker in ((1, "^"), (2, "v")):
             axis.plot([5], [(high_ambient[frame] - low_ambient[frame]) * 1e3], marker, color="C1",
-                      label=f"extracted core, {FRAME_PLANS['gain'][frame]} nA, separate runs")
+                      label=f"{netlist_label(dark[1])}, {FRAME_PLANS['gain'][frame]} nA, "
+                            "separate runs")
         _, limit = row_limits(configuration, "ambient_shift")
         axis.set_title(f"{corner} (limit {limit:g} mV)")
         axis.set_xlabel("ambient current (uA)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("output shift from 0 uA (mV)")
-    axes[0].legend(loc="best", ncol=1)
     return finish(plt, figure, "output shift against ambient current", stamp), reads
 
 
 def inl_plot(configuration, spec, models, stamp):
     plt = pyplot()
-    figure, axes = plt.subplots(1, 3, figsize=(7.2, 2.8), sharey=True)
+    figure, axes = plt.subplots(1, 3, figsize=(7.2, 3.4), sharey=True)
     reads = []
     colours = plt.get_cmap("plasma")
     for axis, corner in zip(axes, CORNERS):
@@ -514,13 +529,12 @@ def inl_plot(configuration, spec, models, stamp):
             plan = np.array(FRAME_PLANS["linearity"][1:], dtype=float)
             own = np.polyval(np.polyfit(plan, vout, 1), plan)
             axis.plot(plan, (vout - own) / FULL_SCALE_V * 100, "s", color="C2", markersize=4,
-                      label="extracted core, 1 uA, own line")
+                      label=f"{netlist_label(folder)}, 1 uA, own line")
         _, limit = row_limits(configuration, "model_inl")
         axis.set_title(f"{corner} (limit {limit:g} %)")
         axis.set_xlabel("beacon current (nA)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("distance from best-fit line (% of 1 V)")
-    axes[0].legend(loc="best")
     return finish(plt, figure, "integral nonlinearity over the ambient-by-signal grid", stamp), reads
 
 
@@ -535,7 +549,7 @@ def noise_budget(spec):
 
 def noise_plot(budget, stamp):
     plt = pyplot()
-    figure, axis = plt.subplots(figsize=(6.0, 2.8))
+    figure, axis = plt.subplots(figsize=(6.0, 3.0))
     width = 0.8 / len(NOISE_PARTS)
     positions = np.arange(len(CORNERS))
     for index, (name, label) in enumerate(NOISE_PARTS):
@@ -548,12 +562,11 @@ def noise_plot(budget, stamp):
                       (position + (len(NOISE_PARTS) - 1) / 2 * width, figures["total_uv"] * 1e-3),
                       ha="center", va="bottom", fontsize=6.5)
     axis.set_xticks(positions, CORNERS)
-    axis.set_ylim(0, 1.3 * max(budget[corner][1]["total_uv"] for corner in CORNERS) * 1e-3)
+    axis.set_ylim(0, 1.12 * max(budget[corner][1]["total_uv"] for corner in CORNERS) * 1e-3)
     axis.set_ylabel("output noise (mV rms)")
     axis.set_title(f"output noise at 5 uA ambient, {NOISE_LABEL}")
-    axis.legend(loc="upper left", ncol=5)
     axis.grid(axis="y", alpha=0.3)
-    return finish(plt, figure, "output noise budget", stamp)
+    return finish(plt, figure, "output noise budget", stamp, columns=5)
 
 
 def mismatch_plot(configuration, sets, stamp):
@@ -634,6 +647,8 @@ def document(context):
     not_measured = [entry for entry in entries if entry["summary"] is None]
     reasons = context["pending"]
     noise = context["noise"]
+    noise_source = next((source_text(entry).split(",")[0] for entry in entries
+                         if entry["bench"] == "noise" and entry["sources"]), "not run")
     sets = context["sets"]
     areas = context["areas"]
     lines = [
@@ -700,18 +715,23 @@ def document(context):
         "",
     ]
     if not_measured:
-        lines += ["Rows not measured in these runs, with the reason on the pending list:", ""]
+        lines += ["These rows were not measured in these runs:", ""]
         for entry in not_measured:
-            reason = reasons.get(f"{entry['configuration']}:spec:{entry['name']}",
-                                 "no reason is listed")
-            lines.append(f"- {entry['about']}: {reason}")
+            reason = reasons.get(f"{entry['configuration']}:spec:{entry['name']}", "").rstrip(".")
+            said = entry.get("report_text", "").rstrip(".")
+            text = f"- {entry['about']}."
+            if said:
+                text += f" The sign-off reports: {said}."
+            text += (f" The pending list gives the reason: {reason}." if reason
+                     else " The row is not on the pending list.")
+            lines.append(text)
         lines.append("")
     lines += [
         "## Gain, ambient rejection and linearity",
         "",
         "The lines are the model, parameterised from block simulations at each corner and "
         "run over its ambient-by-signal grid. The marks are frames of the whole channel on "
-        "transistors with the extracted core (benches gain, ambient and linearity).",
+        "transistors (benches gain, ambient and linearity), labelled by their netlists.",
         "",
         f"![Signal gain against beacon current]({PLOTS['gain']})",
         "",
@@ -733,8 +753,9 @@ def document(context):
         "",
         f"![Output noise budget]({PLOTS['noise']})",
         "",
-        f"The budget is an {NOISE_LABEL} and kT/C, from the noise bench on transistors with "
-        "the extracted core. The input stage's noise is weighted by the correlation window, "
+        "The budget is an estimate from .noise, with the ambient shot noise and kT/C added "
+        f"analytically, from the noise bench ({noise_source}). The input stage's noise is "
+        "weighted by the correlation window, "
         "and the amplifier's is integrated in transfer. The dynamic range is full scale over "
         "the total.",
         "",
@@ -844,7 +865,12 @@ def build_datasheet(root, build, model_runs, mismatch_out, document_path):
         context["runs"][name] = {"commit": commit_text(head, changed),
                                  "short": commit_text(head, changed, short=True),
                                  "verdict": report["verdict"]}
-        context["entries"] += characteristics(configuration, name, build / "signoff" / name / "spec")
+        found = characteristics(configuration, name, build / "signoff" / name / "spec")
+        items = {item.get("name"): item.get("text", "")
+                 for item in report["checks"].get("spec", {}).get("items", [])}
+        for entry in found:
+            entry["report_text"] = items.get(entry["name"], "")
+        context["entries"] += found
         if name == CORE:
             context["areas"] = layout_figures(report, report_path)
 
