@@ -92,6 +92,11 @@ logic-check:
 flow:
 	flow/run.sh $(BUILD)/flow
 
+# from the runs of a whole sign-off; MODEL_RUNS and MISMATCH_RUNS point elsewhere
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m bollard_null.datasheet --build $(BUILD) $(if $(MODEL_RUNS),--model-runs $(MODEL_RUNS)) $(if $(MISMATCH_RUNS),--mismatch $(MISMATCH_RUNS))
+
 .PHONY: crossings mismatch
 SWEEP_JOBS ?= 5
 
