@@ -39,7 +39,8 @@ xpm2b vg2 vg2 vrep vrep sg13_hv_pmos w=0.3u l=2u $ keeps m1 0.3 V out of triode
 
 * booster, gate on the boost pin so that a testbench can break the loop there
 xboost gate boost avdd avdd sg13_hv_pmos w=39u l=1u ng=6 $ 1.75 uA/um, same as vpdr
-* the wide fingers do not track the 1 um reference over corners (27 to 41 uA),
+* the wide fingers do not track the 1 um reference over corners (about -20%
+* at ss_cold and +20% at ff_hot),
 * but unit fingers lower the sink's gds and cost the loop 10 degrees. Its gate
 * stays on the unfiltered line: a gate held at ac ground by a filter cap takes
 * the booster loop from 63 to 21 degrees at tt
