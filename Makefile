@@ -35,9 +35,9 @@ pictures: $(DRAWN:%=doc/%.png)
 doc/%.png: $(BUILD)/gds/%.gds layout/picture.py
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
-$(BUILD)/rtl/sequencer_tb.vvp: $(RTL) tb/sequencer_tb.sv
+$(BUILD)/rtl/sequencer_tb.vvp: $(RTL) tb/sequencer_tb.sv tb/frame_table.svh
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL) tb/sequencer_tb.sv
+	iverilog -g2012 -I tb -o $@ $(RTL) tb/sequencer_tb.sv
 
 logic-bench: $(BUILD)/rtl/sequencer_tb.vvp
 	vvp -n $<
@@ -80,7 +80,7 @@ logic:
 	@test -f $(MODEL)/channel_model.sv || { echo "no channel_model.sv in $(MODEL)/ (give MODEL=PATH)"; exit 1; }
 	@test -f $(MODEL_PARAMS) || { echo "no model parameters at $(MODEL_PARAMS)"; exit 1; }
 	@mkdir -p $(LOGIC_BUILD)
-	$(VERILATOR) --binary --timing -j 2 -Wno-fatal --top-module logic_bench \
+	$(VERILATOR) --binary --timing -j 2 -Wno-fatal -Itb --top-module logic_bench \
 		-Mdir $(LOGIC_BUILD) -o logic_bench $(MODEL_SOURCES) $(RTL) tb/logic_bench.sv > $(LOGIC_BUILD)/verilator.log 2>&1 \
 		|| { tail -n 30 $(LOGIC_BUILD)/verilator.log; exit 1; }
 	$(LOGIC_BUILD)/logic_bench +model_params=$(MODEL_PARAMS)

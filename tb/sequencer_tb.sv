@@ -18,35 +18,7 @@ module sequencer_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // expected controls, written from the frame table
-    typedef struct packed {
-        logic rst, cmp, pre, dmp, pha, phb, xfr, cf1, cf2;
-        logic [3:0] leg;
-        logic amb, valid;
-    } controls_t;
-
-    function automatic controls_t expected(int cycle, logic test_mode, logic [3:0] code_bits);
-        controls_t c;
-        int slot;
-        c = '0;
-        slot = (cycle - 48) % 16;
-        c.rst = cycle >= 1 && cycle <= 15;
-        c.cmp = cycle >= 17 && cycle <= 38;
-        c.dmp = cycle <= 15 || (cycle >= 40 && cycle <= 47) || cycle >= 176;
-        c.pha = cycle >= 48 && cycle <= 175 && slot < 8;
-        c.phb = cycle >= 48 && cycle <= 175 && slot >= 8;
-        c.xfr = cycle >= 177;
-        c.cf1 = cycle <= 183 && cycle % 4 == 0;
-        c.cf2 = cycle <= 183 && cycle % 4 == 2;
-        c.leg = (test_mode && c.pha) ? code_bits : 4'd0;
-        c.amb = test_mode;
-        c.valid = cycle >= 188 && cycle <= 190;
-        return c;
-    endfunction
-
-    function automatic controls_t observed();
-        return '{rst, cmp, pre, dmp, pha, phb, xfr, cf1, cf2, leg, amb, valid};
-    endfunction
+    `include "frame_table.svh"
 
     task automatic fail(string what);
         failures++;
@@ -58,7 +30,7 @@ module sequencer_tb;
         controls_t want, got, previous;
         for (int cycle = 0; cycle < 192; cycle++) begin
             #(PERIOD / 2);
-            want = expected(cycle, test_mode, code_bits);
+            want = window(cycle, test_mode, code_bits);
             got = observed();
             checks++;
             if ($isunknown(got))
