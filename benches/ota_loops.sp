@@ -43,6 +43,15 @@ lfb osb capb 1e12
 .ends
 
 .param case_xfr=0 case_cf2=1 case_vos=0
+
+* starting guess of the operating point: the outputs vos apart about 1.5 V.
+* At ss_cold the dc solve of some cases fails gmin and source stepping from
+* ngspice's own guess, and its transient fallback cannot act through the 1 TH
+* inductors, so it ends away from the dc solution. Each case checks its
+* operating point against the inductors' dc constraints and, where they do not
+* hold, solves again from a guess shifted by op_shift
+.param op_shift=0
+.nodeset v(outp)={1.5+op_shift+case_xfr*case_vos/2} v(outn)={1.5+op_shift-case_xfr*case_vos/2}
 vavdd avdd 0 {vdd}
 
 * whole block in reset with both refresh phases held on, which pins its
@@ -85,6 +94,14 @@ set num_threads=1
 let worst_d = 360
 let worst_c = 360
 let worst_gain = 1000
+let worst_op = 0
+* made here, before any analysis, so that they live in the const plot, which
+* destroy all keeps
+let att = 0
+let op_err = 0
+let op_try = 0
+let sh = 0
+compose c_shift values 0 (-0.05) 0.05 (-0.1) 0.1
 compose c_xfr values 0 0 1 1 1 1 1 1
 compose c_cf2 values 1 0 1 1 1 0 0 0
 compose c_vos values 0 0 1 0 (-1) 1 0 (-1)
@@ -103,7 +120,25 @@ foreach name reset reset_cf1 transfer_pos transfer_zero transfer_neg transfer_po
   alterparam case_xfr = $&xv
   alterparam case_cf2 = $&cv
   alterparam case_vos = $&ov
-  reset
+
+  * operating point: the inductors carry no voltage at dc, so cmc, capa and
+  * capb must equal cmdc, osa and osb. A failed solve leaves op_err at 1e9
+  let att = 0
+  let op_err = 1e9
+  while op_err > 1
+    let sh = c_shift[att]
+    alterparam op_shift = $&sh
+    reset
+    destroy all
+    let op_err = 1e9
+    op
+    let op_err = 1e3*(abs(v(xcase.cmc)-v(xcase.cmdc))+abs(v(xcase.capa)-v(xcase.osa))+abs(v(xcase.capb)-v(xcase.osb)))
+    let att = att + 1
+    if att >= length(c_shift)
+      break
+    end
+  end
+  let op_try = att
 
   * differential, voltage then current injection
   alter vvp acmag=1
@@ -160,6 +195,15 @@ foreach name reset reset_cf1 transfer_pos transfer_zero transfer_neg transfer_po
   let pm_c = 180 + pc
   let fu_mhz = fu/1e6
   let fc_mhz = fc/1e6
+  * a case whose operating point was not found has no margin to give
+  if op_err > 1
+    echo "ota_loops: no operating point found for case $name"
+    let pm_d = 0
+    let pm_c = 0
+    let gain = 0
+  end
+  echo "op_error_{$name}_mv = $&op_err"
+  echo "op_attempts_{$name} = $&op_try"
   echo "pm_differential_{$name}_deg = $&pm_d"
   echo "unity_differential_{$name}_mhz = $&fu_mhz"
   echo "pm_common_mode_{$name}_deg = $&pm_c"
@@ -171,6 +215,9 @@ foreach name reset reset_cf1 transfer_pos transfer_zero transfer_neg transfer_po
   if pm_c < worst_c
     let worst_c = pm_c
   end
+  if op_err > worst_op
+    let worst_op = op_err
+  end
   if gain < worst_gain
     let worst_gain = gain
   end
@@ -179,5 +226,6 @@ end
 echo "pm_differential_deg = $&worst_d"
 echo "pm_common_mode_deg = $&worst_c"
 echo "ota_gain_db = $&worst_gain"
+echo "op_error_mv = $&worst_op"
 .endc
 .end

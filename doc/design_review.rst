@@ -342,7 +342,12 @@ Review of the noise repair and the drawn core
      - At ss_cold the OTA loop bench's transfer cases converge only through
        ngspice's transient fallback, and its state is not the dc solution.
      - serious
-     - None yet. A nodeset of the outputs and cmc mended four of five
-       cases tried and lost a fifth, so it was not kept, and the case is
-       listed as open.
-     - ota_loops at ss_cold, listed open
+     - Each case now checks its operating point against the dc constraints
+       of the 1 TH inductors (cmc, capa and capb equal to cmdc, osa and osb
+       within 1 mV) and solves again from a nodeset of the outputs shifted by
+       0, -50, +50, -100 and +100 mV until they hold. A case with no valid
+       operating point prints zero margin, so its row fails. At ss_cold one
+       case (transfer at zero difference, cf1) needs the second guess; every
+       other case at every corner holds at the first.
+     - ota_loops at every corner: op_error_mv and each case's
+       op_attempts in the run log
