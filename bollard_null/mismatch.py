@@ -43,6 +43,13 @@ def samples_requested(record):
     return int(words[words.index("--samples") + 1])
 
 
+def runs_at_once(record):
+    words = record["command"].split()
+    if "-j" not in words:
+        raise SweepError(f"the run record of {record['command']} names no count of runs at once")
+    return int(words[words.index("-j") + 1])
+
+
 def logged_samples(out, bench, figure):
     """(sample number, value) of one figure from the run logs of a set that did not finish."""
     found = []
@@ -169,6 +176,8 @@ def write_document(configuration, out, benches, path, configuration_path):
                                 f"than commit {commit}, the last commit before them to change "
                                 "circuits/, benches/, rtl/, signoff/ or sweeps/.")
     minutes = sum(record["seconds"] for record in records if record["returncode"] is not None) / 60
+    at_once = max((runs_at_once(record) for record in records if record["returncode"] is not None),
+                  default=0)
     lines = [
         "# Mismatch samples",
         "",
@@ -184,7 +193,7 @@ def write_document(configuration, out, benches, path, configuration_path):
         "whose locked rows stay as they are.",
         "",
         *commit_lines,
-        (f"Simulation time: {minutes:.0f} min of wall time, with at most five runs at once."
+        (f"Simulation time: {minutes:.0f} min of wall time, with at most {at_once} runs at once."
          if minutes else "No set finished, so no simulation time is recorded."),
         (f"Cells extracted from their layout: {', '.join(extracted)}. Every other cell is "
          "simulated from its schematic." if extracted else
