@@ -348,6 +348,7 @@ Review of the noise repair and the drawn core
        0, -50, +50, -100 and +100 mV until they hold. A case with no valid
        operating point prints zero margin, so its row fails. At ss_cold one
        case (transfer at zero difference, cf1) needs the second guess; every
-       other case at every corner holds at the first.
+       other case at every corner holds at the first. The sign-off's note
+       of a transient fallback in ota_loops is that rejected first solve.
      - ota_loops at every corner: op_error_mv and each case's
        op_attempts in the run log

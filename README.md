@@ -190,21 +190,21 @@ The channel's figures come from `build/signoff/bollard_null/spec/table.md`, the 
 | residual ambient current into the integrator at 5 uA ambient | at most 100 | 20.75 | nA | ff_hot | 10.098 | 20.75 | met on the schematic |
 | integral nonlinearity at 1 uA ambient, share of full scale | at most 0.5 | 0.0089742 | % | tt | 0.0089742 | 0.0089742 | met on the schematic |
 | OTA differential-loop phase margin, worst configuration | at least 60 | 70.035 | deg | ff_hot | 70.035 | 77.65 | met on the schematic |
-| OTA common-mode-loop phase margin | at least 60 | 86.811 | deg | ff_hot | 86.811 | 105.79 | met on the schematic |
+| OTA common-mode-loop phase margin | at least 60 | 86.811 | deg | ff_hot | 86.811 | 106.46 | met on the schematic |
 | input booster loop phase margin | at least 60 | 70.041 | deg | ss_cold | 70.041 | 71.382 | met on the schematic |
 | ambient sampling loop phase margin | at least 60 | 88.103 | deg | ff_hot | 88.103 | 88.952 | met on the schematic |
 | first frame after power-up against the third frame | at most 10 | 7.6538 | mV | ss_cold | 4.2511 | 7.6538 | met on the schematic |
 | test-mode gain against optical-path gain, mismatch | at most 4 | 2.5657 | % | tt sample 9 | 1.605 | 2.5657 | met on the schematic |
 | dynamic range at 5 uA ambient, estimate from .noise with analytic shot noise | at least 54 | 47.678 | dB | ff_hot | 47.678 | 49.904 | missed on the schematic (stretch) |
-| model against transistors, 2 uA ambient and 250 nA beacon | at most 10 |  | mV |  |  |  | not measured |
-| integral nonlinearity over the ambient-by-signal grid, model | at most 0.5 |  | % |  |  |  | not measured |
-| sequencer self-checking bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
+| model against transistors, 2 uA ambient and 250 nA beacon | at most 10 | 3.9559 | mV | ss_cold | 0.0225 | 3.9559 | met on the schematic |
+| integral nonlinearity over the ambient-by-signal grid, model | at most 0.5 | 0.05688 | % | ff_hot | 0.02556 | 0.05688 | met on the schematic |
+| sequencer self-checking bench around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sequencer outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sequencer routed with the stock flow, violations | at most 0 |  |  |  |  |  | not measured |
-| sequencer setup slack, slow corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| sequencer hold slack, slow corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| sequencer setup slack, fast corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| sequencer hold slack, fast corner, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| sequencer routed with the stock flow, violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sequencer setup slack, slow corner, 5 percent derate | at least 0 | 48.548 | ns | tt | 48.548 | 48.548 | met |
+| sequencer hold slack, slow corner, 5 percent derate | at least 0 | 0.477 | ns | tt | 0.477 | 0.477 | met |
+| sequencer setup slack, fast corner, 5 percent derate | at least 0 | 49.385 | ns | tt | 49.385 | 49.385 | met |
+| sequencer hold slack, fast corner, 5 percent derate | at least 0 | 0.194 | ns | tt | 0.194 | 0.194 | met |
 
 The drawn core's own rows come from `build/signoff/bollard_null_core/spec/table.md`, written by `signoff run signoff/bollard_null_core.toml`, on the extracted cells alone.
 
@@ -219,15 +219,24 @@ The drawn core's own rows come from `build/signoff/bollard_null_core/spec/table.
 One whole-channel frame bench at tt (benches/frame.sp: a 1 us supply ramp, 5 us of reset and one
 12 us frame, 18.35 us in all) took 2 minutes 23 seconds of CPU time on one core in `signoff sim
 signoff/bollard_null.toml frame --corner tt` on commit 52153df, with the drawn core extracted,
-while the machine ran other simulations. The whole CI run (.ci/run on a fresh clone of commit 52153df, with the
-sign-off of both configurations at every corner, 10 mismatch samples on two rows and the
-planted faults) took 42 minutes 51 seconds of wall time on 8 cores and 244 minutes of CPU time, in the run that made
-the results table above.
+while the machine ran other simulations. The whole CI run (.ci/run on a fresh clone of commit
+29c0e91, with the sign-off of both configurations at every corner, 10 mismatch samples on two
+rows and the planted faults) took 42 minutes 49 seconds of wall time on 8 cores and 273 minutes
+of CPU time, with nothing else running, in the run that made the results table above. It ended
+with exit 0: bollard_null SIGNOFF OPEN (its one failure, the hold-capacitor fault, is a listed
+miss on signoff/pending) and bollard_null_core SIGNOFF PASS.
 
-The model bench ran once at each corner with `signoff sim signoff/bollard_null.toml model
---corner CORNER`, on the extracted core. Its transistor frame took 118.8 to 148.7 s of CPU
-time, its three block runs 130 to 214 s together, and the model about 0.14 ms a frame, so one
-model frame costs about a millionth of a transistor frame.
+The model bench of that run, on the extracted core, at each corner:
+
+| Corner | agreement_mv | grid_inl_pct | transistor frame, CPU s | block runs, CPU s | model, CPU ms a frame |
+|---|---|---|---|---|---|
+| tt | 2.7516 | 0.02624 | 129.4 | 127.4 | 0.1496 |
+| ss_cold | 3.9559 | 0.02556 | 114.3 | 227.7 | 0.1246 |
+| ff_hot | 0.0225 | 0.05688 | 121.6 | 117.9 | 0.2309 |
+
+The block runs are the frontend, amplifier and injector simulations that set the model's
+parameters. One model frame costs about a millionth of the CPU time of one transistor frame
+(0.15 ms against 129 s at tt).
 
 ## Sign-off
 
