@@ -220,8 +220,8 @@ One whole-channel frame bench at tt (benches/frame.sp: a 1 us supply ramp, 5 us 
 12 us frame, 18.35 us in all) took 2 minutes 23 seconds of CPU time on one core in `signoff sim
 signoff/bollard_null.toml frame --corner tt` on commit 52153df, with the drawn core extracted,
 while the machine ran other simulations. The whole CI run (.ci/run on a fresh clone of commit
-29c0e91, with the sign-off of both configurations at every corner, 10 mismatch samples on two
-rows and the planted faults) took 42 minutes 49 seconds of wall time on 8 cores and 273 minutes
+7212686, with the sign-off of both configurations at every corner, 10 mismatch samples on two
+rows and the planted faults) took 42 minutes 7 seconds of wall time on 8 cores and 272 minutes
 of CPU time, with nothing else running, in the run that made the results table above. It ended
 with exit 0: bollard_null SIGNOFF OPEN (its one failure, the hold-capacitor fault, is a listed
 miss on signoff/pending) and bollard_null_core SIGNOFF PASS.
@@ -230,13 +230,14 @@ The model bench of that run, on the extracted core, at each corner:
 
 | Corner | agreement_mv | grid_inl_pct | transistor frame, CPU s | block runs, CPU s | model, CPU ms a frame |
 |---|---|---|---|---|---|
-| tt | 2.7516 | 0.02624 | 129.4 | 127.4 | 0.1496 |
-| ss_cold | 3.9559 | 0.02556 | 114.3 | 227.7 | 0.1246 |
-| ff_hot | 0.0225 | 0.05688 | 121.6 | 117.9 | 0.2309 |
+| tt | 2.7516 | 0.02624 | 150.4 | 146.5 | 0.1426 |
+| ss_cold | 3.9559 | 0.02556 | 132.2 | 246.5 | 0.1411 |
+| ff_hot | 0.0225 | 0.05688 | 135.1 | 126.7 | 0.1522 |
 
 The block runs are the frontend, amplifier and injector simulations that set the model's
 parameters. One model frame costs about a millionth of the CPU time of one transistor frame
-(0.15 ms against 129 s at tt).
+(0.14 ms against 150 s at tt). The figures of the table above are the same in the CI run of
+commit 29c0e91, whose CPU times were 114 to 129 s a transistor frame.
 
 ## Sign-off
 
