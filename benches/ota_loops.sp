@@ -122,7 +122,8 @@ foreach name reset reset_cf1 transfer_pos transfer_zero transfer_neg transfer_po
   alterparam case_vos = $&ov
 
   * operating point: the inductors carry no voltage at dc, so cmc, capa and
-  * capb must equal cmdc, osa and osb. A failed solve leaves op_err at 1e9
+  * capb must equal cmdc, osa and osb. A failed solve leaves no plot after
+  * destroy all, so the expression fails and op_err keeps a value above 1 mV
   let att = 0
   let op_err = 1e9
   while op_err > 1
@@ -130,7 +131,6 @@ foreach name reset reset_cf1 transfer_pos transfer_zero transfer_neg transfer_po
     alterparam op_shift = $&sh
     reset
     destroy all
-    let op_err = 1e9
     op
     let op_err = 1e3*(abs(v(xcase.cmc)-v(xcase.cmdc))+abs(v(xcase.capa)-v(xcase.osa))+abs(v(xcase.capb)-v(xcase.osb)))
     let att = att + 1

@@ -36,18 +36,20 @@ def run_set(root, configuration, out, bench, samples, jobs):
     return entry
 
 
-def samples_requested(record):
+def command_option(record, option, meaning):
+    """The integer after one option of a run record's command."""
     words = record["command"].split()
-    if "--samples" not in words:
-        raise SweepError(f"the run record of {record['command']} names no sample count")
-    return int(words[words.index("--samples") + 1])
+    if option not in words:
+        raise SweepError(f"the run record of {record['command']} names no {meaning}")
+    return int(words[words.index(option) + 1])
+
+
+def samples_requested(record):
+    return command_option(record, "--samples", "sample count")
 
 
 def runs_at_once(record):
-    words = record["command"].split()
-    if "-j" not in words:
-        raise SweepError(f"the run record of {record['command']} names no count of runs at once")
-    return int(words[words.index("-j") + 1])
+    return command_option(record, "-j", "count of runs at once")
 
 
 def logged_samples(out, bench, figure):
