@@ -25,9 +25,13 @@ gds: $(GDS)
 
 $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
-# no bytecode is written into the kit's PCell library: builds running side by
-# side once lost one of its modules while they did
-	PYTHONDONTWRITEBYTECODE=1 KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+# the kit's PCell library writes each preprocessed module to $$TMPDIR under a
+# fixed name and removes it after loading, so builds running side by side
+# (the layout faults) each get a temporary folder of their own; no bytecode is
+# written into the kit
+	tmp=$$(mktemp -d) && \
+	TMPDIR=$$tmp PYTHONDONTWRITEBYTECODE=1 KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	$(KLAYOUT) -zz -r $< -rd output=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # cell pictures for the documents, committed with their generator
 pictures: $(DRAWN:%=doc/%.png)
