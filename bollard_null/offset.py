@@ -1,5 +1,5 @@
-"""Zero-signal output offset of the offset bench, from frames.txt (vdiff, valid and clk),
-printed as 'name = value'."""
+"""Zero-signal output of the offset bench in steady state, from frames.txt (vdiff, valid and
+clk), printed as 'name = value'."""
 
 import argparse
 import os
@@ -10,21 +10,25 @@ from .frames import frame_outputs, transfer_end_outputs, worst_abs
 from .post import STILL_LIMIT_MV
 from .waveform import MeasurementError, environment_float, read_wrdata
 
-# ambient of each frame, in uA, as benches/offset.sp drives it
-AMBIENT_UA = [0, 2]
+# ambient of each frame in uA, as benches/offset.sp drives it; the second frame of
+# each pair follows one at its own ambient and is the one read
+FRAME_AMBIENTS_UA = [0, 0, 2, 2, 5, 5]
+READ_FRAMES = [1, 3, 5]
 
 
 def offsets_mv(time, vdiff, valid, clock, vddl):
-    """Held output of each frame in mV, signed, after the frame bench's stillness check."""
+    """Held output of each read frame in mV, signed, after the frame bench's stillness check."""
     threshold = 0.5 * vddl
-    vout = frame_outputs(time, vdiff, valid, clock, len(AMBIENT_UA), threshold)
-    held = transfer_end_outputs(time, vdiff, valid, clock, len(AMBIENT_UA), threshold)
+    frames = len(FRAME_AMBIENTS_UA)
+    vout = frame_outputs(time, vdiff, valid, clock, frames, threshold)
+    held = transfer_end_outputs(time, vdiff, valid, clock, frames, threshold)
     still_mv = worst_abs(held - vout) * 1e3
     if still_mv > STILL_LIMIT_MV:
         raise MeasurementError(
             f"the output moved {still_mv:.3g} mV in the cycle after valid fell "
             f"(at most {STILL_LIMIT_MV} mV), so the held value is not the frame's")
-    return vout * 1e3, still_mv
+    offsets = {FRAME_AMBIENTS_UA[index]: vout[index] * 1e3 for index in READ_FRAMES}
+    return offsets, still_mv
 
 
 def main(argv=None):
@@ -42,7 +46,7 @@ def main(argv=None):
         time, (vdiff, valid, clock) = read_wrdata(Path(args.dir) / "frames.txt", 3)
         offsets, still_mv = offsets_mv(time, vdiff, valid, clock, args.vddl)
         print(f"still_mv = {still_mv:.6g}")
-        for ambient, offset in zip(AMBIENT_UA, offsets):
+        for ambient, offset in offsets.items():
             print(f"offset_{ambient}ua_mv = {offset:.6g}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)

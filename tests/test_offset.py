@@ -14,18 +14,22 @@ def run_offset(folder, capsys):
     return code, figures, captured.err
 
 
-def test_offsets_keep_their_sign_and_frame(tmp_path, capsys):
-    # 1.5 nA of signal gives +3 mV, and -2.5 nA gives -5 mV
-    write_wrdata(tmp_path / "frames.txt", *make_frames([1.5, -2.5]))
+def test_each_ambient_reads_its_second_frame(tmp_path, capsys):
+    # 1.5 nA gives +3 mV, -2.5 nA gives -5 mV and 4 nA gives 8 mV; the first
+    # frame of each pair carries 20 nA (40 mV), which must not be read
+    write_wrdata(tmp_path / "frames.txt", *make_frames([20, 1.5, 20, -2.5, 20, 4]))
     code, figures, _ = run_offset(tmp_path, capsys)
     assert code == 0
     assert figures["offset_0ua_mv"] == pytest.approx(3.0, rel=1e-6)
     assert figures["offset_2ua_mv"] == pytest.approx(-5.0, rel=1e-6)
+    assert figures["offset_5ua_mv"] == pytest.approx(8.0, rel=1e-6)
 
-    write_wrdata(tmp_path / "frames.txt", *make_frames([-2.5, 1.5]))
+    write_wrdata(tmp_path / "frames.txt", *make_frames([0, 4, 0, -2.5, 0, 1.5]))
     code, figures, _ = run_offset(tmp_path, capsys)
-    assert figures["offset_0ua_mv"] == pytest.approx(-5.0, rel=1e-6)
-    assert figures["offset_2ua_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert code == 0
+    assert figures["offset_0ua_mv"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["offset_2ua_mv"] == pytest.approx(-5.0, rel=1e-6)
+    assert figures["offset_5ua_mv"] == pytest.approx(3.0, rel=1e-6)
 
 
 def test_missing_waveform_fails(tmp_path, capsys):
@@ -33,7 +37,7 @@ def test_missing_waveform_fails(tmp_path, capsys):
     assert code == 1 and not figures and "no such waveform" in error
 
 
-def test_one_frame_is_too_few(tmp_path, capsys):
-    write_wrdata(tmp_path / "frames.txt", *make_frames([0]))
+def test_run_cut_short_fails(tmp_path, capsys):
+    write_wrdata(tmp_path / "frames.txt", *make_frames([0, 0, 0, 0, 0]))
     code, figures, error = run_offset(tmp_path, capsys)
-    assert code == 1 and not figures and "1 frames ended" in error
+    assert code == 1 and not figures and "5 frames ended" in error
