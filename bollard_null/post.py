@@ -66,7 +66,8 @@ def main(argv=None):
         vout = frame_outputs(time, vdiff, valid, clock, len(plan), 0.5 * args.vddl)
         held = transfer_end_outputs(time, vdiff, valid, clock, len(plan), 0.5 * args.vddl)
         still_mv = worst_abs(held - vout) * 1e3
-        if still_mv > STILL_LIMIT_MV:
+        # the frame bench's row judges its own figure; the other benches have none
+        if args.bench != "frame" and still_mv > STILL_LIMIT_MV:
             raise MeasurementError(
                 f"the output moved {still_mv:.3g} mV in the cycle after valid fell "
                 f"(at most {STILL_LIMIT_MV} mV), so the held value is not the frame's")

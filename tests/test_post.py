@@ -109,13 +109,26 @@ def test_frame_bench_without_supply_currents_fails(tmp_path, capsys):
     assert code == 1 and "supply.txt" in captured.err and "power_mw" not in captured.out
 
 
-def test_output_moving_after_valid_fails(tmp_path, capsys):
-    time, vdiff, valid, clock = make_frames([250])
+def moving_after_valid(signals_na, shift_v):
+    time, vdiff, valid, clock = make_frames(signals_na)
     fall = time[1:][(valid[:-1] > 0.6) & (valid[1:] <= 0.6)][0]
     grid = np.arange(0, time[-1], 0.1e-9)
     vdiff, valid, clock = (np.interp(grid, time, wave) for wave in (vdiff, valid, clock))
-    vdiff[(grid > fall) & (grid < fall + 60e-9)] -= 0.002
-    write_wrdata(tmp_path / "frames.txt", grid, vdiff, valid, clock)
+    vdiff[(grid > fall) & (grid < fall + 70e-9)] -= shift_v
+    return grid, vdiff, valid, clock
+
+
+def test_frame_bench_prints_how_far_the_output_moves(tmp_path, capsys):
+    time, vdiff, valid, clock = moving_after_valid([250], 0.002)
+    write_wrdata(tmp_path / "frames.txt", time, vdiff, valid, clock)
+    write_wrdata(tmp_path / "supply.txt", time, -120e-6 + 0 * time, -1e-6 + 0 * time)
     code = post.main(["frame", "--dir", str(tmp_path), "--vddl", "1.2", "--vdd", "3.3"])
-    captured = capsys.readouterr()
-    assert code == 1 and "moved" in captured.err and "vout_mv" not in captured.out
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert float(figures["still_mv"]) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_output_moving_after_valid_fails_other_benches(tmp_path, capsys):
+    write_wrdata(tmp_path / "frames.txt", *moving_after_valid(post.FRAME_PLANS["ambient"], 0.002))
+    code, figures, error = run_post("ambient", tmp_path, capsys)
+    assert code == 1 and "moved" in error and "shift_mv" not in figures
