@@ -1,4 +1,4 @@
-# one Liberty corner per session, as the sign-off times it
+# one Liberty corner for each OpenROAD run, as the sign-off times it
 set results $::env(FLOW_RESULTS)
 set report $::env(TIMING_REPORT)
 
