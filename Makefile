@@ -49,13 +49,13 @@ logic-bench: $(BUILD)/rtl/sequencer_tb.vvp
 test: rtl logic-bench
 	$(PYTHON) -m pytest -q tests
 
-sim: rtl
+sim: rtl gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-frame: rtl
+frame: rtl gds
 	$(SIGNOFF) sim $(CONFIG) frame --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl gds
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
