@@ -69,7 +69,7 @@ reset-check: $(BUILD)/rtl/reset_check.vvp
 	vvp -n $<
 
 results:
-	$(PYTHON) -m bollard_null.results --build $(BUILD)
+	$(PYTHON) -m bollard_null.results --build $(BUILD) $(if $(RUN),--run '$(RUN)')
 
 # the sequencer around the channel model, in Verilator
 MODEL ?= model

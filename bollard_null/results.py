@@ -25,13 +25,13 @@ def results_table(configuration, name, spec):
     return sweeps.markdown_table(HEADER, rows)
 
 
-def results_block(tables, commits):
+def results_block(tables, commits, run):
     channel, core = commits[CHANNEL], commits[CORE]
     runs = f"commit {channel}" if channel == core else f"commits {channel} and {core}"
     return "\n".join([
         BEGIN,
         f"These tables are the sign-off's own, from `signoff run signoff/{CHANNEL}.toml` and "
-        f"`signoff run signoff/{CORE}.toml` on {runs}, at the corners tt, ss_cold and "
+        f"`signoff run signoff/{CORE}.toml` in {run} on {runs}, at the corners tt, ss_cold and "
         "ff_hot with the mismatch rows at tt. Worst is the worst figure over the row's "
         "corners and samples. Source names the netlists that made the figures: extracted "
         "(the drawn core extracted from its layout, the other blocks as schematics with "
@@ -53,6 +53,8 @@ def main(argv=None):
     parser.add_argument("--root", default=".", help="the project's root, for its configurations and git")
     parser.add_argument("--build", default="build", help="build folder of a whole sign-off")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--run", help="what made the build folder, for example 'the CI run "
+                        "(.ci/run)' (default: the build folder's path)")
     args = parser.parse_args(argv)
     root, build, readme_path = Path(args.root), Path(args.build), Path(args.readme)
     try:
@@ -72,7 +74,7 @@ def main(argv=None):
         return 1
     head, rest = readme.split(BEGIN)
     _, tail = rest.split(END)
-    readme_path.write_text(head + results_block(tables, commits) + tail)
+    readme_path.write_text(head + results_block(tables, commits, args.run or str(build)) + tail)
     return 0
 
 

@@ -36,10 +36,11 @@ def test_rows_keep_the_sign_off_figures_and_gain_a_source():
 
 def test_block_names_the_commits():
     block = results.results_block({"bollard_null": "| a |", "bollard_null_core": "| b |"},
-                                  {"bollard_null": "7212686", "bollard_null_core": "7212686"})
-    assert "on commit 7212686," in block
+                                  {"bollard_null": "7212686", "bollard_null_core": "7212686"},
+                                  "the CI run (.ci/run)")
+    assert "in the CI run (.ci/run) on commit 7212686," in block
     block = results.results_block({"bollard_null": "| a |", "bollard_null_core": "| b |"},
-                                  {"bollard_null": "7212686", "bollard_null_core": "29c0e91"})
+                                  {"bollard_null": "7212686", "bollard_null_core": "29c0e91"}, "build")
     assert "on commits 7212686 and 29c0e91," in block
     assert block.index("| a |") < block.index("| b |")
 
