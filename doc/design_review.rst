@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the
-specification and the plan. They worked concrete cases by hand, with no
-simulator. Each finding below holds for the plan as first written; the fix is
-in the design, and the last column names the bench, row or run that covers it.
-Rows, benches and runs listed as pending in ``signoff/pending`` do not cover
-their finding yet.
+specification and the plan. Each case in the first three tables was computed
+from the kit's device figures, and nothing was simulated for them. Each finding
+holds for the plan as first written. The fix is in the design, and the last
+column names the bench, row or run that covers it, or says that none has run
+yet. Rows, benches and runs listed on the pending list do not cover their
+finding yet.
 
 Review of the plan
 ------------------
@@ -38,8 +39,9 @@ Review of the plan
      - fatal
      - Cascoded legs, steered between pd and vpdr, a PMOS diode at the
        booster's current density that tracks pd within 0.3 V.
-     - test_mode bench (test_gain, 10 mismatch samples); the ff_hot crossing
-       run (pending)
+     - test_mode bench (test_gain, 10 mismatch samples) in the CI run of
+       commit 7212686; the injector bench at every crossing, ff_hot_low
+       included, in the crossing record of commits aa4d997 and e441fc4
    * - 3
      - The hold node was precharged off in every reset, so M1 carried
        Iamb + Ib1 = 10 uA through reset, where a booster with 60 degrees at
@@ -57,7 +59,8 @@ Review of the plan
      - Pull-downs of the level shifter carry three times the latch PMOS
        current at sf, -20 C, 3.6 V and 1.08 V (twice was the target).
      - level_shifter run at that crossing, recorded in the notes; frame bench
-       at the sf and fs crossings (pending)
+       at sf and fs, -20 C, 3.6 V and 1.08 V with the extracted core (503.05
+       and 503.97 mV) in the crossing record of commits aa4d997 and e441fc4
    * - 5
      - The OTA was sized in its transfer configuration. Reset (beta 1, about
        1.25 pF) is about 1.66 times harder, so 60 degrees in transfer is
@@ -79,8 +82,9 @@ Review of the plan
      - A PMOS cascode M2 keeps M1's drain and its wiring still. The switched
        node holds only M2's drain, the Icg sink, three minimum TGs and the
        memory switch, at most 6 fF.
-     - gain bench; Cd estimated from the schematic now, from the extracted
-       core later (pending)
+     - gain rows on the extracted core in the CI run of commit 7212686; Cd of
+       the extracted cells from the d_capacitance bench on commit 35c134b
+       (6.08 to 6.24 fF over the corners)
    * - 8
      - A 15 uA booster cannot give 60 degrees to both the booster loop and the
        sampling loop.
@@ -100,7 +104,9 @@ Review of the plan
      - minor
      - One frame's CPU time and the CI wall time are recorded in the README.
        Frames share a bench's transient. No row or corner is dropped.
-     - the README's figures
+     - the README's figures: 42 min 7 s of wall time in the CI run of commit
+       7212686 and up to 45 min in later CI runs, so the 30-minute aim is not
+       met
    * - 11
      - phb ended and xfr began on one edge, both on the capacitors, which
        would join the OTA's virtual ground to d during the overlap.
@@ -233,7 +239,8 @@ core was drawn. Each case was run, not estimated.
      - minor
      - The core's run goes beside the channel's. No row, corner or sample
        is dropped.
-     - CI wall time in the README
+     - CI wall time in the README, 42 to 45 min after the core was drawn, so
+       the aim is still not met
 
 Review of the noise repair and the drawn core
 ---------------------------------------------
@@ -275,15 +282,17 @@ Review of the noise repair and the drawn core
    * - D4
      - A fault patched into a drawn cell's schematic is no longer simulated.
      - serious
-     - The hold slip is the layout fault, planted in the layout script and
-       rebuilt by make gds. The circuit fault is a Cf slip in the amplifier,
-       which stays schematic.
-     - the faults check
+     - Layout faults are planted in the layout script and rebuilt by make gds.
+       The switch drawn wide is the layout fault that is caught (258 nA of
+       residual at tt). The hold capacitor drawn small moves the residual
+       only to 49 nA at tt and 72 nA at ff_hot, so it stays a listed miss.
+       The circuit fault is a Cf slip in the amplifier, which stays schematic.
+     - the faults check in the CI run of commit 7212686
    * - D5
      - CI grows with a second whole run and extraction.
      - minor
      - The core's run goes beside the channel's.
-     - CI wall time in the README
+     - CI wall time in the README, 42 to 45 min, so the aim is not met
    * - 21
      - Found on the extracted integrator: the filtered Icg line picked up
        5.5 fF from the pre and phb lines, and a coupled charge stays for the
@@ -352,3 +361,187 @@ Review of the noise repair and the drawn core
        of a transient fallback in ota_loops is that rejected first solve.
      - ota_loops at every corner: op_error_mv and each case's
        op_attempts in the run log
+
+Review of the drawn core and of the plan's revision
+---------------------------------------------------
+
+The landed channel with its drawn core was read as at a design review, with
+two schematic runs at tt (a .noise of the front end, and the residual bench
+with cap A and cap B printed apart) and the README's main command on a fresh
+clone. The revised plan (the architecture, section Revision of the drawn core)
+was then checked by arithmetic alone, in rows F1 to F5. Fixes that name the
+plan are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The drawn integrator's phases are not symmetric. With 5 uA of ambient
+       and no beacon, cap A collects 27 to 32 fC more than cap B at every
+       crossing (69.1 against 38.7 fC at tt with cap wcs), against -0.19 fC
+       on the schematic. The residual row adds A and B and cannot see it.
+       Steady-state frames with no beacon read about 16 mV at 0 and 5 uA at
+       tt (13 mV at ss_cold, 19.4 mV at ff_hot), a fixed offset of the
+       layout that hides a gain error in function_typical (501.3 mV where
+       1.9655 mV/nA gives 491.4 mV).
+     - serious
+     - The d cluster drawn as an exact mirror, after the coupling is found by
+       removing classes of extracted capacitance (plan).
+     - offset bench (steady-state zero-signal output at 0, 2 and 5 uA) at tt
+       on the extracted core of commit 66a08b0, before the fix; the other
+       corners and the residual printing A less B not yet run
+   * - E2
+     - The Icg sink's gate line carries most of the noise: 91% of the front
+       end's noise power at tt (3.28 pA/rtHz into the caps at 1 MHz against
+       1.27 of shot noise). Dynamic range 47.7 to 49.9 dB.
+     - serious
+     - Quiet Icg line (plan).
+     - noise at every corner in the CI run of commit 7212686, before the fix;
+       after it, not yet run
+   * - E3
+     - The first frame after power-up is 4 to 8 mV off, because 4 fF from the
+       pre shifter steps the filtered Ib1 line when its bypass opens. The
+       ambient bench steps between frame 0 and frame 1, so its 4.3 to 7.1 mV
+       is this error. In steady state the same step moves the output 0.08 mV
+       at tt and 0.38 mV at ss_cold.
+     - serious
+     - Dummy and shield on each bypass, each line within 0.6 mV of its final
+       value when pre falls (plan).
+     - startup and ambient at every corner in the CI run of commit 7212686,
+       before the fix; after it, not yet run
+   * - E4
+     - The README's main command stopped on a fresh clone with "there is no
+       file build/gds/ambient_compensator.gds", because frame, sim and
+       signoff depended on the RTL alone.
+     - serious
+     - make frame, sim and signoff build the GDS of the drawn cells too.
+     - ``make frame`` on a fresh clone of commit 96c745a with nothing run
+       before it
+   * - E5
+     - The model is compared with the first frame after power-up, which
+       carries the start-up error. At ff_hot the 0.02 mV agreement is a
+       cancellation, with the model about 4.4 mV below the steady-state
+       frame.
+     - serious
+     - Agreement against a steady-state frame, with the first-frame gap
+       printed apart (plan).
+     - not yet run
+   * - E6
+     - The amplifier fit's 2 mV guard cannot trip, because with the measured
+       input difference it checks charge conservation. Transfers from a tanh
+       OTA passed with 1e-12 mV while the model's own equation missed by up
+       to 2.2 mV.
+     - serious
+     - The guard evaluates the model's equation from the fitted parameters,
+       and conservation is checked apart (plan).
+     - not yet run (a test on a synthetic compressing OTA)
+   * - E7
+     - The model is never compared with frames it was not fitted on. The
+       agreement point (2 uA, 250 nA) is one of the frontend fit's
+       sub-frames.
+     - serious
+     - The model also printed against the gain and linearity frames at
+       every corner (plan).
+     - not yet run
+   * - E8
+     - ``amb <= test`` in reset survives every logic bench and the reset
+       check, because every reset there has test low.
+     - serious
+     - Resets with test high and a non-zero code, expected legs and amb low
+       in reset; make logic fails on failures (plan).
+     - not yet run
+   * - E9
+     - The pending list carried the frame's stillness as a limitation of the
+       sign-off command, although a row of the project's own can judge
+       frame.still_mv.
+     - serious
+     - Row frame_still in signoff/bollard_null.toml, at most 1 mV at every
+       corner; the pending row removed.
+     - the frame bench at tt on the fresh clone of commit 96c745a (still_mv
+       below); a whole sign-off with the row not yet run
+   * - E10
+     - The README's results table named no run and marked extracted figures
+       "on the schematic", and said that every channel row runs on the
+       extracted cells, which ota_loops does not.
+     - minor
+     - make results names the run's commit and command and gives each row's
+       source, from the same reading of the run's notes as the datasheet;
+       the sentence corrected.
+     - tests of the results generator; the README table kept from the CI run
+       of commit 7212686 until a new whole run exists
+   * - E11
+     - .ci/run checked that its tools exist, not their versions, so
+       ngspice 44 or Icarus Verilog 12 would pass.
+     - minor
+     - .ci/run compares each preinstalled tool's version with the one on the
+       project's machine and stops on a mismatch.
+     - the version checks of .ci/run on this machine, and against a stand-in
+       ngspice that reports version 44; a whole CI run with them not yet run
+   * - E12
+     - Bias lines between blocks have no wire load, and block benches end the
+       amplifier and injector bias lines on ideal sources.
+     - minor
+     - Wire estimates, and the real diodes that noise.sp has (plan).
+     - not yet run
+   * - E13
+     - No guard ring. The shifters share the vss rail and substrate with M1,
+       M2, the sinks and the memory, and extraction is capacitance only.
+     - minor
+     - p+ rings with their own straps, the shifters on a separate strap
+       (plan).
+     - not yet run
+   * - E14
+     - The model bench fails from a checkout path with capitals. It writes
+       the absolute path into its frame deck, ngspice lower-cases it, and
+       d_cosim cannot open the sequencer, so the bench stops with "0 frames
+       ended in the run".
+     - serious
+     - $ROOT left for ngspice to expand (plan).
+     - not yet run
+   * - F1
+     - A 4 pF Icg gate cap cannot charge in the 5 us hold from a 1 uA diode
+       (3 to 4 us for 3 to 4 pC). About 0.3 V short at release, settling with
+       6.4 us, fails function and startup at every corner.
+     - fatal
+     - A 4 uA feed through a 1:1 mirror or a pre-gated source, each filtered
+       line within 0.6 mV when pre falls, startup at ss_cold on the schematic
+       before drawing, frontend in steady state (plan).
+     - not yet run
+   * - F2
+     - 0.05 fF of net coupling a phase line onto the 4 pF gate moves Icg by
+       about 1.2 nA during phase A alone, 5 fC or 2.5 mV, over the 2 fC
+       budget.
+     - serious
+     - Net residue under 0.02 fF a line, checked by the extracted A less B
+       with and without its couplings (plan).
+     - not yet run
+   * - F3
+     - The noise budget misses 54 dB at ff_hot: the untouched 9% is 1.0 mV at
+       tt and 1.2 mV at ff_hot, the 4 um sink about 0.7 to 0.8 mV and the
+       resistor 0.15 to 0.3 mV, about 55 dB at tt and 53.8 dB at ff_hot.
+     - serious
+     - Expected figures restated, remaining terms itemised by device before
+       drawing, the sink chosen against d's floor at ff_hot (plan).
+     - not yet run
+   * - F4
+     - A quadrature sum of two phases of ripple includes the zero-signal
+       output, so with 2 mV of offset the ramp window at 1 kHz (112 dB by
+       arithmetic) would print 51 dB. 500 nA of ripple also takes d below the
+       sink's headroom.
+     - serious
+     - Half-difference of antiphase frames; transistor frames at 10% of
+       2 uA and 41.67 kHz (plan).
+     - not yet run
+   * - F5
+     - CI took 42 to 45 min against its 30-minute aim, and the plan adds
+       ripple frames, per-cell configurations and extracted cells.
+     - minor
+     - Ripple transistor frames as a make target, per-cell rows from the
+       shortest benches (plan).
+     - CI wall time in the README; the aim is not met
