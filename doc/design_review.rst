@@ -421,8 +421,8 @@ plan are not built yet.
        signoff depended on the RTL alone.
      - serious
      - make frame, sim and signoff build the GDS of the drawn cells too.
-     - ``make frame`` on a fresh clone of commit 96c745a with nothing run
-       before it
+     - ``make frame`` on a fresh clone of commit 0374b92 with nothing run
+       before it, which built the RTL and both cells and ran the frame at tt
    * - E5
      - The model is compared with the first frame after power-up, which
        carries the start-up error. At ff_hot the 0.02 mV agreement is a
@@ -463,8 +463,9 @@ plan are not built yet.
      - serious
      - Row frame_still in signoff/bollard_null.toml, at most 1 mV at every
        corner; the pending row removed.
-     - the frame bench at tt on the fresh clone of commit 96c745a (still_mv
-       below); a whole sign-off with the row not yet run
+     - the frame bench at tt on a fresh clone of commit 0374b92, extracted
+       core (still_mv 0.00015 mV, met); the other corners and a whole
+       sign-off with the row not yet run
    * - E10
      - The README's results table named no run and marked extracted figures
        "on the schematic", and said that every channel row runs on the
