@@ -257,7 +257,8 @@ while the machine ran other simulations. The whole CI run (.ci/run on a fresh cl
 rows and the planted faults) took 42 minutes 7 seconds of wall time on 8 cores and 272 minutes
 of CPU time, with nothing else running, in the run that made the results table above. It ended
 with exit 0: bollard_null SIGNOFF OPEN (its one failure, the hold-capacitor fault, is a listed
-miss on signoff/pending) and bollard_null_core SIGNOFF PASS.
+miss on signoff/pending) and bollard_null_core SIGNOFF PASS. The CI runs of later commits took
+up to 45 minutes, so CI does not meet the specification's aim of 30 minutes.
 
 The model bench of that run, on the extracted core, at each corner:
 
