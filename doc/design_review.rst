@@ -394,8 +394,9 @@ plan are not built yet.
      - The d cluster drawn as an exact mirror, after the coupling is found by
        removing classes of extracted capacitance (plan).
      - offset bench (steady-state zero-signal output at 0, 2 and 5 uA) at tt
-       on the extracted core of commit 66a08b0, before the fix; the other
-       corners and the residual printing A less B not yet run
+       on the extracted core of commit 66a08b0, before the fix: 16.07, 16.10
+       and 16.07 mV; the other corners and the residual printing A less B not
+       yet run
    * - E2
      - The Icg sink's gate line carries most of the noise: 91% of the front
        end's noise power at tt (3.28 pA/rtHz into the caps at 1 MHz against
