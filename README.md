@@ -312,7 +312,8 @@ unreadable path rather than leave a figure out.
 - doc/notes/: design failures met on the way, each with its cause and fix.
 - doc/crossings.md: each block's shortest benches at the crossings of the supply, temperature
   and process ranges, from `make crossings` (generated; runs outside CI). Its runs are of
-  commits aa4d997 and e441fc4, before the cells were last redrawn.
+  commits aa4d997 and e441fc4, and the circuits and layouts have changed since only in a
+  comment.
 - doc/mismatch.md: fixed-seed mismatch samples beyond CI's ten, from `make mismatch`
   (generated; runs outside CI). Its offset set ran on commit 29c0e91 with the earlier offset
   bench, which read the first frame after power-up at 0 uA and the frame right after a step to
