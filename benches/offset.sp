@@ -1,4 +1,4 @@
-bollard-null zero-signal output, no beacon, in steady state at 0, 2 and 5 uA ambient
+bollard-null zero-signal output, no beacon, in steady state at ambient iamb
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/sequencer.spice
 .include $ROOT/benches/channel_supplies.spice
@@ -6,10 +6,8 @@ bollard-null zero-signal output, no beacon, in steady state at 0, 2 and 5 uA amb
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
-* light: no beacon; two frames at each ambient, and the second of each pair is read
-* because the first carries the start-up or the step
-iambient pdsup pd pwl(0 0 {tframe0+2*tframe} 0 {tframe0+2*tframe+10n} 2u
-+ {tframe0+4*tframe} 2u {tframe0+4*tframe+10n} 5u)
+* light: no beacon; the second frame is read, because the first carries the start-up
+iambient pdsup pd {iamb}
 
 * optical path
 rtest test 0 1k
@@ -22,7 +20,7 @@ rcode3 code3 0 1k
 .control
 set num_threads=1
 save v(outp) v(outn) v(valid) v(clk)
-tran 5n 78.35u uic
+tran 5n 30.35u uic
 let vdiff = v(outp) - v(outn)
 wrdata frames.txt vdiff v(valid) v(clk)
 .endc

@@ -16,8 +16,8 @@ CORNER = "tt"
 # bench, planned samples, and each figure with its sampled row and the locked row it answers
 SETS = {
     "residual": (100, [("residual_na", "residual_mismatch", "residual")]),
-    "offset": (100, [("offset_0ua_mv", "offset_dark_mismatch", None),
-                     ("offset_2ua_mv", "offset_ambient_mismatch", None)]),
+    "offset": (100, [("offset_mv", "offset_dark_mismatch", None),
+                     ("offset_mv", "offset_ambient_mismatch", None)]),
     "ambient": (30, [("shift_mv", "ambient_shift_mismatch", "ambient_shift_mismatch")]),
     "test_mode": (30, [("gain_error_pct", "test_gain", "test_gain")]),
 }
@@ -52,8 +52,21 @@ def runs_at_once(record):
     return command_option(record, "-j", "count of runs at once")
 
 
-def logged_samples(out, bench, figure):
+def figure_label(bench, figure, row):
+    """bench.figure, with the row's parameter values where it sets any."""
+    label = f"{bench}.{figure}"
+    for name, values in row.get("at", {}).items():
+        values = values if isinstance(values, list) else [values]
+        label += f" {name}=" + ",".join(format_value(value) for value in values)
+    return label
+
+
+def logged_samples(out, bench, figure, row):
     """(sample number, value) of one figure from the run logs of a set that did not finish."""
+    if row.get("at"):
+        # the run folders of the points of one row are not told apart here
+        raise SweepError(f"{bench}.{figure}: a row with parameter values cannot be read from "
+                         "the run logs of an unfinished set")
     found = []
     for run in (Path(out) / bench / "spec" / bench).glob(f"{CORNER}_sample_*"):
         number = run.name.rsplit("_", 1)[1]
@@ -82,7 +95,7 @@ def summarise(configuration, out, bench):
     for figure, sample_row, locked_row in figures:
         row = sweeps.row_by_name(configuration, sample_row)
         if unfinished:
-            numbered = logged_samples(out, bench, figure)
+            numbered = logged_samples(out, bench, figure, row)
             line_status = "unfinished, not judged"
             started = len([run for run in (folder / "spec" / bench).glob(f"{CORNER}_sample_*")])
         else:
@@ -92,10 +105,10 @@ def summarise(configuration, out, bench):
             if not numbered and record["returncode"] != 0:
                 # runs that timed out leave the row unjudged, so the finished samples
                 # are read from their own logs
-                numbered = logged_samples(out, bench, figure)
+                numbered = logged_samples(out, bench, figure, row)
                 line_status = "some runs failed, not judged"
         samples = [value for _, value in numbered]
-        line = {"figure": f"{bench}.{figure}", "row": row, "locked": locked_row,
+        line = {"figure": figure_label(bench, figure, row), "row": row, "locked": locked_row,
                 "unit": row.get("unit", ""), "planned": planned, "requested": started,
                 "count": len(samples), "status": line_status, "unfinished": unfinished}
         if len(samples) >= 2:
@@ -118,7 +131,7 @@ def write_document(configuration, out, benches, path, configuration_path):
             for figure, sample_row, locked in figures:
                 row = sweeps.row_by_name(configuration, sample_row)
                 limit = sweeps.limit_text(row) if locked else "none"
-                table.append([f"{bench}.{figure}", locked or "none", 0, "", "", "",
+                table.append([figure_label(bench, figure, row), locked or "none", 0, "", "", "",
                               row.get("unit", ""), limit, "", "not run"])
             continue
         if record is not None:
@@ -190,9 +203,9 @@ def write_document(configuration, out, benches, path, configuration_path):
         "sampled at the typical corner beyond the ten samples that CI runs. Each set is one "
         f"`signoff sim {configuration_path} BENCH --corner {CORNER} --samples N`, on the kit's "
         "mismatch libraries. Sample k is drawn with seed k, so a set repeats exactly and its "
-        "first ten samples are drawn as in CI. The configuration adds the offset bench and "
-        "sampled copies of the residual and offset figures to the project's own configuration, "
-        "whose locked rows stay as they are.",
+        "first ten samples are drawn as in CI. The configuration adds sampled copies of the "
+        "residual and offset figures to the project's own configuration, whose locked rows "
+        "stay as they are.",
         "",
         *commit_lines,
         (f"Simulation time: {minutes:.0f} min of wall time, with at most {at_once} runs at once."

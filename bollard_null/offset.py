@@ -10,25 +10,22 @@ from .frames import frame_outputs, transfer_end_outputs, worst_abs
 from .post import STILL_LIMIT_MV
 from .waveform import MeasurementError, environment_float, read_wrdata
 
-# ambient of each frame in uA, as benches/offset.sp drives it; the second frame of
-# each pair follows one at its own ambient and is the one read
-FRAME_AMBIENTS_UA = [0, 0, 2, 2, 5, 5]
-READ_FRAMES = [1, 3, 5]
+# the second frame follows one at its own ambient and is the one read
+FRAMES = 2
+READ_FRAME = 1
 
 
-def offsets_mv(time, vdiff, valid, clock, vddl):
-    """Held output of each read frame in mV, signed, after the frame bench's stillness check."""
+def offset_mv(time, vdiff, valid, clock, vddl):
+    """Held output of the read frame in mV, signed, after the frame bench's stillness check."""
     threshold = 0.5 * vddl
-    frames = len(FRAME_AMBIENTS_UA)
-    vout = frame_outputs(time, vdiff, valid, clock, frames, threshold)
-    held = transfer_end_outputs(time, vdiff, valid, clock, frames, threshold)
+    vout = frame_outputs(time, vdiff, valid, clock, FRAMES, threshold)
+    held = transfer_end_outputs(time, vdiff, valid, clock, FRAMES, threshold)
     still_mv = worst_abs(held - vout) * 1e3
     if still_mv > STILL_LIMIT_MV:
         raise MeasurementError(
             f"the output moved {still_mv:.3g} mV in the cycle after valid fell "
             f"(at most {STILL_LIMIT_MV} mV), so the held value is not the frame's")
-    offsets = {FRAME_AMBIENTS_UA[index]: vout[index] * 1e3 for index in READ_FRAMES}
-    return offsets, still_mv
+    return vout[READ_FRAME] * 1e3, still_mv
 
 
 def main(argv=None):
@@ -44,10 +41,9 @@ def main(argv=None):
         if args.vddl is None or args.vddl <= 0:
             raise MeasurementError("no logic supply: give --vddl or set SIGNOFF_VDDL")
         time, (vdiff, valid, clock) = read_wrdata(Path(args.dir) / "frames.txt", 3)
-        offsets, still_mv = offsets_mv(time, vdiff, valid, clock, args.vddl)
+        offset, still_mv = offset_mv(time, vdiff, valid, clock, args.vddl)
         print(f"still_mv = {still_mv:.6g}")
-        for ambient, offset in offsets.items():
-            print(f"offset_{ambient}ua_mv = {offset:.6g}")
+        print(f"offset_mv = {offset:.6g}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

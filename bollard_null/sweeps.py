@@ -181,7 +181,8 @@ def sample_values(values, row):
     """(sample number, value) of a row's mismatch samples, ordered by sample number."""
     found = {}
     for name, where, value, _ in values:
-        match = re.fullmatch(r"\S+ sample (\d+)", where)
+        # a row with parameter values names them beside the sample
+        match = re.fullmatch(r"\S+ (?:\S+=\S+ )*sample (\d+)(?: \S+=\S+)*", where)
         if name == row and match:
             found[int(match.group(1))] = value
     return [(number, found[number]) for number in sorted(found)]

@@ -42,10 +42,10 @@ def test_worst_mean_sigma_and_count_of_a_maximum(tmp_path):
 
 def test_offsets_keep_their_sign(tmp_path):
     _, text = write(tmp_path)
-    dark = table_line(text, "offset.offset_0ua_mv")
+    dark = table_line(text, "offset.offset_mv iamb=0")
     assert dark[3] == "-5 (sample 2)" and float(dark[4]) == pytest.approx(-1 / 3, rel=1e-4)
     assert dark[7] == "none" and dark[8] == ""
-    assert table_line(text, "offset.offset_2ua_mv")[3] == "4 (sample 2)"
+    assert table_line(text, "offset.offset_mv iamb=2e-06")[3] == "4 (sample 2)"
 
 
 def test_short_sets_are_listed(tmp_path):

@@ -14,22 +14,18 @@ def run_offset(folder, capsys):
     return code, figures, captured.err
 
 
-def test_each_ambient_reads_its_second_frame(tmp_path, capsys):
-    # 1.5 nA gives +3 mV, -2.5 nA gives -5 mV and 4 nA gives 8 mV; the first
-    # frame of each pair carries 20 nA (40 mV), which must not be read
-    write_wrdata(tmp_path / "frames.txt", *make_frames([20, 1.5, 20, -2.5, 20, 4]))
+def test_second_frame_is_read(tmp_path, capsys):
+    # 1.5 nA gives +3 mV and -2.5 nA gives -5 mV; the other frame carries 20 nA
+    # (40 mV) and must not be read
+    write_wrdata(tmp_path / "frames.txt", *make_frames([20, 1.5]))
     code, figures, _ = run_offset(tmp_path, capsys)
     assert code == 0
-    assert figures["offset_0ua_mv"] == pytest.approx(3.0, rel=1e-6)
-    assert figures["offset_2ua_mv"] == pytest.approx(-5.0, rel=1e-6)
-    assert figures["offset_5ua_mv"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(3.0, rel=1e-6)
 
-    write_wrdata(tmp_path / "frames.txt", *make_frames([0, 4, 0, -2.5, 0, 1.5]))
+    write_wrdata(tmp_path / "frames.txt", *make_frames([1.5, -2.5]))
     code, figures, _ = run_offset(tmp_path, capsys)
     assert code == 0
-    assert figures["offset_0ua_mv"] == pytest.approx(8.0, rel=1e-6)
-    assert figures["offset_2ua_mv"] == pytest.approx(-5.0, rel=1e-6)
-    assert figures["offset_5ua_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(-5.0, rel=1e-6)
 
 
 def test_missing_waveform_fails(tmp_path, capsys):
@@ -38,6 +34,6 @@ def test_missing_waveform_fails(tmp_path, capsys):
 
 
 def test_run_cut_short_fails(tmp_path, capsys):
-    write_wrdata(tmp_path / "frames.txt", *make_frames([0, 0, 0, 0, 0]))
+    write_wrdata(tmp_path / "frames.txt", *make_frames([0]))
     code, figures, error = run_offset(tmp_path, capsys)
-    assert code == 1 and not figures and "5 frames ended" in error
+    assert code == 1 and not figures and "1 frames ended" in error

@@ -104,3 +104,10 @@ def test_configuration_follows_its_include(tmp_path):
     assert sweeps.row_by_name(configuration, "a")["max"] == 1
     with pytest.raises(SweepError):
         sweeps.load_configuration(tmp_path / "absent.toml", tmp_path)
+
+
+def test_sample_values_of_a_row_with_parameter_values():
+    values = [("offset_dark_mismatch", "tt sample 2 iamb=0", -5.0, "mV"),
+              ("offset_dark_mismatch", "tt iamb=0 sample 1", 3.0, "mV"),
+              ("offset_dark_mismatch", "tt iamb=0", 9.0, "mV")]
+    assert sweeps.sample_values(values, "offset_dark_mismatch") == [(1, 3.0), (2, -5.0)]

@@ -18,7 +18,8 @@ samples = 3
 [[spec]]
 name = "offset_dark_mismatch"
 about = "offset at 0 ambient, mismatch"
-figure = "offset.offset_0ua_mv"
+figure = "offset.offset_mv"
+at = {iamb = [0]}
 unit = "mV"
 stretch = true
 corners = ["tt"]
@@ -28,7 +29,8 @@ samples = 3
 [[spec]]
 name = "offset_ambient_mismatch"
 about = "offset at 2 uA ambient, mismatch"
-figure = "offset.offset_2ua_mv"
+figure = "offset.offset_mv"
+at = {iamb = [2e-6]}
 unit = "mV"
 stretch = true
 corners = ["tt"]
