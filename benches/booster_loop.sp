@@ -24,7 +24,7 @@ vlow low 0 0
 vhigh highsrc 0 {vddl}
 rhigh highsrc high 1k
 xcomp avdd dvdd 0 pd sense low high vpre ibn1 ibp1 ambient_compensator
-xint avdd dvdd 0 pd boost sense capa capb vrst vdump low low low high ibn2 ibp2 correlating_integrator
+xint avdd dvdd 0 pd boost sense capa capb vrst vdump low low low high low ibn2 ibp2 correlating_integrator
 vdump sense vdump 0
 
 * loop broken at the booster gate

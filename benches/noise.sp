@@ -20,7 +20,7 @@ von on 0 {vddl}
 voff off 0 0
 xcomp avdd dvdd 0 pd d cmp pre vhold ibn1 ibp1 ambient_compensator
 * rst stays on to give the idle caps a dc path
-xint avdd dvdd 0 pd pd d capa capb vrst vdump off off off on ibn2 ibp2 correlating_integrator
+xint avdd dvdd 0 pd pd d capa capb vrst vdump off off off on pre ibn2 ibp2 correlating_integrator
 .ends
 
 * sampling copy: memory diode-connected through the input stage, as in the dark slot

@@ -48,7 +48,7 @@ vphb phbsrc 0 pwl(0 0 3500n 0 3502n {vddl} 4000n {vddl} 4002n 0 4500n 0 4502n {v
 rphb phbsrc phb 1k
 
 xcomp avdd dvdd 0 pd sense cmp pre vpre ibn1 ibp1 ambient_compensator
-xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst ibn2 ibp2 correlating_integrator
+xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst pre ibn2 ibp2 correlating_integrator
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ vhigh highsrc 0 {vddl}
 rhigh highsrc high 1k
 vlow low 0 0
 xcomp avdd dvdd 0 pd sensec high low vpre ibn1 ibp1 ambient_compensator
-xint avdd dvdd 0 pd pd sensei capa capb vrst vdump low low low high ibn2 ibp2 correlating_integrator
+xint avdd dvdd 0 pd pd sensei capa capb vrst vdump low low low high low ibn2 ibp2 correlating_integrator
 
 * loop broken at sense, the memory side seen as the load
 vt sensec sensei dc 0 ac 0

@@ -15,7 +15,8 @@ xncm2 mid mid vss vss sg13_hv_nmos w=1u l=1u $ two diodes, about 1.6 V
 * ib1 gate line filter, as the sink's in the integrator
 xrfil ibp ibpf vss rhigh w=0.5u l=20u b=26 $ 1.6 meg, 100 khz with xcfil
 xcfil ibpf avdd cap_cmim w=25.82u l=25.82u $ 1 pf, small enough to settle in the power-up hold
-xbypass ibp prehvb ibpf avdd sg13_hv_pmos w=0.3u l=0.5u $ small, little charge at release
+xbypass ibp prehvb ibpf avdd sg13_hv_pmos w=0.6u l=0.5u $ twice the minimum, so that the dummy can be half
+xbypassdummy ibpf prehv ibpf avdd sg13_hv_pmos w=0.3u l=0.5u $ half of the bypass; ibpf needs a shield
 
 * ib1 into pd
 xib1 ib1 ibpf avdd avdd sg13_hv_pmos w=10u l=3u ng=5 $ five units, 5 uA, half the gm of l = 1 um

@@ -6,7 +6,7 @@ xbias avdd vss iref ibn_cmp ibp_cmp ibn_int ibp_int ibn_amp ibp_amp ibp_inj
 
 xcompensator avdd dvdd vss pd sense cmp pre vpre ibn_cmp ibp_cmp ambient_compensator
 
-xintegrator avdd dvdd vss pd pd sense capa capb vrst vdump pha phb dmp rst
+xintegrator avdd dvdd vss pd pd sense capa capb vrst vdump pha phb dmp rst pre
 + ibn_int ibp_int correlating_integrator
 
 xamplifier avdd dvdd vss capa capb outp outn vocm xfr cf1 cf2 ibn_amp ibp_amp sc_amplifier

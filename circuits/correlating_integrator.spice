@@ -23,7 +23,7 @@ xtn a en b vss sg13_hv_nmos w=0.3u l=0.6u $ minimum, d stays small
 xtp a enb b avdd sg13_hv_pmos w=0.3u l=0.5u $ minimum, d stays small
 .ends
 
-.subckt correlating_integrator avdd dvdd vss pd boost sense capa capb vrst vdump pha phb dmp rst ibn ibp
+.subckt correlating_integrator avdd dvdd vss pd boost sense capa capb vrst vdump pha phb dmp rst pre ibn ibp
 * bias references
 xnref ibn ibn vss vss sg13_hv_nmos w=1u l=1u $ unit finger of every nmos mirror
 xpref ibp ibp avdd avdd sg13_hv_pmos w=2u l=1u $ unit finger of every pmos mirror
@@ -50,8 +50,24 @@ xbsink gate ibn vss vss sg13_hv_nmos w=96u l=1u ng=6 $ 69 uA at tt, for 60 degre
 xm1 drain1 gate pd pd sg13_hv_pmos w=8u l=0.5u ng=2 $ 50 uS at 4 uA, small gate
 xm2 sense vg2 drain1 pd sg13_hv_pmos w=4u l=0.5u ng=2 $ shared drain keeps d small
 
+* icg gate line
+* the filter cap sits on the sink's gate, so that an edge coupled onto the
+* line moves it by cc/c and not through the resistor
+xcgfeed cgref ibp avdd avdd sg13_hv_pmos w=8u l=1u ng=4 $ four units, 4 uA, charges the 4 pF in the power-up hold
+xcgref cgref cgref vss vss sg13_hv_nmos w=4.4u l=4u ng=4 $ the sink's own geometry, 1:1
+xrcg cgref cggate vss rhigh w=0.5u l=20u b=26 $ 1.6 meg, 25 khz with the 4 pF
+xccg1 cggate vss cap_cmim w=25.82u l=25.82u
+xccg2 cggate vss cap_cmim w=25.82u l=25.82u
+xccg3 cggate vss cap_cmim w=25.82u l=25.82u
+xccg4 cggate vss cap_cmim w=25.82u l=25.82u
+
+* bypass on pre and its dummy on the opposite phase; cggate needs a shield
+xshpre avdd dvdd vss pre prehv prehvb level_shifter
+xcgbypass cgref prehv cggate vss sg13_hv_nmos w=0.6u l=0.6u $ settles the 4 pF within the hold
+xcgdummy cggate prehvb cggate vss sg13_hv_nmos w=0.3u l=0.6u $ half of the bypass
+
 * icg
-xcgsink tail ibn vss vss sg13_hv_nmos w=4.4u l=1u ng=4 $ 4 uA at 0.35 V drain
+xcgsink tail cggate vss vss sg13_hv_nmos w=4.4u l=4u ng=4 $ long, low gm/I for its own noise
 xcgcasc sense vcn tail vss sg13_hv_nmos w=1u l=0.6u $ small drain on d
 
 * switches on d
