@@ -26,4 +26,14 @@ cw_vpdr vpdr vss 20f
 cw_vrst vrst vss 20f
 cw_vdump vdump vss 20f
 cw_vocm vocm vss 20f
+
+* bias lines from the bias block to each block, about the length of the
+* reference lines above
+cw_ibn_cmp ibn_cmp vss 20f
+cw_ibp_cmp ibp_cmp vss 20f
+cw_ibn_int ibn_int vss 20f
+cw_ibp_int ibp_int vss 20f
+cw_ibn_amp ibn_amp vss 20f
+cw_ibp_amp ibp_amp vss 20f
+cw_ibp_inj ibp_inj vss 20f
 .ends
