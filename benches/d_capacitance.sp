@@ -6,9 +6,10 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddl}
 iiref avdd iref 1u
 xbias avdd 0 iref ibn1 ibp1 ibn2 ibp2 ibnamp ibpamp ibpinj vrst vdump vpre vocm vpdr bias_distribution
-vibnamp ibnamp 0 0.8
-vibpamp ibpamp 0 {vdd-0.8}
-vibpinj ibpinj 0 {vdd-0.8}
+* amplifier and injector bias lines end in diodes like their own
+xloadn ibnamp ibnamp 0 0 sg13_hv_nmos w=2u l=2u
+xloadp ibpamp ibpamp avdd avdd sg13_hv_pmos w=1u l=1u
+xloadinj ibpinj ibpinj avdd avdd sg13_hv_pmos w=1u l=1u
 
 * 2 uA of light, the memory precharged off, booster loop closed
 vcathode cathode 0 {vdd}

@@ -6,10 +6,10 @@ vdvdd dvdd 0 {vddl}
 iiref avdd iref 1u
 xbias avdd 0 iref ibn1 ibp1 ibn2 ibp2 ibnamp ibpamp ibpinj vrst vdump vpre vocm vpdr bias_distribution
 
-* bias lines of the amplifier and injector end at their diode levels
-vibnamp ibnamp 0 0.8
-vibpamp ibpamp 0 {vdd-0.8}
-vibpinj ibpinj 0 {vdd-0.8}
+* amplifier and injector bias lines end in diodes like their own
+xloadn ibnamp ibnamp 0 0 sg13_hv_nmos w=2u l=2u
+xloadp ibpamp ibpamp avdd avdd sg13_hv_pmos w=1u l=1u
+xloadinj ibpinj ibpinj avdd avdd sg13_hv_pmos w=1u l=1u
 
 * photodiode, beacon on in the first half of each period
 vcathode cathode 0 {vdd}
@@ -22,15 +22,16 @@ cpd pd 0 1p
 ical_a 0 capa pwl(0 0 1100n 0 1102n 100n 1600n 100n 1602n 0)
 ical_b 0 capb pwl(0 0 1800n 0 1802n 100n 2300n 100n 2302n 0)
 
-* frame controls: reset, compensate, hold, settle, two beacon periods
-vpre presrc 0 pwl(0 {vddl} 50n {vddl} 52n 0)
-rpre presrc pre 1k
+* frame controls: reset, compensate, hold, settle, two beacon periods.
+* The operating point is taken in the compensate state with pre low, as in
+* the residual bench, so the filtered gate lines start settled
+vpre pre 0 0
 * rst is also held through cycle 0 so that the caps have a dc point
 vrst rstsrc 0 pwl(0 {vddl} 1000n {vddl} 1002n 0)
 rrst rstsrc rst 1k
-vdmp dmpsrc 0 pwl(0 {vddl} 1000n {vddl} 1002n 0 2500n 0 2502n {vddl} 3000n {vddl} 3002n 0)
+vdmp dmpsrc 0 pwl(0 0 40n 0 42n {vddl} 1000n {vddl} 1002n 0 2500n 0 2502n {vddl} 3000n {vddl} 3002n 0)
 rdmp dmpsrc dmp 1k
-vcmp cmpsrc 0 pwl(0 0 1062.5n 0 1064.5n {vddl} 2437.5n {vddl} 2439.5n 0)
+vcmp cmpsrc 0 pwl(0 {vddl} 20n {vddl} 22n 0 1062.5n 0 1064.5n {vddl} 2437.5n {vddl} 2439.5n 0)
 rcmp cmpsrc cmp 1k
 vpha phasrc 0 pwl(0 0 3000n 0 3002n {vddl} 3500n {vddl} 3502n 0 4000n 0 4002n {vddl} 4500n {vddl} 4502n 0)
 rpha phasrc pha 1k
