@@ -51,8 +51,6 @@ cw_tail tail vss 5f ; tail, spill pair and input sources
 cw_n1p n1p vss 5f ; pair drain to the driver gate, sense and nulling resistor
 cw_n1n n1n vss 5f ; matches cw_n1p
 cw_cm1 cm1 vss 3f ; load gates and sense resistors
-cw_zp zp vss 2f ; nulling resistor to cc
-cw_zn zn vss 2f ; matches cw_zp
 cw_tref tref vss 3f ; tail and spill gates
 cw_ibn ibn vss 3f ; output sink gates
 .ends
