@@ -1,0 +1,17 @@
+# First frame limited by the bias block's settling
+
+The Ib1 bypass (xbypass) now has a half-size dummy (xbypassdummy, w=0.3u l=0.5u) with both ends on ibpf and its gate on prehv, and the bypass was widened to w=0.6u so that the dummy can be exactly half. The Icg bypass has the same pair. On the schematic the fall of pre moves neither filtered line by more than 0.1 mV. The lines are still not within 0.6 mV of their final values when pre falls, and the first frame at ss_cold misses the 1 mV budget against the third.
+
+The filtered lines were read from a copy of the startup deck that also saves them (ibpf in the compensator, cggate and cgref in the integrator, ibp_cmp in the channel), run with `signoff sim ... --schematic` on commit b81885b. The same lines, and the bias block's own nodes, were then read at every corner from a short deck with only the bias block, the compensator and the integrator on the supply ramp, since it takes seconds and gives the same values. Errors are against the value at 30 us.
+
+| Corner | ibpf at the fall of pre (mV) | ibp_cmp diode (mV) | cggate (mV) | nref (mV) | first frame less third (mV) |
+|---|---|---|---|---|---|
+| tt | +3.6 | +3.6 | -2.9 | -3.4 | 0.05 |
+| ss_cold | +3.7 | +3.5 | -2.6 | -3.2 | 2.11 |
+| ff_hot | +4.4 | +4.4 | -3.7 | -4.3 | 2.13 |
+
+The filters are not the cause. Each filtered line follows its own diode to within 0.2 mV through the bypass, and the diodes themselves are still 3 to 4 mV from final, because nref is. The nref line carries about 2.8 pF of long mirror gates from the 1 uA reference, and settles with a time constant of about 0.7 us after the reference lines have charged, so it is still 3 to 4 mV short 5 us after the supply ramp at every corner. An unfiltered line follows that tail within a microsecond, which is why the first frame read 0.25 mV before the filters. A filtered line keeps the shortfall and releases it through the first frame with 1.6 us (Ib1) and 6.4 us (Icg).
+
+The first frame reads 2.1 mV from the third at ss_cold and at ff_hot, and 0.05 mV at tt, where the Ib1 and Icg drifts nearly cancel (startup row limit 10 mV, met at all three). The ambient bench, whose 0 uA frame is the first after power-up, reads a shift of 2.21 mV at ss_cold (1.65 to 2.80 mV over its 10 mismatch samples) against the 2 mV goal. The tt and ff_hot startup figures and the ambient figures come from `signoff sim signoff/bollard_null.toml startup` and `ambient` with `--schematic`, on commit b1b1a3f for tt and 206e1c2 for the others. Both add only wire estimates to b81885b.
+
+A repair must make nref settle at least 1.5 us earlier, for example by shrinking the gate area on nref at equal W/L (xrefb, xinjb and xpdrb hold most of it) or by a start-up path that does not act on iref. The follower into iref was removed earlier because of timestep failures (note on the bias start-up push), and xrefb and xinjb set the test-mode gain, so neither was changed here.
