@@ -12,6 +12,6 @@ The filtered lines were read from a copy of the startup deck that also saves the
 
 The filters are not the cause. Each filtered line follows its own diode to within 0.2 mV through the bypass, and the diodes themselves are still 3 to 4 mV from final, because nref is. The nref line carries about 2.8 pF of long mirror gates from the 1 uA reference, and settles with a time constant of about 0.7 us after the reference lines have charged, so it is still 3 to 4 mV short 5 us after the supply ramp at every corner. An unfiltered line follows that tail within a microsecond, which is why the first frame read 0.25 mV before the filters. A filtered line keeps the shortfall and releases it through the first frame with 1.6 us (Ib1) and 6.4 us (Icg).
 
-The first frame reads 2.1 mV from the third at ss_cold and at ff_hot, and 0.05 mV at tt, where the Ib1 and Icg drifts nearly cancel (startup row limit 10 mV, met at all three). The ambient bench, whose 0 uA frame is the first after power-up, reads a shift of 2.21 mV at ss_cold (1.65 to 2.80 mV over its 10 mismatch samples) against the 2 mV goal. The tt and ff_hot startup figures and the ambient figures come from `signoff sim signoff/bollard_null.toml startup` and `ambient` with `--schematic`, on commit b1b1a3f for tt and 206e1c2 for the others. Both add only wire estimates to b81885b.
+The first frame reads 2.1 mV from the third at ss_cold and at ff_hot, and 0.05 mV at tt, where the Ib1 and Icg drifts nearly cancel (startup row limit 10 mV, met at all three). The ambient bench, whose 0 uA frame is the first after power-up, reads a shift of 2.21 mV at ss_cold (1.65 to 2.80 mV over its 10 mismatch samples) and 0.83 mV at tt, against an aim of 2 mV. The tt and ff_hot startup figures and the ambient figures come from `signoff sim signoff/bollard_null.toml startup` and `ambient` with `--schematic`, on commits b1b1a3f to 03a1318, which add only wire estimates to b81885b.
 
 A repair must make nref settle at least 1.5 us earlier, for example by shrinking the gate area on nref at equal W/L (xrefb, xinjb and xpdrb hold most of it) or by a start-up path that does not act on iref. The follower into iref was removed earlier because of timestep failures (note on the bias start-up push), and xrefb and xinjb set the test-mode gain, so neither was changed here.

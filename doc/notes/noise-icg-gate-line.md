@@ -60,3 +60,21 @@ Window-weighted output noise of the input stage per device, from the noise bench
 "Before" is commit 5c6e642 and "after" commit b81885b, both on the schematic.
 
 The filter removes the Icg sink's share of the ibn line, but not the booster sink's. The 1 uA unit diode xnref and its feed xintnb still give 53% of the input stage at tt, through the booster sink, which mirrors the line by 69, and whose current noise reaches the caps as booster input noise through pd's capacitance. In a copy of the bench with the booster sink's gate on a noiseless copy of ibn, the input stage fell only to 1.68 mV (53.5 dB at tt), because the booster sink's own noise and the booster's then rose to 1.0 and 0.7 mV: on the line, the booster sink's gate follows its drain through Cgd and part of its noise cancels. The plan's 55 dB at tt and 53.8 dB at ff_hot counted the whole ibn line as removed, so they are not reached, and the stretch row stays unmet at 52.7 dB (tt) and 51.2 dB (ff_hot).
+
+## Checks on the schematic
+
+Each figure is from `signoff sim signoff/bollard_null.toml BENCH --corner CORNER --schematic`, with the circuits of the Icg line as in b81885b and the block benches ending the amplifier and injector lines in diodes (fadb3e6).
+
+| Bench | Corner | Figure | Commit |
+|---|---|---|---|
+| frame | tt | 493.28 mV, 0.509 mW | 03a1318 |
+| residual | tt | 12.8 nA | fadb3e6 |
+| booster_loop | tt, ss_cold, ff_hot | 82.0, 80.1, 82.7 degrees | fadb3e6 |
+| sampling_loop | tt | 87.2 degrees | fadb3e6 |
+| d_capacitance (core configuration) | tt | 3.96 fF | fadb3e6 |
+| frontend | tt | runs, charge ratio 0.994, d between 0.68 and 0.87 V | fadb3e6 |
+| startup | tt, ss_cold, ff_hot | 0.05, 2.11, 2.13 mV (note on the first frame) | b1b1a3f, b81885b, 206e1c2 |
+| ambient | tt, ss_cold | 0.83 mV, 2.21 mV | 03a1318, 206e1c2 |
+| noise | tt, ff_hot | 52.7, 51.2 dB | b81885b |
+
+The commits after b81885b change only wire estimates and bench sources, and the estimates inside the OTA that 206e1c2 and 03a1318 still carried were later removed (note on the OTA's internal wire loads).
