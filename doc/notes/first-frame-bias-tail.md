@@ -14,4 +14,4 @@ The filters are not the cause. Each filtered line follows its own diode to withi
 
 The first frame reads 2.1 mV from the third at ss_cold and at ff_hot, and 0.05 mV at tt, where the Ib1 and Icg drifts nearly cancel (startup row limit 10 mV, met at all three). The ambient bench, whose 0 uA frame is the first after power-up, reads a shift of 2.21 mV at ss_cold (1.65 to 2.80 mV over its 10 mismatch samples) and 0.83 mV at tt, against an aim of 2 mV. The tt and ff_hot startup figures and the ambient figures come from `signoff sim signoff/bollard_null.toml startup` and `ambient` with `--schematic`, on commits b1b1a3f to 03a1318, which add only wire estimates to b81885b.
 
-A repair must make nref settle at least 1.5 us earlier, for example by shrinking the gate area on nref at equal W/L (xrefb, xinjb and xpdrb hold most of it) or by a start-up path that does not act on iref. The follower into iref was removed earlier because of timestep failures (note on the bias start-up push), and xrefb and xinjb set the test-mode gain, so neither was changed here.
+A repair must make nref settle at least 1.5 us earlier, for example by shrinking the gate area on nref at equal W/L (xrefb, xinjb and xpdrb hold most of it) or by a start-up path that does not act on iref. In the short deck at ss_cold, xrefb and xinjb at w=2u l=20u (a quarter of their area) left ibpf 0.88 mV and cggate 0.60 mV from final when pre falls. That change was not kept, because the two devices set the test-mode gain and the mismatch run of the test_mode bench, which it would loosen, was not repeated. The follower into iref was removed earlier because of timestep failures (note on the bias start-up push).
