@@ -67,13 +67,13 @@ Each figure is from `signoff sim signoff/bollard_null.toml BENCH --corner CORNER
 
 | Bench | Corner | Figure | Commit |
 |---|---|---|---|
-| frame | tt | 493.28 mV, 0.509 mW | 03a1318 |
+| frame | tt | 493.28 mV, 0.509 mW | 03a1318 and 05849ef |
 | residual | tt | 12.8 nA | fadb3e6 |
 | booster_loop | tt, ss_cold, ff_hot | 82.0, 80.1, 82.7 degrees | fadb3e6 |
 | sampling_loop | tt | 87.2 degrees | fadb3e6 |
 | d_capacitance (core configuration) | tt | 3.96 fF | fadb3e6 |
 | frontend | tt | runs, charge ratio 0.994, d between 0.68 and 0.87 V | fadb3e6 |
-| startup | tt, ss_cold, ff_hot | 0.05, 2.11, 2.13 mV (note on the first frame) | b1b1a3f, b81885b, 206e1c2 |
+| startup | tt, ss_cold, ff_hot | 0.05, 2.11, 2.13 mV (note on the first frame) | b1b1a3f, b81885b and 05849ef, 206e1c2 |
 | ambient | tt, ss_cold | 0.83 mV, 2.21 mV | 03a1318, 206e1c2 |
 | noise | tt, ff_hot | 52.7, 51.2 dB | b81885b |
 
