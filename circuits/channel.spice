@@ -6,7 +6,7 @@ xbias avdd vss iref ibn_cmp ibp_cmp ibn_int ibp_int ibn_amp ibp_amp ibp_inj
 
 xcompensator avdd dvdd vss pd sense cmp pre vpre ibn_cmp ibp_cmp ambient_compensator
 
-xintegrator avdd dvdd vss pd pd sense capa capb vrst vdump pha phb dmp rst
+xintegrator avdd dvdd vss pd pd sense capa capb vrst vdump pha phb dmp rst pre
 + ibn_int ibp_int correlating_integrator
 
 xamplifier avdd dvdd vss capa capb outp outn vocm xfr cf1 cf2 ibn_amp ibp_amp sc_amplifier
@@ -26,4 +26,14 @@ cw_vpdr vpdr vss 20f
 cw_vrst vrst vss 20f
 cw_vdump vdump vss 20f
 cw_vocm vocm vss 20f
+
+* bias lines from the bias block to each block, about the length of the
+* reference lines above
+cw_ibn_cmp ibn_cmp vss 20f
+cw_ibp_cmp ibp_cmp vss 20f
+cw_ibn_int ibn_int vss 20f
+cw_ibp_int ibp_int vss 20f
+cw_ibn_amp ibn_amp vss 20f
+cw_ibp_amp ibp_amp vss 20f
+cw_ibp_inj ibp_inj vss 20f
 .ends
