@@ -77,14 +77,26 @@ let last_na = 1e9*abs(ca*(va_8 - va_6) + cb*(vb_8 - vb_6))/2u
 let window_na = 1e9*abs(ca*(va_8 - va_0) + cb*(vb_8 - vb_0))/8u
 let residual = max(first_na, last_na)
 
+* a less b is the zero-signal output's charge, which the sum above cannot see
+let qa_fc = 1e15*ca*(va_8 - va_0)
+let qb_fc = 1e15*cb*(vb_8 - vb_0)
+let a_less_b = qa_fc - qb_fc
+
+* hold step as cmp falls at 2.44 us, droop after that over the window
 meas tran hold_sampled find v(xcomp.hold) at=2.4u
+meas tran hold_released find v(xcomp.hold) at=2.9u
 meas tran hold_end find v(xcomp.hold) at=11u
-let droop = 1e3*(hold_end - hold_sampled)
+let step = 1e3*(hold_released - hold_sampled)
+let droop = 1e3*(hold_end - hold_released)
+
 let ca_pf = 1e12*ca
 let cb_pf = 1e12*cb
 echo "caps a and b $&ca_pf pF and $&cb_pf pF by calibration"
-echo "hold droop from sampling to the end of the window $&droop mV"
+echo "charge over the window: cap a $&qa_fc fC, cap b $&qb_fc fC"
 echo "residual in the first two periods $&first_na nA, in the last two $&last_na nA, over the window $&window_na nA"
+echo "hold_step_mv = $&step"
+echo "hold_droop_mv = $&droop"
+echo "a_less_b_fc = $&a_less_b"
 echo "residual_na = $&residual"
 .endc
 .end
