@@ -9,7 +9,8 @@ DEVICES = {
     'xpcm': ('pmosHV', 2.0, 3.0, 1),
     'xncm1': ('nmosHV', 1.0, 1.0, 1),
     'xncm2': ('nmosHV', 1.0, 1.0, 1),
-    'xbypass': ('pmosHV', 0.3, 0.5, 1),
+    'xbypass': ('pmosHV', 0.6, 0.5, 1),
+    'xbypassdummy': ('pmosHV', 0.3, 0.5, 1),
     'xib1': ('pmosHV', 10.0, 3.0, 5),
     'xib1c': ('pmosHV', 4.0, 0.5, 1),
     'xmem': ('nmosHV', 2.0, 8.0, 1),
@@ -50,6 +51,7 @@ CONNECT = {
     'xpref': (['avdd', 'ibp'], 'ibp'),
     'xpcm': (['avdd', 'vcm'], 'ibp'),
     'xbypass': (['ibp', 'ibpf'], 'prehvb'),
+    'xbypassdummy': (['ibpf', 'ibpf'], 'prehv'),
     'xpcp': (['avdd', 'vcp'], 'vcp'),
     'xib1': (['avdd', 'ib1'] * 3, 'ibpf'),
     'xib1c': (['ib1', 'pd'], 'vcp'),
@@ -89,7 +91,7 @@ PMOS_ROW = [
     ['xshpre.xinp', 'xshcmp.xinp'],
     ['xshpre.xlax', 'xshpre.xlaxb', 'xshpre.xoutp', 'xshpre.xoutbp'],
     ['xshcmp.xlax', 'xshcmp.xlaxb', 'xshcmp.xoutp', 'xshcmp.xoutbp'],
-    ['xpref', 'xpcm', 'xbypass', 'xpcp'],
+    ['xpref', 'xpcm', 'xpcp', 'xbypass', 'xbypassdummy'],
     ['xdinvp', 'xib1', 'xib1c'],
 ]
 GROUP_GAP = [1.9, 3.2, 1.2, 1.2, 1.2]
@@ -268,10 +270,10 @@ Y_PMOS = track_top + 0.2 + pmos_height + 0.56
 AVDD_RAIL = (Y_PMOS + 0.6, Y_PMOS + 1.4)
 
 # cell width from the two capacitors side by side, or from the device rows,
-# which need 65.5 um
+# which need 67.5 um
 filter_plate = FILTER_CAP['w'] + 1.2
 hold_plate = HOLD_CAP['w'] + 1.2
-WIDTH = snap(max(filter_plate + 0.8 + hold_plate, 65.52))
+WIDTH = snap(max(filter_plate + 0.8 + hold_plate, 67.52))
 
 
 def row_width(group):

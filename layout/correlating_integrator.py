@@ -32,8 +32,14 @@ DEVICE = {
     "bsink": ("nmosHV", "96u", "1u", 6),
     "m1": ("pmosHV", "8u", "0.5u", 2),
     "m2": ("pmosHV", "4u", "0.5u", 2),
-    "cgsink": ("nmosHV", "4.4u", "1u", 4),
+    "cgsink": ("nmosHV", "4.4u", "4u", 4),
     "cgcasc": ("nmosHV", "1u", "0.6u", 1),
+    # icg gate line
+    "cgfeed": ("pmosHV", "8u", "1u", 4),
+    "cgref": ("nmosHV", "4.4u", "4u", 4),
+    "cgbypass": ("nmosHV", "0.6u", "0.6u", 1),
+    "cgdummy": ("nmosHV", "0.3u", "0.6u", 1),
+    "rcg": ("rhigh", {"w": "0.5u", "l": "20u", "b": "26"}),
     "rsta": ("nmosHV", "1u", "0.6u", 1),
     "rstb": ("nmosHV", "1u", "0.6u", 1),
     # filter and integration capacitors
@@ -624,6 +630,7 @@ LOCAL = ["in", "inb", "x", "xb", "out", "outb", "outn", "mid", "en", "enb"]
 top = ly.create_cell("correlating_integrator")
 
 rst_n, rst_p = shifter("r.", "rsthv", "r.outb")
+pre_n, pre_p = shifter("p.", "prehv", "prehvb")
 dmp_n, dmp_p = tg_logic("d.")
 pha_n, pha_p = tg_logic("a.")
 phb_n, phb_p = tg_logic("b.", mirror=True)
@@ -647,42 +654,51 @@ segments = [
         Mos("b.tp", DEVICE["tp"], ["sense", "capb"], "b.enb"),
         Mos("b.tn", DEVICE["tn"], ["sense", "capb"], "b.en"),
         device("cgcasc", ["sense", "tail"], "vcn"),
-        device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "ibn"),
+        device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "cggate"),
+        device("cgref", ["vss", "cgref", "vss", "cgref", "vss"], "cgref"), 0.6,
+        device("cgbypass", ["cgref", "cggate"], "prehv"),
+        device("cgdummy", ["cggate", "cggate"], "prehvb"), 0.6,
         device("nref", ["vss", "ibn"], "ibn"),
         device("nm2", ["vss", "vg2"], "ibn"),
         device("ncn", ["vss", "vcn"], "vcn")], {"gate": gate_level}, ("a.tn", "b.tn")),
       Drop("pd"), Drop("boost"), Drop("ibn"), Drop("ibp"), Drop("vdump")],
      [device("pref", ["avdd", "ibp"], "ibp"),
       device("pcn", ["avdd", "vcn"], "ibp"),
+      device("cgfeed", ["avdd", "cgref", "avdd", "cgref", "avdd"], "ibp"),
       device("prep", ["avdd", "vrep"], "vrep"),
       device("pm2b", ["vrep", "vg2"], "vg2", "vrep")]),
     (phb_n, phb_p),
     ([1.0, device("rstb", ["capb", "vrst"], "rsthv"), Drop("vrst")], []),
+    (pre_n, pre_p),
 ]
 
-GROUP_LOCAL = {
-    "in": [],
-    "inb": ["drain1"],
-    "x": ["pd"],
-    "xb": ["vdump"],
-    "outb": [],
-}
-# the filtered icg line sits between quiet lines, away from the caps and the
-# control inputs, because any charge coupled onto it stays for the filter's
-# 1.6 us and moves icg
-slots = ["d.en", "d.enb", "vrst", "rsthv", ("capa", "capb"), "tail", "ibn", "vcn", "boost", "vg2"]
+# tracks from the bottom: every phase, enable and shifter line is kept from
+# the bias and high-impedance lines by a vss shield, because an edge coupled
+# onto ibn, ibp or the filtered icg gate moves icg in step with the phase
+SHIELDS = ["shield%d" % index for index in range(5)]
+slots = ["d.en", "d.enb", SHIELDS[0], "vrst", "rsthv", ("capa", "capb"), SHIELDS[1], "cggate",
+         SHIELDS[2], "tail", "ibn", "vcn", "boost", "vg2", "drain1", "pd", "vdump", SHIELDS[3]]
 for name in LOCAL:
-    nets = [prefix + name for prefix in ("d.", "a.", "b.")] + GROUP_LOCAL.get(name, [])
+    nets = [prefix + name for prefix in ("d.", "a.", "b.", "p.")]
     if name == "en":
         nets.remove("d.en")
     if name == "enb":
         nets.remove("d.enb")
     slots.append(tuple(nets))
-# an empty track keeps the enable lines off the bias lines above them
-slots += [(), "ibp", "vrep"]
+slots += ["prehv", "prehvb", SHIELDS[4], "ibp", "cgref", "vrep"]
 
 band = Band("band", segments, slots)
 top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
+
+# shields across the band, tied to the vss rail past both ends
+for x in (-0.8, band.width + 0.8):
+    box(band.cell, "m1", min(x, 0.0) - 0.3, band.rail_n - 0.3, max(x, band.width) + 0.3, band.rail_n + 0.3)
+    via(band.cell, "v1", x, band.rail_n)
+    vwire(band.cell, "m2", x, band.rail_n, band.track_y[SHIELDS[-1]])
+    for net in SHIELDS:
+        via(band.cell, "v2", x, band.track_y[net], (False, True))
+for net in SHIELDS:
+    hwire(band.cell, "m3", -0.8, band.width + 0.8, band.track_y[net])
 width = band.width
 switch_a, switch_b = [d for d in band.cluster.devices
                       if isinstance(d, Mos) and d.key in ("a.tn", "b.tn")]
@@ -736,21 +752,23 @@ def plate_tab(x, edge, island):
     box(top, "m4", x - 0.3, island - 0.3, x + 0.3, island + 0.3)
 
 
-# integration capacitors, a b b a over b a a b
+# integration capacitors, a b b a over b a a b, on a row of icg gate units
 # the edge units have no dummy ring, which would add a third to the array's area
 unit = um(DEVICE["cunit"][1]["w"])
 gap = 1.5
 span = 4 * unit + 3 * gap
 array_x = snap(axis - span / 2)
-row_b = snap(band.height + 1.5)
+row_g = snap(band.height + 4.2)
+gate_bus = row_g - 2.2
+row_b = snap(row_g + unit + gap)
 channel = snap(row_b + unit + 4.1)
 row_t = snap(channel + 4.1)
 pattern = [["capa", "capb", "capb", "capa"], ["capb", "capa", "capa", "capb"]]
 track = {"capa": channel + 0.5, "capb": channel - 0.5}
-for y in (row_b, row_t):
+for y in (row_g, row_b, row_t):
     box(top, "m5", array_x - 0.6, y - 0.6, array_x + span + 0.6, y + unit + 0.6)
 for x in (array_x - 0.6, array_x + span):
-    box(top, "m5", x, row_b, x + 0.6, row_t + unit)
+    box(top, "m5", x, row_g, x + 0.6, row_t + unit)
 for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
     for column in range(4):
         x = snap(array_x + column * (unit + gap))
@@ -761,20 +779,57 @@ for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
         plate_tab(tab, y + (0.31 if toward < 0 else unit - 0.31), island)
         vwire(top, "m4", tab, island, track[net], 0.3)
         vias("v3", tab, track[net])
+
+# icg gate units, their tabs down onto a metal3 bus over the band
+gate_tabs = []
+for column in range(4):
+    x = snap(array_x + column * (unit + gap))
+    pcell(top, "cmim", DEVICE["cunit"][1], x, row_g)
+    tab = snap(x + unit / 2 + 3.0)
+    plate_tab(tab, row_g + 0.31, gate_bus)
+    vias("v3", tab, gate_bus)
+    gate_tabs.append(tab)
+
 # the plates' metal5 frame joins the band's ground rail at both ends of the array
 for x in (array_x + 1.0, array_x + span - 1.0):
     tower(snap(x), band.rail_n, 1, 5)
-    box(top, "m5", snap(x) - 0.3, band.rail_n, snap(x) + 0.3, row_b)
+    box(top, "m5", snap(x) - 0.3, band.rail_n, snap(x) + 0.3, row_g)
 cell_top = row_t + unit + 0.6
 for net, x in (("capa", array_x - 2.0), ("capb", array_x + span + 2.0)):
     x = riser(net, x, cell_top)
     if net == "capa":
         capa_riser = x
+    else:
+        capb_riser = x
     inner = array_x + span - 10.0 if net == "capa" else array_x + 10.0
     hwire(top, "m3", x, inner, track[net])
     vias("v3", x, track[net])
     box(top, "m3", x - 0.145, track[net] - 0.1, x + 0.145, track[net] + 0.1)
     label(top, "m4", x, cell_top - 0.2, net)
+
+# icg filter resistor right of the array, cggate end at the bus
+resistor = ly.create_cell("rhigh", "SG13_dev", DEVICE["rcg"][1])
+ends = sorted(b.center() for b in pya.Region(resistor.begin_shapes_rec(LI["m1"])).merged().each()
+              for b in [b.bbox().to_dtype(ly.dbu)])
+low_end, high_end = ends[0], ends[-1]
+rhigh_x = snap(capb_riser + 1.5)
+rhigh_y = snap(gate_bus - low_end.y)
+top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(rhigh_x, rhigh_y)))
+gate_end = pya.DPoint(rhigh_x + low_end.x, rhigh_y + low_end.y)
+ref_end = pya.DPoint(rhigh_x + high_end.x, rhigh_y + high_end.y)
+via(top, "v1", gate_end.x, gate_end.y)
+via(top, "v2", gate_end.x, gate_end.y, (False, True))
+hwire(top, "m3", gate_tabs[0], gate_end.x, gate_bus, 0.3)
+
+# the gate line drops into the band on the axis, which no pha or phb enable
+# line crosses, so that the switches' own crossings stay mirrored
+x = riser("cggate", axis, gate_bus)
+vias("v3", axis, gate_bus)
+box(top, "m4", axis - 0.3, gate_bus - 0.3, axis + 0.3, gate_bus + 0.3)
+
+# cgref from the resistor's far end
+tower(ref_end.x, ref_end.y, 1, 4)
+riser("cgref", snap(ref_end.x), ref_end.y)
 
 # reset switch of cap a with its shifter, over the band left of the array
 reset = Band("reset", [([device("rsta", ["vrst", "capa"], "rsthv"), 1.0] + rst_n[1:],
@@ -800,7 +855,7 @@ reset.extend("r.in", -0.3)
 
 # ports
 PORT = {"sense": "sense", "pd": "pd", "boost": "boost", "a.in": "pha", "b.in": "phb",
-        "d.in": "dmp", "ibn": "ibn", "ibp": "ibp",
+        "d.in": "dmp", "p.in": "pre", "ibn": "ibn", "ibp": "ibp",
         "vrst": "vrst", "vdump": "vdump"}
 for net, x in band.drops + [("sense", band.cluster.port)]:
     label(top, "m2", x, -0.2, PORT[net])
