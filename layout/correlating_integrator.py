@@ -817,8 +817,7 @@ rhigh_y = snap(gate_bus - low_end.y)
 top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(rhigh_x, rhigh_y)))
 gate_end = pya.DPoint(rhigh_x + low_end.x, rhigh_y + low_end.y)
 ref_end = pya.DPoint(rhigh_x + high_end.x, rhigh_y + high_end.y)
-via(top, "v1", gate_end.x, gate_end.y)
-via(top, "v2", gate_end.x, gate_end.y, (False, True))
+tower(gate_end.x, gate_end.y, 1, 3)
 hwire(top, "m3", gate_tabs[0], gate_end.x, gate_bus, 0.3)
 
 # the gate line drops into the band on the axis, which no pha or phb enable
