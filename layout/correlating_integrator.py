@@ -637,6 +637,10 @@ phb_n, phb_p = tg_logic("b.", mirror=True)
 
 # the booster's output joins its sink and m1 on a metal3 bar over them
 gate_level = Cluster.base + max(um(DEVICE[key][1]) / DEVICE[key][3] for key in ("boost", "m1")) + 1.4
+# the filtered icg gate joins its devices on a low metal3 bar, so that its
+# drops run short beside the bypass gates and cross no track
+cggate_level = Cluster.base + max(um(DEVICE[key][1]) / DEVICE[key][3]
+                                  for key in ("cgsink", "cgbypass", "cgdummy")) + 1.4
 
 segments = [
     (dmp_n, dmp_p),
@@ -657,10 +661,11 @@ segments = [
         device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "cggate"),
         device("cgref", ["vss", "cgref", "vss", "cgref", "vss"], "cgref"), 0.6,
         device("cgbypass", ["cgref", "cggate"], "prehv"),
-        device("cgdummy", ["cggate", "cggate"], "prehvb"), 0.6,
+        device("cgdummy", ["cggate", "cggate"], "prehvb"), 2.4,
         device("nref", ["vss", "ibn"], "ibn"),
         device("nm2", ["vss", "vg2"], "ibn"),
-        device("ncn", ["vss", "vcn"], "vcn")], {"gate": gate_level}, ("a.tn", "b.tn")),
+        device("ncn", ["vss", "vcn"], "vcn")], {"gate": gate_level, "cggate": cggate_level},
+        ("a.tn", "b.tn")),
       Drop("pd"), Drop("boost"), Drop("ibn"), Drop("ibp"), Drop("vdump")],
      [device("pref", ["avdd", "ibp"], "ibp"),
       device("pcn", ["avdd", "vcn"], "ibp"),
@@ -675,9 +680,8 @@ segments = [
 # tracks from the bottom: every phase, enable and shifter line is kept from
 # the bias and high-impedance lines by a vss shield, because an edge coupled
 # onto ibn, ibp or the filtered icg gate moves icg in step with the phase
-SHIELDS = ["shield%d" % index for index in range(5)]
-slots = ["d.en", "d.enb", SHIELDS[0], "vrst", "rsthv", ("capa", "capb"), SHIELDS[1], "cggate",
-         SHIELDS[2], "tail", "ibn", "vcn", "boost", "vg2", "drain1", "pd", "vdump", SHIELDS[3]]
+SHIELDS = ["shield%d" % index for index in range(4)]
+slots = ["d.en", "d.enb", SHIELDS[0], "vrst", "rsthv", ("capa", "capb"), SHIELDS[1], "tail", "ibn", "vcn", "boost", "vg2", "drain1", "pd", "vdump", SHIELDS[2]]
 for name in LOCAL:
     nets = [prefix + name for prefix in ("d.", "a.", "b.", "p.")]
     if name == "en":
@@ -685,7 +689,7 @@ for name in LOCAL:
     if name == "enb":
         nets.remove("d.enb")
     slots.append(tuple(nets))
-slots += ["prehv", "prehvb", SHIELDS[4], "ibp", "cgref", "vrep"]
+slots += ["prehv", "prehvb", SHIELDS[3], "ibp", "cgref", "vrep"]
 
 band = Band("band", segments, slots)
 top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
@@ -820,11 +824,18 @@ ref_end = pya.DPoint(rhigh_x + high_end.x, rhigh_y + high_end.y)
 tower(gate_end.x, gate_end.y, 1, 3)
 hwire(top, "m3", gate_tabs[0], gate_end.x, gate_bus, 0.3)
 
-# the gate line drops into the band on the axis, which no pha or phb enable
-# line crosses, so that the switches' own crossings stay mirrored
-x = riser("cggate", axis, gate_bus)
-vias("v3", axis, gate_bus)
-box(top, "m4", axis - 0.3, gate_bus - 0.3, axis + 0.3, gate_bus + 0.3)
+# the gate line rises past the dummy, where only phb's enable lines cross it
+dummy = next(d for d in band.cluster.devices if isinstance(d, Mos) and d.key == "cgdummy")
+low, high = band.cluster.spans["cggate"]
+x = snap(dummy.bbox.right + 0.9)
+hwire(band.cell, "m3", high, x, cggate_level)
+vias("v3", x, cggate_level)
+box(top, "m3", x - 0.145, cggate_level - 0.1, x + 0.145, cggate_level + 0.1)
+vwire(top, "m4", x, cggate_level, gate_bus, 0.3)
+vias("v3", x, gate_bus)
+box(top, "m4", x - 0.3, gate_bus - 0.3, x + 0.3, gate_bus + 0.3)
+assert not any(abs(ux - x) < 0.6 for ux, _, _ in band.upper + risers)
+risers.append((x, cggate_level, gate_bus))
 
 # cgref from the resistor's far end
 tower(ref_end.x, ref_end.y, 1, 4)
