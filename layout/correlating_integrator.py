@@ -204,6 +204,8 @@ class Cluster:
 
     def place(self, band, x, cell):
         start = x
+        self.ring = [snap(x + 0.6)]
+        x += 0.6 + 0.78 + 0.6
         previous = None
         self.taps = []
         self.groups = []
@@ -237,6 +239,9 @@ class Cluster:
                         if tap[3] is None:
                             tap[3] = self.groups[-1]
                 previous = d
+
+        self.ring.append(snap(x + 0.6))
+        x += 0.6 + 0.78 + 0.6
 
         # pad the end so that the b gate is as far from it as the a gate from the start
         first, last = [d for d in self.devices if isinstance(d, Mos) and d.key in self.mirror]
@@ -272,6 +277,13 @@ class Cluster:
         self.port = min(sense, key=lambda x: abs(x - (min(sense) + max(sense)) / 2))
         via(cell, "v1", self.port, self.bar)
         vwire(cell, "m2", self.port, self.bar, -0.3)
+
+        # p+ ring around the input cluster, closed by the rail's taps below
+        low, high = self.ring
+        top = band.ybase_n + band.nmax + 0.9
+        for x in (low, high):
+            pcell(cell, "ptap1", {"w": "0.78u", "l": "%gu" % snap(top + 0.78 + 0.09)}, x, -0.09)
+        pcell(cell, "ptap1", {"w": "%gu" % snap(high - low - 0.78), "l": "0.78u"}, low + 0.78, top)
 
         # a group without a tap beside it gets one over its first gap
         tapped = [tap[3] for tap in self.taps]
@@ -335,6 +347,8 @@ class Band:
                             nmax = max(nmax, d.finger + item.base - self.ybase_n)
         pmax = max(d.finger for d in self.devices if d.p)
         track0 = self.ybase_n + nmax + 0.18 + 0.32 + 0.08 + 0.2 + 0.6
+        if any(isinstance(item, Cluster) for segment in segments for item in segment[0]):
+            track0 += 1.3
         for index, slot in enumerate(slots):
             for net in (slot if isinstance(slot, tuple) else (slot,)):
                 self.track_y[net] = track0 + 0.5 * index
@@ -440,9 +454,13 @@ class Band:
         # substrate ties along the vss rail
         box(cell, "m1", -0.3, 0, self.width + 0.3, 0.6)
         count = int(self.width / 4.0) + 1
+        rings = self.cluster.ring if self.cluster else []
         for i in range(count):
-            pcell(cell, "ptap1", {"w": "0.78u", "l": "0.78u"},
-                  (self.width - 0.78) * i / max(1, count - 1), -0.09)
+            x = (self.width - 0.78) * i / max(1, count - 1)
+            for ring in rings:
+                if abs(x - ring) < 1.4:
+                    x = ring + (1.4 if x > ring else -1.4)
+            pcell(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x, -0.09)
 
     def oxide(self):
         region = pya.Region(pya.DBox(-0.3, self.ybase_n - 0.52, self.width + 0.3,
