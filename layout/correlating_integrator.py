@@ -699,7 +699,8 @@ segments = [
 # the bias and high-impedance lines by a vss shield, because an edge coupled
 # onto ibn, ibp or the filtered icg gate moves icg in step with the phase
 SHIELDS = ["shield%d" % index for index in range(4)]
-slots = ["d.en", "d.enb", SHIELDS[0], "vrst", "rsthv", ("capa", "capb"), SHIELDS[1], "tail", "ibn", "vcn", "boost", "vg2", "drain1", "pd", "vdump", SHIELDS[2]]
+slots = ["d.en", "d.enb", SHIELDS[0], "vrst", "rsthv", ("capa", "capb"), SHIELDS[1],
+         "tail", "ibn", "vcn", "boost", "vg2", "drain1", "pd", "vdump", SHIELDS[2], "prehv", "prehvb"]
 for name in LOCAL:
     nets = [prefix + name for prefix in ("d.", "a.", "b.", "p.")]
     if name == "en":
@@ -707,7 +708,7 @@ for name in LOCAL:
     if name == "enb":
         nets.remove("d.enb")
     slots.append(tuple(nets))
-slots += ["prehv", "prehvb", SHIELDS[3], "ibp", "cgref", "vrep"]
+slots += [SHIELDS[3], "ibp", "cgref", "vrep"]
 
 band = Band("band", segments, slots)
 top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
