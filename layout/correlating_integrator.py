@@ -255,7 +255,16 @@ class Cluster:
             if not isinstance(d, Mos):
                 continue
             mid = d.active.center().y
-            for net, x in zip(d.strips, d.strip_x):
+            strips = list(zip(d.strips, d.strip_x))
+            if d.key == "cgdummy":
+                # one drop for both ends, so that the dummy's gate line sees the
+                # gate line on one side only, as the bypass's does
+                low = d.active.bottom - 0.4
+                for net, x in strips:
+                    vwire(cell, "m1", x, low, d.active.bottom + 0.1, 0.16)
+                hwire(cell, "m1", strips[0][1], strips[-1][1], low)
+                strips = strips[-1:]
+            for net, x in strips:
                 if net == "vss":
                     vwire(cell, "m1", x, band.rail_n, d.active.bottom, 0.16)
                 elif net == "sense" or net == d.well:
