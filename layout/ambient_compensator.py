@@ -107,7 +107,9 @@ TRACKS = [
     ['prehv'],
     ['prehvb', 'vpre'],
     ['xshcmp.x', 'ibp', 'pd'],
-    ['cmphvb', 'ibpf'],
+    ['cmphvb'],
+    ['shield'],
+    ['ibpf'],
 ]
 PORT_EDGE = {'pre': 'left', 'cmp': 'left', 'pd': 'right'}
 
@@ -379,6 +381,13 @@ switch = devices['xsw']
 box('m1', switch.strips[1] - 0.08, switch.bottom + 0.1, WIDTH, switch.bottom + 0.5)
 label('m1pin', WIDTH - 0.15, switch.bottom + 0.3, 'sense')
 
+# the bypass dummy's ends join over it and drop once, so that its gate line
+# meets ibpf on one side only, as the bypass's does
+dummy = devices['xbypassdummy']
+for x in dummy.strips:
+    vwire('m1', x, dummy.top - 0.05, dummy.top + 0.35, 0.3)
+hwire('m1', dummy.top + 0.25, dummy.strips[0] - 0.15, dummy.strips[-1] + 0.15, 0.2)
+
 # everything else through metal2 drops onto the metal3 tracks
 track_x = {}
 for name in nmos_names + pmos_names:
@@ -386,7 +395,8 @@ for name in nmos_names + pmos_names:
     strips, gate = CONNECT[name]
     end = 'bottom' if device.pmos else 'top'
     for index, net in enumerate(strips):
-        if net in track_y and not (name == 'xib1c' and net == 'ib1'):
+        if net in track_y and not (name == 'xib1c' and net == 'ib1') and \
+                not (name == 'xbypassdummy' and index == 0):
             x, y = device.strip_pad(index, end)
             drop(x, y, track_y[net], net)
             land(x, track_y[net], net)
@@ -461,6 +471,11 @@ label('m2pin', max(hold_x) - 0.1, HOLD_BUS, 'hold')
 box('m5', hold_left, RAIL[0], hold_left + 2.0, hold_bottom + 1.0)
 for x in (hold_left + 0.5, hold_left + 1.5):
     stack(x, sum(RAIL) / 2, 1, 5, 0.4)
+
+# the filtered ib1 line's shield, tied to the vss rail at the left edge
+drop(0.3, sum(RAIL) / 2, track_y['shield'], 'vss')
+cut(2, 0.3, track_y['shield'])
+hwire('m3', track_y['shield'], 0.1, WIDTH - 0.1)
 
 # tracks and port labels
 for net, xs in track_x.items():
