@@ -185,6 +185,7 @@ class Cluster:
         self.mirror = mirror
         self.local = local
         self.spans = {}
+        self.lead = 0.0
 
     def route(self, band, net, x, y):
         if net not in self.local:
@@ -204,6 +205,7 @@ class Cluster:
 
     def place(self, band, x, cell):
         start = x
+        x += self.lead
         self.ring = [snap(x + 0.6)]
         x += 0.6 + 0.78 + 0.6
         previous = None
@@ -243,9 +245,12 @@ class Cluster:
         self.ring.append(snap(x + 0.6))
         x += 0.6 + 0.78 + 0.6
 
-        # pad the end so that the b gate is as far from it as the a gate from the start
+        # pad the end, or on a second pass the start, so that the b gate is as
+        # far from the end as the a gate from the start
         first, last = [d for d in self.devices if isinstance(d, Mos) and d.key in self.mirror]
-        return x + max(0.0, snap((first.active.left - start) - (x - last.active.right)))
+        left, right = first.active.left - start, x - last.active.right
+        self.imbalance = max(0.0, snap(right - left))
+        return x + max(0.0, snap(left - right))
 
     def wire(self, band):
         cell = band.cell
@@ -392,6 +397,14 @@ class Band:
         self.well = None
         for segment in self.segments:
             nlist, plist = segment[:2]
+            cluster = next((item for item in nlist if isinstance(item, Cluster)), None)
+            if cluster:
+                scratch = ly.create_cell("scratch")
+                drops = len(self.drops)
+                self.place_row(nlist, x, self.ybase_n + self.nmax, scratch)
+                del self.drops[drops:]
+                ly.delete_cell(scratch.cell_index())
+                cluster.lead = cluster.imbalance
             xp = self.place_row(plist, x, self.ybase_p - self.pmax)
             start = x
             if segment[2:] == ("right",):
