@@ -682,10 +682,13 @@ gate_level = Cluster.base + max(um(DEVICE[key][1]) / DEVICE[key][3] for key in (
 cggate_level = Cluster.base + max(um(DEVICE[key][1]) / DEVICE[key][3]
                                   for key in ("cgsink", "cgbypass", "cgdummy")) + 1.4
 
+# the bias ports leave past the cluster, kept from phb's first drops, and the
+# same width before the cluster keeps pha's enable lines as long as phb's
+PORTS = 5.0
 segments = [
     (dmp_n, dmp_p),
     (pha_n, pha_p, "right"),
-    ([Cluster([
+    ([PORTS, Cluster([
         device("bsink", ["vss", "gate", "vss", "gate", "vss", "gate", "vss"], "ibn"),
         device("boost", ["avdd", "gate", "avdd", "gate", "avdd", "gate", "avdd"], "boost"), "avdd", 1.8,
         "pd",
@@ -706,7 +709,7 @@ segments = [
         device("nm2", ["vss", "vg2"], "ibn"),
         device("ncn", ["vss", "vcn"], "vcn")], {"gate": gate_level, "cggate": cggate_level},
         ("a.tn", "b.tn")),
-      Drop("pd"), Drop("boost"), Drop("ibn"), Drop("ibp"), Drop("vdump")],
+      Drop("ibp"), Drop("ibn"), Drop("pd"), Drop("boost"), Drop("vdump"), PORTS - 3.0],
      [device("pref", ["avdd", "ibp"], "ibp"),
       device("pcn", ["avdd", "vcn"], "ibp"),
       device("cgfeed", ["avdd", "cgref", "avdd", "cgref", "avdd"], "ibp"),
