@@ -292,6 +292,19 @@ class Cluster:
         via(cell, "v1", self.port, self.bar)
         vwire(cell, "m2", self.port, self.bar, -0.3)
 
+        # vss drops between each outer switch and its neighbour's gate line, at
+        # mirrored places, because the dump enable beside cap a's drop put 0.7 fF
+        # on cap a that dmp's fall at the start of the window left there
+        keyed = {d.key: d for d in self.devices if isinstance(d, Mos)}
+        outer, inner = keyed["d.tn"], keyed["a.tn"]
+        x = snap(((outer.fingers[0].left + outer.fingers[0].right) / 2 + inner.strip_x[0]) / 2)
+        axis = (keyed["a.tn"].active.center().x + keyed["b.tn"].active.center().x) / 2
+        for x in (x, snap(2 * axis - x)):
+            via(cell, "v1", x, band.rail_n)
+            vwire(cell, "m2", x, band.rail_n, band.track_y["shield1"])
+            for net in ("shield0", "shield1"):
+                via(cell, "v2", x, band.track_y[net], (False, True))
+
         # p+ ring around the input cluster, closed by the rail's taps below
         low, high = self.ring
         top = band.ybase_n + band.nmax + 0.9
