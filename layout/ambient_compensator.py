@@ -96,6 +96,10 @@ PMOS_ROW = [
 ]
 GROUP_GAP = [1.9, 3.2, 1.2, 1.2, 1.2]
 
+# room for the p+ ring around the memory, switch and dummy
+RING = 1.6
+RING_FIRST, RING_LAST = 'xmem', 'xsw'
+
 # metal3 tracks between the rows, bottom up
 TRACKS = [
     ['pre', 'mid', 'dummyg'],
@@ -263,7 +267,7 @@ DEVICE_GAP = 0.6
 nmos_height = max(devices[d].finger for group in NMOS_ROW for d in group)
 pmos_height = max(devices[d].finger for group in PMOS_ROW for d in group)
 track_y = {}
-track_y0 = Y_NMOS + nmos_height + 0.7
+track_y0 = Y_NMOS + nmos_height + 0.7 + 1.3
 for index, nets in enumerate(TRACKS):
     for net in nets:
         track_y[net] = track_y0 + index * TRACK_PITCH
@@ -279,7 +283,8 @@ WIDTH = snap(max(filter_plate + 0.8 + hold_plate, 67.52))
 
 
 def row_width(group):
-    return sum(devices[d].width for d in group) + DEVICE_GAP * (len(group) - 1)
+    ring = RING if RING_FIRST in group else 0.0
+    return sum(devices[d].width for d in group) + DEVICE_GAP * (len(group) - 1) + ring
 
 
 # placement, groups start together in both rows, the last group at the right edge
@@ -290,9 +295,11 @@ for index, (ngroup, pgroup) in enumerate(zip(NMOS_ROW, PMOS_ROW)):
     for group, pmos in ((ngroup, False), (pgroup, True)):
         x = x_cursor + GROUP_GAP[index]
         if last:
-            x = WIDTH - EDGE - row_width(group)
+            x = WIDTH - EDGE - row_width(group) - (0.0 if pmos else RING)
         for name in group:
             device = devices[name]
+            if name == RING_FIRST:
+                x += RING
             device.place(x, Y_PMOS - device.finger if pmos else Y_NMOS)
             x = device.right + DEVICE_GAP
         ends.append(x - DEVICE_GAP)
@@ -304,12 +311,19 @@ nmos_names = [d for group in NMOS_ROW for d in group]
 pmos_names = [d for group in PMOS_ROW for d in group]
 thick_left = min(devices[d].left for d in NMOS_ROW[1] + PMOS_ROW[1]) - 0.6
 
-# rails and taps
+# rails and taps, the ring's sides standing on the rail
+ring_x = [snap(devices[RING_FIRST].left - (DEVICE_GAP + RING + 0.78) / 2),
+          snap(devices[RING_LAST].right + (RING + EDGE - 0.78) / 2)]
+ring_top = snap(Y_NMOS + nmos_height + 0.75)
 hwire('m1', sum(RAIL) / 2, 0, WIDTH, RAIL[1] - RAIL[0])
 x = EDGE
 while x + 0.78 < WIDTH - EDGE:
-    pcell('ptap1', {'w': '0.78u', 'l': '0.78u'}, x, RAIL[0] + 0.01)
+    if all(abs(x - side) > 1.4 for side in ring_x):
+        pcell('ptap1', {'w': '0.78u', 'l': '0.78u'}, x, RAIL[0] + 0.01)
     x += 5.0
+for x in ring_x:
+    pcell('ptap1', {'w': '0.78u', 'l': '%gu' % snap(ring_top + 0.78 - RAIL[0] - 0.01)}, x, RAIL[0] + 0.01)
+pcell('ptap1', {'w': '%gu' % snap(ring_x[1] - ring_x[0] - 0.78), 'l': '0.78u'}, ring_x[0] + 0.78, ring_top)
 label('m1pin', EDGE + 0.3, sum(RAIL) / 2, 'vss')
 
 low_voltage = [devices[d] for d in PMOS_ROW[0]]
@@ -378,8 +392,11 @@ hwire('m2', HOLD_BUS, min(hold_x) - 0.145, max(hold_x) + 0.145)
 
 # sense leaves the switch straight to the right edge
 switch = devices['xsw']
-box('m1', switch.strips[1] - 0.08, switch.bottom + 0.1, WIDTH, switch.bottom + 0.5)
-label('m1pin', WIDTH - 0.15, switch.bottom + 0.3, 'sense')
+# sense crosses the ring in metal2
+cut(1, switch.strips[1], switch.bottom + 0.3)
+box('m1', switch.strips[1] - 0.15, switch.bottom + 0.1, switch.strips[1] + 0.15, switch.bottom + 0.5)
+hwire('m2', switch.bottom + 0.3, switch.strips[1] - 0.15, WIDTH, 0.3)
+label('m2pin', WIDTH - 0.15, switch.bottom + 0.3, 'sense')
 
 # the bypass dummy's ends join over it and drop once, so that its gate line
 # meets ibpf on one side only, as the bypass's does
