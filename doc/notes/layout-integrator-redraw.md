@@ -1,0 +1,44 @@
+# Integrator layout: mirrored switch cluster and the filtered Icg gate
+
+The drawn integrator carried an offset of its own, cap A less cap B of 30.2 fC at tt, from the phase enable lines coupling onto ibn, ibp and the other bias lines (see the note on the phase lines coupled onto the bias lines). The cell was redrawn around that finding, and the revised schematic's new devices were drawn into it: the pre shifter, the Icg gate line's 4 uA feed, its 1:1 diode, the 1.6 Mohm rhigh, four 1 pF gate units, the bypass with its half-size dummy, and the Icg sink at L = 4 um. The compensator gained the Ib1 bypass dummy.
+
+## Placement
+
+The switch cluster is a mirror about the array's axis: a.tn and b.tn, a.tp and b.tp stand at equal distances on either side, with d.tp on the axis. The cluster gets a lead before the booster when its sink side is the longer, and the bias port drops past the cluster are matched by a spacer of the same width before it. The pha and phb enable lines therefore run the same length from their logic to their switches, over the same tracks, with an empty track on one side and a vss shield on the other.
+
+The tracks are kept in groups with a vss shield track between them, each shield running the band's full width and tied to the vss rail at both ends: the dmp enable lines, the reset and cap lines, the bias lines (tail, ibn, vcn, boost, vg2, drain1, pd, vdump), the pre lines and the shifter and logic tracks, and at the top ibp, cgref and vrep. Two vss drops, placed as mirror images, stand between a.tn and d.tn and between b.tn and the cascode. The bias ports leave the band in one group, ibp farthest from phb's first drops.
+
+The filtered Icg gate (cggate) joins the sink, the bypass and the dummy on a low metal3 bar inside the cluster, under every track, so that no switch gate line crosses it. It rises past the dummy to a metal3 bus over the band, which holds the tabs of the four gate units (a row under the integration caps) and the rhigh, placed right of the array. The rhigh's far end (cgref) drops into the band at the right end. The dummy's two ends are joined in metal1 under it and reach the gate line through one drop, so that the dummy's gate line meets the filtered gate on one side only, as the bypass's does. The compensator's dummy is drawn the same way, and the filtered Ib1 line there has a vss shield track below it.
+
+A p+ ring stands around the input cluster (booster, M1, M2, the switches, the cascode, the Icg sink, its diode, bypass and dummy, and the reference diodes), and another around the compensator's memory, cascode, precharge switch, dummy and switch. The band's ptap row along the vss rail closes each ring below.
+
+## Results
+
+Extracted core of commit c5fc544, `signoff sim signoff/bollard_null_core.toml residual --corner CORNER`:
+
+| Corner | A less B | Residual | Hold step | Hold droop |
+|---|---|---|---|---|
+| tt | -0.06 fC | 9.9 nA | -0.31 mV | 0.001 mV |
+| ss_cold | 1.05 fC | 5.0 nA | -0.05 mV | 0.001 mV |
+| ff_hot | -0.10 fC | 20.4 nA | -0.92 mV | 0.001 mV |
+
+`signoff run signoff/bollard_null_core.toml --only drc,lvs,pex` passes both cells on that commit. Cell areas are 30881 um2 (integrator) and 2700 um2 (compensator).
+
+Wiring capacitance of the enable lines on the same extraction:
+
+| Line | pha | phb |
+|---|---|---|
+| en | 28.8 fF | 28.8 fF |
+| enb | 30.6 fF | 31.1 fF |
+
+## Phase lines on the filtered nodes
+
+The filtered Icg gate carries no extracted capacitance to any net of pha or dmp. phb's enable lines cross the gate line's riser, 0.036 fF from en and 0.028 fF from enb, which swing in opposite directions, so the net of the pair is 0.008 fF. The same check was made by removing those two capacitors from a copy of the tt run above and running the copy with ngspice: A less B moves from -0.06 fC to -0.62 fC. By the arithmetic of the revision (0.05 fF from a 3.3 V line onto 4 pF is 5 fC), 0.56 fC corresponds to a net coupling of about 0.006 fF.
+
+The phase lines are drawn in the integrator only, so they have no extracted coupling onto the compensator's filtered Ib1 line.
+
+Both bypasses still see their gate lines unequally. The Icg gate carries 0.38 fF from prehv (bypass) and 0.61 fF from prehvb (dummy), and the Ib1 line 1.14 fF from prehv (dummy) and 0.87 fF from prehvb (bypass). When pre falls these leave about 0.19 mV on the 4 pF Icg gate and about 0.9 mV on the 1 pF Ib1 line from wiring alone, before the devices' own charge. The startup and ambient benches were not run on this layout.
+
+## Not drawn
+
+The dump switch's NMOS stays at the A end of the switch group, next to a.tn, because the kit's HV devices are at least 0.3 um wide and the switch is at that width, so it cannot be split into two halves. d.tp is on the axis. The level shifters share the band's vss rail with the rings, and have no vss strap of their own.
