@@ -14,7 +14,7 @@ A p+ ring stands around the input cluster (booster, M1, M2, the switches, the ca
 
 ## Results
 
-Extracted core of commit c5fc544, `signoff sim signoff/bollard_null_core.toml residual --corner CORNER`:
+Extracted core of commit 21cb687, one `signoff sim signoff/bollard_null_core.toml residual --corner CORNER` run each (commit c5fc544, before the block benches' bias lines were ended in diodes, gave the same figures to the digits shown):
 
 | Corner | A less B | Residual | Hold step | Hold droop |
 |---|---|---|---|---|
@@ -22,7 +22,11 @@ Extracted core of commit c5fc544, `signoff sim signoff/bollard_null_core.toml re
 | ss_cold | 1.05 fC | 5.0 nA | -0.05 mV | 0.001 mV |
 | ff_hot | -0.10 fC | 20.4 nA | -0.92 mV | 0.001 mV |
 
-`signoff run signoff/bollard_null_core.toml --only drc,lvs,pex` passes both cells on that commit. Cell areas are 30881 um2 (integrator) and 2700 um2 (compensator).
+The schematic reads -0.16 fC and 12.8 nA at tt (`--schematic`, same commit). The booster loop keeps its margin on the redrawn cell: pm_booster is 67.5 degrees at tt, 65.4 at ss_cold and 67.2 at ff_hot (`signoff sim signoff/bollard_null_core.toml booster_loop`, extracted, commits c5fc544 and 21cb687 alike).
+
+d's whole capacitance from the d_capacitance bench is 6.12 fF at tt (extracted, commit 21cb687), of which 2.91 fF is the integrator's wiring of sense, against 6.10 fF and 2.81 fF before the redraw.
+
+`signoff run signoff/bollard_null_core.toml --only drc,lvs,pex` passes both cells. Cell areas are 30881 um2 (integrator) and 2700 um2 (compensator).
 
 Wiring capacitance of the enable lines on the same extraction:
 
@@ -33,9 +37,9 @@ Wiring capacitance of the enable lines on the same extraction:
 
 ## Phase lines on the filtered nodes
 
-The filtered Icg gate carries no extracted capacitance to any net of pha or dmp. phb's enable lines cross the gate line's riser, 0.036 fF from en and 0.028 fF from enb, which swing in opposite directions, so the net of the pair is 0.008 fF. The same check was made by removing those two capacitors from a copy of the tt run above and running the copy with ngspice: A less B moves from -0.06 fC to -0.62 fC. By the arithmetic of the revision (0.05 fF from a 3.3 V line onto 4 pF is 5 fC), 0.56 fC corresponds to a net coupling of about 0.006 fF.
+The filtered Icg gate carries no extracted capacitance to any net of pha or dmp. phb's enable lines cross the gate line's riser, 0.036 fF from en and 0.028 fF from enb, which swing in opposite directions, so the net of the pair is 0.008 fF. The same check was made by removing those two capacitors from a copy of the extracted tt run of commit c5fc544 (deck and netlist as the sign-off left them in build/) and running the copy with ngspice: A less B moves from -0.06 fC to -0.62 fC. By the arithmetic of the revision (0.05 fF from a 3.3 V line onto 4 pF is 5 fC), 0.56 fC corresponds to a net coupling of about 0.006 fF.
 
-The phase lines are drawn in the integrator only, so they have no extracted coupling onto the compensator's filtered Ib1 line.
+The phase lines are drawn in the integrator only, so they have no extracted coupling onto the compensator's filtered Ib1 line. The cmp shifter's nets, which switch before the window, carry 0.34 fF onto it. Without them the copy reads -0.17 fC and 9.5 nA at tt.
 
 Both bypasses still see their gate lines unequally. The Icg gate carries 0.38 fF from prehv (bypass) and 0.61 fF from prehvb (dummy), and the Ib1 line 1.14 fF from prehv (dummy) and 0.87 fF from prehvb (bypass). When pre falls these leave about 0.19 mV on the 4 pF Icg gate and about 0.9 mV on the 1 pF Ib1 line from wiring alone, before the devices' own charge. The startup and ambient benches were not run on this layout.
 
