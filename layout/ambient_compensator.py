@@ -315,16 +315,25 @@ thick_left = min(devices[d].left for d in NMOS_ROW[1] + PMOS_ROW[1]) - 0.6
 ring_x = [snap(devices[RING_FIRST].left - (DEVICE_GAP + RING + 0.78) / 2),
           snap(devices[RING_LAST].right + (RING + EDGE - 0.78) / 2)]
 ring_top = snap(Y_NMOS + nmos_height + 0.75)
-hwire('m1', sum(RAIL) / 2, 0, WIDTH, RAIL[1] - RAIL[0])
+# the shifters' rail is cut from the rest, which reaches the vss pin on a
+# metal2 strap of its own, so that the shifters' switching current does not
+# flow under the memory
+rail_cut = snap((devices[NMOS_ROW[2][-1]].right + devices[NMOS_ROW[3][0]].left) / 2)
+hwire('m1', sum(RAIL) / 2, 0, rail_cut - 0.2, RAIL[1] - RAIL[0])
+hwire('m1', sum(RAIL) / 2, rail_cut + 0.2, WIDTH, RAIL[1] - RAIL[0])
+pin_x = EDGE + 0.3
+for x in (pin_x, rail_cut + 0.6):
+    cut(1, x, sum(RAIL) / 2)
+hwire('m2', sum(RAIL) / 2, pin_x - 0.15, rail_cut + 0.75, 0.3)
 x = EDGE
 while x + 0.78 < WIDTH - EDGE:
-    if all(abs(x - side) > 1.4 for side in ring_x):
+    if all(abs(x - side) > 1.4 for side in ring_x) and abs(x + 0.39 - rail_cut) > 1.0:
         pcell('ptap1', {'w': '0.78u', 'l': '0.78u'}, x, RAIL[0] + 0.01)
     x += 5.0
 for x in ring_x:
     pcell('ptap1', {'w': '0.78u', 'l': '%gu' % snap(ring_top + 0.78 - RAIL[0] - 0.01)}, x, RAIL[0] + 0.01)
 pcell('ptap1', {'w': '%gu' % snap(ring_x[1] - ring_x[0] - 0.78), 'l': '0.78u'}, ring_x[0] + 0.78, ring_top)
-label('m1pin', EDGE + 0.3, sum(RAIL) / 2, 'vss')
+label('m1pin', pin_x, sum(RAIL) / 2, 'vss')
 
 low_voltage = [devices[d] for d in PMOS_ROW[0]]
 dvdd_left = low_voltage[0].left - 1.6
