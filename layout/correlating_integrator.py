@@ -300,8 +300,7 @@ class Cluster:
         x = snap(((outer.fingers[0].left + outer.fingers[0].right) / 2 + inner.strip_x[0]) / 2)
         axis = (keyed["a.tn"].active.center().x + keyed["b.tn"].active.center().x) / 2
         for x in (x, snap(2 * axis - x)):
-            via(cell, "v1", x, band.rail_n)
-            vwire(cell, "m2", x, band.rail_n, band.track_y["shield1"])
+            vwire(cell, "m2", x, band.rail_n + 0.7, band.track_y["shield1"])
             for net in ("shield0", "shield1"):
                 via(cell, "v2", x, band.track_y[net], (False, True))
 
@@ -487,7 +486,14 @@ class Band:
                 self.ties.append((net, x1 + 0.45))
 
         # substrate ties along the vss rail
-        box(cell, "m1", -0.3, 0, self.width + 0.3, 0.6)
+        # the ring's rail is cut from the shifters' rails on either side
+        edges = [-0.3]
+        for index, ring in enumerate(self.cluster.ring if self.cluster else []):
+            cut = ring - 0.3 if index == 0 else ring + 1.08
+            edges += [cut - 0.2, cut + 0.2]
+        edges.append(self.width + 0.3)
+        for left, right in zip(edges[::2], edges[1::2]):
+            box(cell, "m1", left, 0, right, 0.6)
         count = int(self.width / 4.0) + 1
         rings = self.cluster.ring if self.cluster else []
         for i in range(count):
@@ -753,7 +759,9 @@ top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
 
 # shields across the band, tied to the vss rail past both ends
 for x in (-0.8, band.width + 0.8):
-    box(band.cell, "m1", min(x, 0.0) - 0.3, band.rail_n - 0.3, max(x, band.width) + 0.3, band.rail_n + 0.3)
+    box(band.cell, "m1", x - 0.3, band.rail_n - 0.3, x + 0.6 if x < 0 else x + 0.3, band.rail_n + 0.3)
+    if x > 0:
+        box(band.cell, "m1", band.width - 0.3, band.rail_n - 0.3, x, band.rail_n + 0.3)
     via(band.cell, "v1", x, band.rail_n)
     vwire(band.cell, "m2", x, band.rail_n, band.track_y[SHIELDS[-1]])
     for net in SHIELDS:
@@ -852,7 +860,7 @@ for column in range(4):
     gate_tabs.append(tab)
 
 # the plates' metal5 frame joins the band's ground rail at both ends of the array
-for x in (array_x + 1.0, array_x + span - 1.0):
+for x in (max(array_x + 1.0, band.cluster.ring[0] + 1.5), array_x + span - 1.0):
     tower(snap(x), band.rail_n, 1, 5)
     box(top, "m5", snap(x) - 0.3, band.rail_n, snap(x) + 0.3, row_g)
 cell_top = row_t + unit + 0.6
@@ -915,9 +923,19 @@ for net, x in (("dvdd", 0.0), ("avdd", 0.6)):
     vwire(top, "m4", x, low, high, 0.3)
     via(top, "v3", x, low, (True, False))
     via(top, "v3", x, high, (True, False))
-hwire(top, "m1", reset.width, array_x + 1.0, reset_y + reset.rail_n, 0.6)
-tower(array_x + 1.0, reset_y + reset.rail_n, 1, 5)
-box(top, "m5", array_x + 0.7, reset_y + reset.rail_n, array_x + 1.3, row_b)
+
+# the reset shifter's rail joins the band's at the vss pin's end
+for y in (band.rail_n, reset_y + reset.rail_n):
+    tower(1.9, y, 1, 4)
+vwire(top, "m4", 1.9, band.rail_n, reset_y + reset.rail_n, 0.3)
+
+# the ring's rail reaches the vss pin on a metal2 strap of its own, under the band
+strap_y = -1.0
+x = snap(band.cluster.ring[0] + 0.39)
+vwire(band.cell, "m2", -0.8, strap_y, band.rail_n)
+hwire(band.cell, "m2", -0.8, x, strap_y, 0.3)
+vwire(band.cell, "m2", x, strap_y, band.rail_n)
+via(band.cell, "v1", x, band.rail_n)
 reset.extend("r.in", -0.3)
 
 # ports
