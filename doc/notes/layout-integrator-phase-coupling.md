@@ -20,4 +20,4 @@ The offset comes from the enable lines of the phase switches coupling onto the b
 
 ibp is the lightest of the bias lines, a cascoded current into one 2 um diode. In the waveform of the copy it jumps by 240 mV at a phase edge. Each enable line's own coupling onto it (2.0 fF from pha's enb, 2.3 fF from phb's) is worth about 28 to 30 fC, and the two nearly cancel only because both lines switch at the same edges with the same swing. Removing one of them leaves the other's effect. The coupling runs along the empty track that separated the enable tracks from ibp. The capacitance onto capb and onto the other cap lines, though larger, returns over each period and leaves no net charge.
 
-Fix: a vss shield track between the enable and logic tracks and every bias or high-impedance track, and the pha and phb enable lines drawn as mirror images so that what remains couples equally and in opposite directions. The filtered Icg gate line that the revised schematic adds carries the same hazard with a 6.4 us time constant, so it is shielded on both sides and reached by no phase line.
+Fix: a vss shield track between the enable and logic tracks and every bias or high-impedance track, and the pha and phb enable lines drawn as mirror images so that what remains couples equally and in opposite directions. The filtered Icg gate line that the revised schematic adds carries the same hazard with a 6.4 us time constant, so it is shielded on both sides and reached by no phase line. The redrawn cell and its figures are in the note on the mirrored switch cluster and the filtered Icg gate.
