@@ -9,7 +9,8 @@ DEVICES = {
     'xpcm': ('pmosHV', 2.0, 3.0, 1),
     'xncm1': ('nmosHV', 1.0, 1.0, 1),
     'xncm2': ('nmosHV', 1.0, 1.0, 1),
-    'xbypass': ('pmosHV', 0.3, 0.5, 1),
+    'xbypass': ('pmosHV', 0.6, 0.5, 1),
+    'xbypassdummy': ('pmosHV', 0.3, 0.5, 1),
     'xib1': ('pmosHV', 10.0, 3.0, 5),
     'xib1c': ('pmosHV', 4.0, 0.5, 1),
     'xmem': ('nmosHV', 2.0, 8.0, 1),
@@ -50,6 +51,7 @@ CONNECT = {
     'xpref': (['avdd', 'ibp'], 'ibp'),
     'xpcm': (['avdd', 'vcm'], 'ibp'),
     'xbypass': (['ibp', 'ibpf'], 'prehvb'),
+    'xbypassdummy': (['ibpf', 'ibpf'], 'prehv'),
     'xpcp': (['avdd', 'vcp'], 'vcp'),
     'xib1': (['avdd', 'ib1'] * 3, 'ibpf'),
     'xib1c': (['ib1', 'pd'], 'vcp'),
@@ -89,10 +91,14 @@ PMOS_ROW = [
     ['xshpre.xinp', 'xshcmp.xinp'],
     ['xshpre.xlax', 'xshpre.xlaxb', 'xshpre.xoutp', 'xshpre.xoutbp'],
     ['xshcmp.xlax', 'xshcmp.xlaxb', 'xshcmp.xoutp', 'xshcmp.xoutbp'],
-    ['xpref', 'xpcm', 'xbypass', 'xpcp'],
+    ['xpref', 'xpcm', 'xpcp', 'xbypass', 'xbypassdummy'],
     ['xdinvp', 'xib1', 'xib1c'],
 ]
 GROUP_GAP = [1.9, 3.2, 1.2, 1.2, 1.2]
+
+# room for the p+ ring around the memory, switch and dummy
+RING = 1.6
+RING_FIRST, RING_LAST = 'xmem', 'xsw'
 
 # metal3 tracks between the rows, bottom up
 TRACKS = [
@@ -105,7 +111,9 @@ TRACKS = [
     ['prehv'],
     ['prehvb', 'vpre'],
     ['xshcmp.x', 'ibp', 'pd'],
-    ['cmphvb', 'ibpf'],
+    ['cmphvb'],
+    ['shield'],
+    ['ibpf'],
 ]
 PORT_EDGE = {'pre': 'left', 'cmp': 'left', 'pd': 'right'}
 
@@ -259,7 +267,7 @@ DEVICE_GAP = 0.6
 nmos_height = max(devices[d].finger for group in NMOS_ROW for d in group)
 pmos_height = max(devices[d].finger for group in PMOS_ROW for d in group)
 track_y = {}
-track_y0 = Y_NMOS + nmos_height + 0.7
+track_y0 = Y_NMOS + nmos_height + 0.7 + 1.3
 for index, nets in enumerate(TRACKS):
     for net in nets:
         track_y[net] = track_y0 + index * TRACK_PITCH
@@ -268,14 +276,15 @@ Y_PMOS = track_top + 0.2 + pmos_height + 0.56
 AVDD_RAIL = (Y_PMOS + 0.6, Y_PMOS + 1.4)
 
 # cell width from the two capacitors side by side, or from the device rows,
-# which need 65.5 um
+# which need 67.5 um
 filter_plate = FILTER_CAP['w'] + 1.2
 hold_plate = HOLD_CAP['w'] + 1.2
-WIDTH = snap(max(filter_plate + 0.8 + hold_plate, 65.52))
+WIDTH = snap(max(filter_plate + 0.8 + hold_plate, 67.52))
 
 
 def row_width(group):
-    return sum(devices[d].width for d in group) + DEVICE_GAP * (len(group) - 1)
+    ring = RING if RING_FIRST in group else 0.0
+    return sum(devices[d].width for d in group) + DEVICE_GAP * (len(group) - 1) + ring
 
 
 # placement, groups start together in both rows, the last group at the right edge
@@ -286,9 +295,11 @@ for index, (ngroup, pgroup) in enumerate(zip(NMOS_ROW, PMOS_ROW)):
     for group, pmos in ((ngroup, False), (pgroup, True)):
         x = x_cursor + GROUP_GAP[index]
         if last:
-            x = WIDTH - EDGE - row_width(group)
+            x = WIDTH - EDGE - row_width(group) - (0.0 if pmos else RING)
         for name in group:
             device = devices[name]
+            if name == RING_FIRST:
+                x += RING
             device.place(x, Y_PMOS - device.finger if pmos else Y_NMOS)
             x = device.right + DEVICE_GAP
         ends.append(x - DEVICE_GAP)
@@ -300,13 +311,29 @@ nmos_names = [d for group in NMOS_ROW for d in group]
 pmos_names = [d for group in PMOS_ROW for d in group]
 thick_left = min(devices[d].left for d in NMOS_ROW[1] + PMOS_ROW[1]) - 0.6
 
-# rails and taps
-hwire('m1', sum(RAIL) / 2, 0, WIDTH, RAIL[1] - RAIL[0])
+# rails and taps, the ring's sides standing on the rail
+ring_x = [snap(devices[RING_FIRST].left - (DEVICE_GAP + RING + 0.78) / 2),
+          snap(devices[RING_LAST].right + (RING + EDGE - 0.78) / 2)]
+ring_top = snap(Y_NMOS + nmos_height + 0.75)
+# the shifters' rail is cut from the rest, which reaches the vss pin on a
+# metal2 strap of its own, so that the shifters' switching current does not
+# flow under the memory
+rail_cut = snap((devices[NMOS_ROW[2][-1]].right + devices[NMOS_ROW[3][0]].left) / 2)
+hwire('m1', sum(RAIL) / 2, 0, rail_cut - 0.2, RAIL[1] - RAIL[0])
+hwire('m1', sum(RAIL) / 2, rail_cut + 0.2, WIDTH, RAIL[1] - RAIL[0])
+pin_x = EDGE + 0.3
+for x in (pin_x, rail_cut + 0.6):
+    cut(1, x, sum(RAIL) / 2)
+hwire('m2', sum(RAIL) / 2, pin_x - 0.15, rail_cut + 0.75, 0.3)
 x = EDGE
 while x + 0.78 < WIDTH - EDGE:
-    pcell('ptap1', {'w': '0.78u', 'l': '0.78u'}, x, RAIL[0] + 0.01)
+    if all(abs(x - side) > 1.4 for side in ring_x) and abs(x + 0.39 - rail_cut) > 1.0:
+        pcell('ptap1', {'w': '0.78u', 'l': '0.78u'}, x, RAIL[0] + 0.01)
     x += 5.0
-label('m1pin', EDGE + 0.3, sum(RAIL) / 2, 'vss')
+for x in ring_x:
+    pcell('ptap1', {'w': '0.78u', 'l': '%gu' % snap(ring_top + 0.78 - RAIL[0] - 0.01)}, x, RAIL[0] + 0.01)
+pcell('ptap1', {'w': '%gu' % snap(ring_x[1] - ring_x[0] - 0.78), 'l': '0.78u'}, ring_x[0] + 0.78, ring_top)
+label('m1pin', pin_x, sum(RAIL) / 2, 'vss')
 
 low_voltage = [devices[d] for d in PMOS_ROW[0]]
 dvdd_left = low_voltage[0].left - 1.6
@@ -374,8 +401,18 @@ hwire('m2', HOLD_BUS, min(hold_x) - 0.145, max(hold_x) + 0.145)
 
 # sense leaves the switch straight to the right edge
 switch = devices['xsw']
-box('m1', switch.strips[1] - 0.08, switch.bottom + 0.1, WIDTH, switch.bottom + 0.5)
-label('m1pin', WIDTH - 0.15, switch.bottom + 0.3, 'sense')
+# sense crosses the ring in metal2
+cut(1, switch.strips[1], switch.bottom + 0.3)
+box('m1', switch.strips[1] - 0.15, switch.bottom + 0.1, switch.strips[1] + 0.15, switch.bottom + 0.5)
+hwire('m2', switch.bottom + 0.3, switch.strips[1] - 0.15, WIDTH, 0.3)
+label('m2pin', WIDTH - 0.15, switch.bottom + 0.3, 'sense')
+
+# the bypass dummy's ends join over it and drop once, so that its gate line
+# meets ibpf on one side only, as the bypass's does
+dummy = devices['xbypassdummy']
+for x in dummy.strips:
+    vwire('m1', x, dummy.top - 0.05, dummy.top + 0.35, 0.3)
+hwire('m1', dummy.top + 0.25, dummy.strips[0] - 0.15, dummy.strips[-1] + 0.15, 0.2)
 
 # everything else through metal2 drops onto the metal3 tracks
 track_x = {}
@@ -384,7 +421,8 @@ for name in nmos_names + pmos_names:
     strips, gate = CONNECT[name]
     end = 'bottom' if device.pmos else 'top'
     for index, net in enumerate(strips):
-        if net in track_y and not (name == 'xib1c' and net == 'ib1'):
+        if net in track_y and not (name == 'xib1c' and net == 'ib1') and \
+                not (name == 'xbypassdummy' and index == 0):
             x, y = device.strip_pad(index, end)
             drop(x, y, track_y[net], net)
             land(x, track_y[net], net)
@@ -459,6 +497,11 @@ label('m2pin', max(hold_x) - 0.1, HOLD_BUS, 'hold')
 box('m5', hold_left, RAIL[0], hold_left + 2.0, hold_bottom + 1.0)
 for x in (hold_left + 0.5, hold_left + 1.5):
     stack(x, sum(RAIL) / 2, 1, 5, 0.4)
+
+# the filtered ib1 line's shield, tied to the vss rail at the left edge
+drop(0.3, sum(RAIL) / 2, track_y['shield'], 'vss')
+cut(2, 0.3, track_y['shield'])
+hwire('m3', track_y['shield'], 0.1, WIDTH - 0.1)
 
 # tracks and port labels
 for net, xs in track_x.items():

@@ -32,8 +32,14 @@ DEVICE = {
     "bsink": ("nmosHV", "96u", "1u", 6),
     "m1": ("pmosHV", "8u", "0.5u", 2),
     "m2": ("pmosHV", "4u", "0.5u", 2),
-    "cgsink": ("nmosHV", "4.4u", "1u", 4),
+    "cgsink": ("nmosHV", "4.4u", "4u", 4),
     "cgcasc": ("nmosHV", "1u", "0.6u", 1),
+    # icg gate line
+    "cgfeed": ("pmosHV", "8u", "1u", 4),
+    "cgref": ("nmosHV", "4.4u", "4u", 4),
+    "cgbypass": ("nmosHV", "0.6u", "0.6u", 1),
+    "cgdummy": ("nmosHV", "0.3u", "0.6u", 1),
+    "rcg": ("rhigh", {"w": "0.5u", "l": "20u", "b": "26"}),
     "rsta": ("nmosHV", "1u", "0.6u", 1),
     "rstb": ("nmosHV", "1u", "0.6u", 1),
     # filter and integration capacitors
@@ -179,6 +185,7 @@ class Cluster:
         self.mirror = mirror
         self.local = local
         self.spans = {}
+        self.lead = 0.0
 
     def route(self, band, net, x, y):
         if net not in self.local:
@@ -198,6 +205,9 @@ class Cluster:
 
     def place(self, band, x, cell):
         start = x
+        x += self.lead
+        self.ring = [snap(x + 0.6)]
+        x += 0.6 + 0.78 + 0.6
         previous = None
         self.taps = []
         self.groups = []
@@ -232,9 +242,15 @@ class Cluster:
                             tap[3] = self.groups[-1]
                 previous = d
 
-        # pad the end so that the b gate is as far from it as the a gate from the start
+        self.ring.append(snap(x + 0.6))
+        x += 0.6 + 0.78 + 0.6
+
+        # pad the end, or on a second pass the start, so that the b gate is as
+        # far from the end as the a gate from the start
         first, last = [d for d in self.devices if isinstance(d, Mos) and d.key in self.mirror]
-        return x + max(0.0, snap((first.active.left - start) - (x - last.active.right)))
+        left, right = first.active.left - start, x - last.active.right
+        self.imbalance = max(0.0, snap(right - left))
+        return x + max(0.0, snap(left - right))
 
     def wire(self, band):
         cell = band.cell
@@ -244,7 +260,16 @@ class Cluster:
             if not isinstance(d, Mos):
                 continue
             mid = d.active.center().y
-            for net, x in zip(d.strips, d.strip_x):
+            strips = list(zip(d.strips, d.strip_x))
+            if d.key == "cgdummy":
+                # one drop for both ends, so that the dummy's gate line sees the
+                # gate line on one side only, as the bypass's does
+                low = d.active.bottom - 0.4
+                for net, x in strips:
+                    vwire(cell, "m1", x, low, d.active.bottom + 0.1, 0.16)
+                hwire(cell, "m1", strips[0][1], strips[-1][1], low)
+                strips = strips[-1:]
+            for net, x in strips:
                 if net == "vss":
                     vwire(cell, "m1", x, band.rail_n, d.active.bottom, 0.16)
                 elif net == "sense" or net == d.well:
@@ -266,6 +291,25 @@ class Cluster:
         self.port = min(sense, key=lambda x: abs(x - (min(sense) + max(sense)) / 2))
         via(cell, "v1", self.port, self.bar)
         vwire(cell, "m2", self.port, self.bar, -0.3)
+
+        # vss drops between each outer switch and its neighbour's gate line, at
+        # mirrored places, because the dump enable beside cap a's drop put 0.7 fF
+        # on cap a that dmp's fall at the start of the window left there
+        keyed = {d.key: d for d in self.devices if isinstance(d, Mos)}
+        outer, inner = keyed["d.tn"], keyed["a.tn"]
+        x = snap(((outer.fingers[0].left + outer.fingers[0].right) / 2 + inner.strip_x[0]) / 2)
+        axis = (keyed["a.tn"].active.center().x + keyed["b.tn"].active.center().x) / 2
+        for x in (x, snap(2 * axis - x)):
+            vwire(cell, "m2", x, band.rail_n + 0.7, band.track_y["shield1"])
+            for net in ("shield0", "shield1"):
+                via(cell, "v2", x, band.track_y[net], (False, True))
+
+        # p+ ring around the input cluster, closed by the rail's taps below
+        low, high = self.ring
+        top = band.ybase_n + band.nmax + 0.9
+        for x in (low, high):
+            pcell(cell, "ptap1", {"w": "0.78u", "l": "%gu" % snap(top + 0.78 + 0.09)}, x, -0.09)
+        pcell(cell, "ptap1", {"w": "%gu" % snap(high - low - 0.78), "l": "0.78u"}, low + 0.78, top)
 
         # a group without a tap beside it gets one over its first gap
         tapped = [tap[3] for tap in self.taps]
@@ -329,6 +373,8 @@ class Band:
                             nmax = max(nmax, d.finger + item.base - self.ybase_n)
         pmax = max(d.finger for d in self.devices if d.p)
         track0 = self.ybase_n + nmax + 0.18 + 0.32 + 0.08 + 0.2 + 0.6
+        if any(isinstance(item, Cluster) for segment in segments for item in segment[0]):
+            track0 += 1.3
         for index, slot in enumerate(slots):
             for net in (slot if isinstance(slot, tuple) else (slot,)):
                 self.track_y[net] = track0 + 0.5 * index
@@ -363,6 +409,14 @@ class Band:
         self.well = None
         for segment in self.segments:
             nlist, plist = segment[:2]
+            cluster = next((item for item in nlist if isinstance(item, Cluster)), None)
+            if cluster:
+                scratch = ly.create_cell("scratch")
+                drops = len(self.drops)
+                self.place_row(nlist, x, self.ybase_n + self.nmax, scratch)
+                del self.drops[drops:]
+                ly.delete_cell(scratch.cell_index())
+                cluster.lead = cluster.imbalance
             xp = self.place_row(plist, x, self.ybase_p - self.pmax)
             start = x
             if segment[2:] == ("right",):
@@ -432,11 +486,22 @@ class Band:
                 self.ties.append((net, x1 + 0.45))
 
         # substrate ties along the vss rail
-        box(cell, "m1", -0.3, 0, self.width + 0.3, 0.6)
+        # the ring's rail is cut from the shifters' rails on either side
+        edges = [-0.3]
+        for index, ring in enumerate(self.cluster.ring if self.cluster else []):
+            cut = ring - 0.3 if index == 0 else ring + 1.08
+            edges += [cut - 0.2, cut + 0.2]
+        edges.append(self.width + 0.3)
+        for left, right in zip(edges[::2], edges[1::2]):
+            box(cell, "m1", left, 0, right, 0.6)
         count = int(self.width / 4.0) + 1
+        rings = self.cluster.ring if self.cluster else []
         for i in range(count):
-            pcell(cell, "ptap1", {"w": "0.78u", "l": "0.78u"},
-                  (self.width - 0.78) * i / max(1, count - 1), -0.09)
+            x = (self.width - 0.78) * i / max(1, count - 1)
+            for ring in rings:
+                if abs(x - ring) < 1.4:
+                    x = ring + (1.4 if x > ring else -1.4)
+            pcell(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x, -0.09)
 
     def oxide(self):
         region = pya.Region(pya.DBox(-0.3, self.ybase_n - 0.52, self.width + 0.3,
@@ -624,17 +689,25 @@ LOCAL = ["in", "inb", "x", "xb", "out", "outb", "outn", "mid", "en", "enb"]
 top = ly.create_cell("correlating_integrator")
 
 rst_n, rst_p = shifter("r.", "rsthv", "r.outb")
+pre_n, pre_p = shifter("p.", "prehv", "prehvb")
 dmp_n, dmp_p = tg_logic("d.")
 pha_n, pha_p = tg_logic("a.")
 phb_n, phb_p = tg_logic("b.", mirror=True)
 
 # the booster's output joins its sink and m1 on a metal3 bar over them
 gate_level = Cluster.base + max(um(DEVICE[key][1]) / DEVICE[key][3] for key in ("boost", "m1")) + 1.4
+# the filtered icg gate joins its devices on a low metal3 bar, so that its
+# drops run short beside the bypass gates and cross no track
+cggate_level = Cluster.base + max(um(DEVICE[key][1]) / DEVICE[key][3]
+                                  for key in ("cgsink", "cgbypass", "cgdummy")) + 1.4
 
+# the bias ports leave past the cluster, kept from phb's first drops, and the
+# same width before the cluster keeps pha's enable lines as long as phb's
+PORTS = 5.0
 segments = [
     (dmp_n, dmp_p),
     (pha_n, pha_p, "right"),
-    ([Cluster([
+    ([PORTS, Cluster([
         device("bsink", ["vss", "gate", "vss", "gate", "vss", "gate", "vss"], "ibn"),
         device("boost", ["avdd", "gate", "avdd", "gate", "avdd", "gate", "avdd"], "boost"), "avdd", 1.8,
         "pd",
@@ -647,42 +720,54 @@ segments = [
         Mos("b.tp", DEVICE["tp"], ["sense", "capb"], "b.enb"),
         Mos("b.tn", DEVICE["tn"], ["sense", "capb"], "b.en"),
         device("cgcasc", ["sense", "tail"], "vcn"),
-        device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "ibn"),
+        device("cgsink", ["vss", "tail", "vss", "tail", "vss"], "cggate"),
+        device("cgref", ["vss", "cgref", "vss", "cgref", "vss"], "cgref"), 0.6,
+        device("cgbypass", ["cgref", "cggate"], "prehv"),
+        device("cgdummy", ["cggate", "cggate"], "prehvb"), 2.4,
         device("nref", ["vss", "ibn"], "ibn"),
         device("nm2", ["vss", "vg2"], "ibn"),
-        device("ncn", ["vss", "vcn"], "vcn")], {"gate": gate_level}, ("a.tn", "b.tn")),
-      Drop("pd"), Drop("boost"), Drop("ibn"), Drop("ibp"), Drop("vdump")],
+        device("ncn", ["vss", "vcn"], "vcn")], {"gate": gate_level, "cggate": cggate_level},
+        ("a.tn", "b.tn")),
+      Drop("ibp"), Drop("ibn"), Drop("pd"), Drop("boost"), Drop("vdump"), PORTS - 3.0],
      [device("pref", ["avdd", "ibp"], "ibp"),
       device("pcn", ["avdd", "vcn"], "ibp"),
+      device("cgfeed", ["avdd", "cgref", "avdd", "cgref", "avdd"], "ibp"),
       device("prep", ["avdd", "vrep"], "vrep"),
       device("pm2b", ["vrep", "vg2"], "vg2", "vrep")]),
     (phb_n, phb_p),
     ([1.0, device("rstb", ["capb", "vrst"], "rsthv"), Drop("vrst")], []),
+    (pre_n, pre_p),
 ]
 
-GROUP_LOCAL = {
-    "in": [],
-    "inb": ["drain1"],
-    "x": ["pd"],
-    "xb": ["vdump"],
-    "outb": [],
-}
-# the filtered icg line sits between quiet lines, away from the caps and the
-# control inputs, because any charge coupled onto it stays for the filter's
-# 1.6 us and moves icg
-slots = ["d.en", "d.enb", "vrst", "rsthv", ("capa", "capb"), "tail", "ibn", "vcn", "boost", "vg2"]
+# tracks from the bottom: every phase, enable and shifter line is kept from
+# the bias and high-impedance lines by a vss shield, because an edge coupled
+# onto ibn, ibp or the filtered icg gate moves icg in step with the phase
+SHIELDS = ["shield%d" % index for index in range(4)]
+slots = ["d.en", "d.enb", SHIELDS[0], "vrst", "rsthv", ("capa", "capb"), SHIELDS[1],
+         "tail", "ibn", "vcn", "boost", "vg2", "drain1", "pd", "vdump", SHIELDS[2], "prehv", "prehvb"]
 for name in LOCAL:
-    nets = [prefix + name for prefix in ("d.", "a.", "b.")] + GROUP_LOCAL.get(name, [])
+    nets = [prefix + name for prefix in ("d.", "a.", "b.", "p.")]
     if name == "en":
         nets.remove("d.en")
     if name == "enb":
         nets.remove("d.enb")
     slots.append(tuple(nets))
-# an empty track keeps the enable lines off the bias lines above them
-slots += [(), "ibp", "vrep"]
+slots += [SHIELDS[3], "ibp", "cgref", "vrep"]
 
 band = Band("band", segments, slots)
 top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
+
+# shields across the band, tied to the vss rail past both ends
+for x in (-0.8, band.width + 0.8):
+    box(band.cell, "m1", x - 0.3, band.rail_n - 0.3, x + 0.6 if x < 0 else x + 0.3, band.rail_n + 0.3)
+    if x > 0:
+        box(band.cell, "m1", band.width - 0.3, band.rail_n - 0.3, x, band.rail_n + 0.3)
+    via(band.cell, "v1", x, band.rail_n)
+    vwire(band.cell, "m2", x, band.rail_n, band.track_y[SHIELDS[-1]])
+    for net in SHIELDS:
+        via(band.cell, "v2", x, band.track_y[net], (False, True))
+for net in SHIELDS:
+    hwire(band.cell, "m3", -0.8, band.width + 0.8, band.track_y[net])
 width = band.width
 switch_a, switch_b = [d for d in band.cluster.devices
                       if isinstance(d, Mos) and d.key in ("a.tn", "b.tn")]
@@ -736,21 +821,23 @@ def plate_tab(x, edge, island):
     box(top, "m4", x - 0.3, island - 0.3, x + 0.3, island + 0.3)
 
 
-# integration capacitors, a b b a over b a a b
+# integration capacitors, a b b a over b a a b, on a row of icg gate units
 # the edge units have no dummy ring, which would add a third to the array's area
 unit = um(DEVICE["cunit"][1]["w"])
 gap = 1.5
 span = 4 * unit + 3 * gap
 array_x = snap(axis - span / 2)
-row_b = snap(band.height + 1.5)
+row_g = snap(band.height + 4.2)
+gate_bus = row_g - 2.2
+row_b = snap(row_g + unit + gap)
 channel = snap(row_b + unit + 4.1)
 row_t = snap(channel + 4.1)
 pattern = [["capa", "capb", "capb", "capa"], ["capb", "capa", "capa", "capb"]]
 track = {"capa": channel + 0.5, "capb": channel - 0.5}
-for y in (row_b, row_t):
+for y in (row_g, row_b, row_t):
     box(top, "m5", array_x - 0.6, y - 0.6, array_x + span + 0.6, y + unit + 0.6)
 for x in (array_x - 0.6, array_x + span):
-    box(top, "m5", x, row_b, x + 0.6, row_t + unit)
+    box(top, "m5", x, row_g, x + 0.6, row_t + unit)
 for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
     for column in range(4):
         x = snap(array_x + column * (unit + gap))
@@ -761,20 +848,63 @@ for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
         plate_tab(tab, y + (0.31 if toward < 0 else unit - 0.31), island)
         vwire(top, "m4", tab, island, track[net], 0.3)
         vias("v3", tab, track[net])
+
+# icg gate units, their tabs down onto a metal3 bus over the band
+gate_tabs = []
+for column in range(4):
+    x = snap(array_x + column * (unit + gap))
+    pcell(top, "cmim", DEVICE["cunit"][1], x, row_g)
+    tab = snap(x + unit / 2 + 3.0)
+    plate_tab(tab, row_g + 0.31, gate_bus)
+    vias("v3", tab, gate_bus)
+    gate_tabs.append(tab)
+
 # the plates' metal5 frame joins the band's ground rail at both ends of the array
-for x in (array_x + 1.0, array_x + span - 1.0):
+for x in (max(array_x + 1.0, band.cluster.ring[0] + 1.5), array_x + span - 1.0):
     tower(snap(x), band.rail_n, 1, 5)
-    box(top, "m5", snap(x) - 0.3, band.rail_n, snap(x) + 0.3, row_b)
+    box(top, "m5", snap(x) - 0.3, band.rail_n, snap(x) + 0.3, row_g)
 cell_top = row_t + unit + 0.6
 for net, x in (("capa", array_x - 2.0), ("capb", array_x + span + 2.0)):
     x = riser(net, x, cell_top)
     if net == "capa":
         capa_riser = x
+    else:
+        capb_riser = x
     inner = array_x + span - 10.0 if net == "capa" else array_x + 10.0
     hwire(top, "m3", x, inner, track[net])
     vias("v3", x, track[net])
     box(top, "m3", x - 0.145, track[net] - 0.1, x + 0.145, track[net] + 0.1)
     label(top, "m4", x, cell_top - 0.2, net)
+
+# icg filter resistor right of the array, cggate end at the bus
+resistor = ly.create_cell("rhigh", "SG13_dev", DEVICE["rcg"][1])
+ends = sorted(b.center() for b in pya.Region(resistor.begin_shapes_rec(LI["m1"])).merged().each()
+              for b in [b.bbox().to_dtype(ly.dbu)])
+low_end, high_end = ends[0], ends[-1]
+rhigh_x = snap(capb_riser + 1.5)
+rhigh_y = snap(gate_bus - low_end.y)
+top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(rhigh_x, rhigh_y)))
+gate_end = pya.DPoint(rhigh_x + low_end.x, rhigh_y + low_end.y)
+ref_end = pya.DPoint(rhigh_x + high_end.x, rhigh_y + high_end.y)
+tower(gate_end.x, gate_end.y, 1, 3)
+hwire(top, "m3", gate_tabs[0], gate_end.x, gate_bus, 0.3)
+
+# the gate line rises past the dummy, where only phb's enable lines cross it
+dummy = next(d for d in band.cluster.devices if isinstance(d, Mos) and d.key == "cgdummy")
+low, high = band.cluster.spans["cggate"]
+x = snap(dummy.bbox.right + 0.9)
+hwire(band.cell, "m3", high, x, cggate_level)
+vias("v3", x, cggate_level)
+box(top, "m3", x - 0.145, cggate_level - 0.1, x + 0.145, cggate_level + 0.1)
+vwire(top, "m4", x, cggate_level, gate_bus, 0.3)
+vias("v3", x, gate_bus)
+box(top, "m4", x - 0.3, gate_bus - 0.3, x + 0.3, gate_bus + 0.3)
+assert not any(abs(ux - x) < 0.6 for ux, _, _ in band.upper + risers)
+risers.append((x, cggate_level, gate_bus))
+
+# cgref from the resistor's far end
+tower(ref_end.x, ref_end.y, 1, 4)
+riser("cgref", snap(ref_end.x), ref_end.y)
 
 # reset switch of cap a with its shifter, over the band left of the array
 reset = Band("reset", [([device("rsta", ["vrst", "capa"], "rsthv"), 1.0] + rst_n[1:],
@@ -793,14 +923,24 @@ for net, x in (("dvdd", 0.0), ("avdd", 0.6)):
     vwire(top, "m4", x, low, high, 0.3)
     via(top, "v3", x, low, (True, False))
     via(top, "v3", x, high, (True, False))
-hwire(top, "m1", reset.width, array_x + 1.0, reset_y + reset.rail_n, 0.6)
-tower(array_x + 1.0, reset_y + reset.rail_n, 1, 5)
-box(top, "m5", array_x + 0.7, reset_y + reset.rail_n, array_x + 1.3, row_b)
+
+# the reset shifter's rail joins the band's at the vss pin's end
+for y in (band.rail_n, reset_y + reset.rail_n):
+    tower(1.9, y, 1, 4)
+vwire(top, "m4", 1.9, band.rail_n, reset_y + reset.rail_n, 0.3)
+
+# the ring's rail reaches the vss pin on a metal2 strap of its own, under the band
+strap_y = -1.0
+x = snap(band.cluster.ring[0] + 0.39)
+vwire(band.cell, "m2", -0.8, strap_y, band.rail_n)
+hwire(band.cell, "m2", -0.8, x, strap_y, 0.3)
+vwire(band.cell, "m2", x, strap_y, band.rail_n)
+via(band.cell, "v1", x, band.rail_n)
 reset.extend("r.in", -0.3)
 
 # ports
 PORT = {"sense": "sense", "pd": "pd", "boost": "boost", "a.in": "pha", "b.in": "phb",
-        "d.in": "dmp", "ibn": "ibn", "ibp": "ibp",
+        "d.in": "dmp", "p.in": "pre", "ibn": "ibn", "ibp": "ibp",
         "vrst": "vrst", "vdump": "vdump"}
 for net, x in band.drops + [("sense", band.cluster.port)]:
     label(top, "m2", x, -0.2, PORT[net])
