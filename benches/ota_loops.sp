@@ -101,7 +101,7 @@ let att = 0
 let op_err = 0
 let op_try = 0
 let sh = 0
-compose c_shift values 0 (-0.05) 0.05 (-0.1) 0.1
+compose c_shift values 0 (-0.05) 0.05 (-0.1) 0.1 (-0.2) 0.2 (-0.3) 0.3 (-0.5) 0.5
 compose c_xfr values 0 0 1 1 1 1 1 1
 compose c_cf2 values 1 0 1 1 1 0 0 0
 compose c_vos values 0 0 1 0 (-1) 1 0 (-1)

@@ -177,7 +177,7 @@ cpd pd 0 1p
 vpre pre 0 0
 {control("rst", rst)}{control("dmp", dmp)}{control("cmp", cmp)}{control("pha", pha)}{control("phb", phb)}
 xcomp avdd dvdd 0 pd sense cmp pre vpre ibn1 ibp1 ambient_compensator
-xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst ibn2 ibp2 correlating_integrator
+xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst pre ibn2 ibp2 correlating_integrator
 
 * wire estimates of the channel
 cw_pd pd 0 30f

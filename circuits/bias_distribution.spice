@@ -15,15 +15,17 @@ cw_nref nref vss 10f  $ mirror gate line to eight sinks
 * nmos sinks out of the blocks' pmos diodes
 xinjb sinj nref vss vss sg13_hv_nmos w=4u l=40u  $ exact copy of xrefb, sets the test gain
 xinjc ibp_inj iref sinj vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
-xcmpb scmp nref vss vss sg13_hv_nmos w=2u l=20u  $ quarter gate of xrefb for a fast start, about 5% below it
+* the nref line settles with its gate area after the supply ramp, so the sinks
+* other than xinjb carry a sixteenth of xrefb's gate, widened to its current
+xcmpb scmp nref vss vss sg13_hv_nmos w=1.05u l=10u  $ sixteenth gate of xrefb, current of the former quarter gate
 xcmpc ibp_cmp iref scmp vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
-xintb sint nref vss vss sg13_hv_nmos w=2u l=20u  $ as xcmpb
+xintb sint nref vss vss sg13_hv_nmos w=1.05u l=10u  $ as xcmpb
 xintc ibp_int iref sint vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
-xampb samp nref vss vss sg13_hv_nmos w=2u l=20u  $ as xcmpb
+xampb samp nref vss vss sg13_hv_nmos w=1.05u l=10u  $ as xcmpb
 xampc ibp_amp iref samp vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
 
 * feed of the pmos reference
-xfeedb sfeed nref vss vss sg13_hv_nmos w=2u l=20u  $ as xcmpb
+xfeedb sfeed nref vss vss sg13_hv_nmos w=1.05u l=10u  $ as xcmpb
 xfeedc pcasc iref sfeed vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
 
 * pmos reference cascode diode
@@ -43,7 +45,7 @@ xampnc ibn_amp pcasc tamp avdd sg13_hv_pmos w=4u l=1u  $ copy of xprefc
 * vpdr
 * the diode stands at 3.5 uA, so it stays on when the injector dumps 2.5 uA into it
 xpdrd vpdr vpdr avdd avdd sg13_hv_pmos w=2u l=1u  $ 1.75 ua/um at 3.5 ua, as the booster
-xpdrb spdr nref vss vss sg13_hv_nmos w=7u l=20u  $ 3.5 times xcmpb
+xpdrb spdr nref vss vss sg13_hv_nmos w=3.68u l=10u  $ 3.5 times xcmpb
 xpdrc vpdr iref spdr vss sg13_hv_nmos w=7u l=1u  $ 3.5 times xrefc
 
 * vrst and vdump
