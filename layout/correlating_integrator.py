@@ -293,8 +293,8 @@ class Cluster:
         vwire(cell, "m2", self.port, self.bar, -0.3)
 
         # vss drops between each outer switch and its neighbour's gate line, at
-        # mirrored places, because the dump enable beside cap a's drop put 0.7 fF
-        # on cap a that dmp's fall at the start of the window left there
+        # mirrored places: without them the dump enable puts 0.7 fF on cap a's
+        # drop, and dmp's fall at the start of the window leaves its charge there
         keyed = {d.key: d for d in self.devices if isinstance(d, Mos)}
         outer, inner = keyed["d.tn"], keyed["a.tn"]
         x = snap(((outer.fingers[0].left + outer.fingers[0].right) / 2 + inner.strip_x[0]) / 2)
@@ -759,9 +759,7 @@ top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
 
 # shields across the band, tied to the vss rail past both ends
 for x in (-0.8, band.width + 0.8):
-    box(band.cell, "m1", x - 0.3, band.rail_n - 0.3, x + 0.6 if x < 0 else x + 0.3, band.rail_n + 0.3)
-    if x > 0:
-        box(band.cell, "m1", band.width - 0.3, band.rail_n - 0.3, x, band.rail_n + 0.3)
+    box(band.cell, "m1", min(x, band.width) - 0.3, band.rail_n - 0.3, max(x, 0.0) + 0.3, band.rail_n + 0.3)
     via(band.cell, "v1", x, band.rail_n)
     vwire(band.cell, "m2", x, band.rail_n, band.track_y[SHIELDS[-1]])
     for net in SHIELDS:
@@ -878,9 +876,9 @@ for net, x in (("capa", array_x - 2.0), ("capb", array_x + span + 2.0)):
 
 # icg filter resistor right of the array, cggate end at the bus
 resistor = ly.create_cell("rhigh", "SG13_dev", DEVICE["rcg"][1])
-ends = sorted(b.center() for b in pya.Region(resistor.begin_shapes_rec(LI["m1"])).merged().each()
-              for b in [b.bbox().to_dtype(ly.dbu)])
-low_end, high_end = ends[0], ends[-1]
+ends = [p.bbox().to_dtype(ly.dbu).center()
+        for p in pya.Region(resistor.begin_shapes_rec(LI["m1"])).merged().each()]
+low_end, high_end = min(ends, key=lambda p: p.y), max(ends, key=lambda p: p.y)
 rhigh_x = snap(capb_riser + 1.5)
 rhigh_y = snap(gate_bus - low_end.y)
 top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(rhigh_x, rhigh_y)))
@@ -891,7 +889,7 @@ hwire(top, "m3", gate_tabs[0], gate_end.x, gate_bus, 0.3)
 
 # the gate line rises past the dummy, where only phb's enable lines cross it
 dummy = next(d for d in band.cluster.devices if isinstance(d, Mos) and d.key == "cgdummy")
-low, high = band.cluster.spans["cggate"]
+high = band.cluster.spans["cggate"][1]
 x = snap(dummy.bbox.right + 0.9)
 hwire(band.cell, "m3", high, x, cggate_level)
 vias("v3", x, cggate_level)
