@@ -52,7 +52,7 @@ The filtered Icg gate carries no extracted capacitance to any net of pha or dmp.
 
 The phase lines are drawn in the integrator only, so they have no extracted coupling onto the compensator's filtered Ib1 line. The cmp shifter's nets, which switch before the window, carry 0.33 fF onto it.
 
-Both bypasses still see their gate lines unequally. The Icg gate carries 0.38 fF from prehv (bypass) and 0.61 fF from prehvb (dummy), and the Ib1 line 1.14 fF from prehv (dummy) and 0.87 fF from prehvb (bypass). When pre falls these leave about 0.19 mV on the 4 pF Icg gate and about 0.9 mV on the 1 pF Ib1 line from wiring alone, before the devices' own charge. The startup and ambient benches were not run on this layout.
+Both bypasses still see their gate lines unequally. The Icg gate carries 0.38 fF from prehv (bypass) and 0.61 fF from prehvb (dummy), and the Ib1 line 1.14 fF from prehv (dummy) and 0.87 fF from prehvb (bypass). When pre falls these leave about 0.19 mV on the 4 pF Icg gate and about 0.9 mV on the 1 pF Ib1 line from wiring alone, before the devices' own charge. With the final circuits and this layout the whole-channel benches at tt read a first frame 0.25 mV from the third (startup: 498.8, 499.6 and 499.1 mV, `signoff sim signoff/bollard_null.toml startup --corner tt`, commit a7f4c6e) and an ambient shift of 0.69 mV (ambient, nominal case only, commit 8927cb5, the run stopped before its mismatch samples ended). Both hold the drawn core as extracted, and both commits draw the same cells as d671c2e. Neither bench was run at the other corners.
 
 ## Not drawn
 
