@@ -742,9 +742,11 @@ segments = [
 # tracks from the bottom: every phase, enable and shifter line is kept from
 # the bias and high-impedance lines by a vss shield, because an edge coupled
 # onto ibn, ibp or the filtered icg gate moves icg in step with the phase
-SHIELDS = ["shield%d" % index for index in range(4)]
-slots = ["d.en", "d.enb", SHIELDS[0], "vrst", "rsthv", ("capa", "capb"), SHIELDS[1],
-         "tail", "ibn", "vcn", "boost", "vg2", "drain1", "pd", "vdump", SHIELDS[2], "prehv", "prehvb"]
+# the cap track has a shield on each side, because rsthv runs the band's whole
+# width and its edge would otherwise land on whichever cap line runs beside it
+SHIELDS = ["shield%d" % index for index in range(5)]
+slots = ["d.en", "d.enb", SHIELDS[0], "vrst", "rsthv", SHIELDS[1], ("capa", "capb"), SHIELDS[2],
+         "tail", "ibn", "vcn", "boost", "vg2", "drain1", "pd", "vdump", SHIELDS[3], "prehv", "prehvb"]
 for name in LOCAL:
     nets = [prefix + name for prefix in ("d.", "a.", "b.", "p.")]
     if name == "en":
@@ -752,7 +754,7 @@ for name in LOCAL:
     if name == "enb":
         nets.remove("d.enb")
     slots.append(tuple(nets))
-slots += [SHIELDS[3], "ibp", "cgref", "vrep"]
+slots += [SHIELDS[4], "ibp", "cgref", "vrep"]
 
 band = Band("band", segments, slots)
 top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(0, 0)))
@@ -907,7 +909,7 @@ riser("cgref", snap(ref_end.x), ref_end.y)
 # reset switch of cap a with its shifter, over the band left of the array
 reset = Band("reset", [([device("rsta", ["vrst", "capa"], "rsthv"), 1.0] + rst_n[1:],
                         [3.0] + rst_p)],
-             ["vrst", "rsthv", "capa", "r.in", "r.inb", "r.x", "r.xb", "r.outb"])
+             ["capa", "vrst", "rsthv", "r.in", "r.inb", "r.x", "r.xb", "r.outb"])
 assert reset.width < array_x - 4.0
 top.insert(pya.DCellInstArray(reset.cell.cell_index(), pya.DTrans(0, reset_y)))
 for net, x in (("vrst", reset.width / 2), ("rsthv", reset.width / 2 + 1.6)):
