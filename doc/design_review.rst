@@ -369,8 +369,9 @@ The landed channel with its drawn core was read as at a design review, with
 two schematic runs at tt (a .noise of the front end, and the residual bench
 with cap A and cap B printed apart) and the README's main command on a fresh
 clone. The revised plan (the architecture, section Revision of the drawn core)
-was then checked by arithmetic alone, in rows F1 to F5. Fixes that name the
-plan are not built yet.
+was then checked by arithmetic alone, in rows F1 to F5. E1 to E4, E9 to E13
+and F1 to F3 are built on the redrawn core. E5 to E8, E14 and F4 belong to the
+ramp-rejecting window and the model's repair, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -393,18 +394,22 @@ plan are not built yet.
      - serious
      - The d cluster drawn as an exact mirror, after the coupling is found by
        removing classes of extracted capacitance (plan).
-     - offset bench (steady-state zero-signal output at 0, 2 and 5 uA) at tt
-       on the extracted core of commit 66a08b0, before the fix: 16.07, 16.10
-       and 16.07 mV; the other corners and the residual printing A less B not
-       yet run
+     - offset bench (steady-state zero-signal output at 0, 2 and 5 uA) on
+       the extracted core, 16.07 to 16.10 mV at tt before the fix (commit
+       66a08b0) and 1.32 to 1.99 mV at tt, ss_cold and ff_hot after it
+       (commit 682458e, row zero_signal); residual's A less B 0.19, 1.19
+       and 0.06 fC (row a_less_b). The redraw alone left 6.6 mV, from the
+       reset line, which the residual bench cannot see (note on the reset
+       line's coupling)
    * - E2
      - The Icg sink's gate line carries most of the noise: 91% of the front
        end's noise power at tt (3.28 pA/rtHz into the caps at 1 MHz against
        1.27 of shot noise). Dynamic range 47.7 to 49.9 dB.
      - serious
      - Quiet Icg line (plan).
-     - noise at every corner in the CI run of commit 7212686, before the fix;
-       after it, not yet run
+     - noise at every corner: 47.7 to 49.9 dB before the fix (CI run of
+       commit 7212686), 52.7 dB at tt and 51.2 dB at ff_hot on the schematic
+       after it (commit b81885b); the stretch row stays unmet
    * - E3
      - The first frame after power-up is 4 to 8 mV off, because 4 fF from the
        pre shifter steps the filtered Ib1 line when its bypass opens. The
@@ -414,8 +419,13 @@ plan are not built yet.
      - serious
      - Dummy and shield on each bypass, each line within 0.6 mV of its final
        value when pre falls (plan).
-     - startup and ambient at every corner in the CI run of commit 7212686,
-       before the fix; after it, not yet run
+     - startup and ambient at every corner: 4.3 to 7.7 mV before the fix
+       (CI run of commit 7212686). The dummies leave each line within 0.1 mV
+       of its diode when pre falls, but the nref line was still 3 to 4 mV
+       short (note on the first frame's bias tail), so the sinks on nref
+       were cut to a sixteenth of the reference's gate; startup then read
+       0.16 mV at ss_cold and 0.13 mV at ff_hot on the extracted core
+       (commit 7d4bf8e)
    * - E4
      - The README's main command stopped on a fresh clone with "there is no
        file build/gds/ambient_compensator.gds", because frame, sim and
@@ -490,14 +500,18 @@ plan are not built yet.
        amplifier and injector bias lines on ideal sources.
      - minor
      - Wire estimates, and the real diodes that noise.sp has (plan).
-     - not yet run
+     - residual, frontend, booster_loop, sampling_loop and d_capacitance at
+       tt with the diodes (commit fadb3e6); ota_loops at every corner with
+       the OTA's internal estimates, after its operating-point search was
+       widened (commit 7d4bf8e, note on the OTA's internal wire loads)
    * - E13
      - No guard ring. The shifters share the vss rail and substrate with M1,
        M2, the sinks and the memory, and extraction is capacitance only.
      - minor
      - p+ rings with their own straps, the shifters on a separate strap
        (plan).
-     - not yet run
+     - drc, lvs and pex of both cells (commit 682458e); the substrate still
+       joins the straps, so no simulated figure shows them
    * - E14
      - The model bench fails from a checkout path with capitals. It writes
        the absolute path into its frame deck, ngspice lower-cases it, and
@@ -514,7 +528,9 @@ plan are not built yet.
      - A 4 uA feed through a 1:1 mirror or a pre-gated source, each filtered
        line within 0.6 mV when pre falls, startup at ss_cold on the schematic
        before drawing, frontend in steady state (plan).
-     - not yet run
+     - startup at ss_cold and ff_hot on the extracted core (commit 7d4bf8e);
+       the gate line is fed with 4 uA and shorted by its bypass during the
+       hold
    * - F2
      - 0.05 fF of net coupling a phase line onto the 4 pF gate moves Icg by
        about 1.2 nA during phase A alone, 5 fC or 2.5 mV, over the 2 fC
@@ -522,7 +538,9 @@ plan are not built yet.
      - serious
      - Net residue under 0.02 fF a line, checked by the extracted A less B
        with and without its couplings (plan).
-     - not yet run
+     - residual on copies of the extracted tt run with and without each
+       line's couplings: no pha or dmp net reaches the gate, phb's pair
+       nets 0.008 fF (note on the redrawn integrator)
    * - F3
      - The noise budget misses 54 dB at ff_hot: the untouched 9% is 1.0 mV at
        tt and 1.2 mV at ff_hot, the 4 um sink about 0.7 to 0.8 mV and the
@@ -530,7 +548,9 @@ plan are not built yet.
      - serious
      - Expected figures restated, remaining terms itemised by device before
        drawing, the sink chosen against d's floor at ff_hot (plan).
-     - not yet run
+     - noise at tt and ff_hot on the schematic, itemised by device (note on
+       the Icg gate line): the ibn diode and its feed still reach the caps
+       through the booster sink, so 52.7 and 51.2 dB
    * - F4
      - A quadrature sum of two phases of ripple includes the zero-signal
        output, so with 2 mV of offset the ramp window at 1 kHz (112 dB by

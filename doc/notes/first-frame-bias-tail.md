@@ -15,3 +15,5 @@ The filters are not the cause. Each filtered line follows its own diode to withi
 The first frame reads 2.1 mV from the third at ss_cold and at ff_hot, and 0.05 mV at tt, where the Ib1 and Icg drifts nearly cancel (startup row limit 10 mV, met at all three). The ambient bench, whose 0 uA frame is the first after power-up, reads a shift of 2.21 mV at ss_cold (1.65 to 2.80 mV over its 10 mismatch samples) and 0.83 mV at tt, against an aim of 2 mV. The tt and ff_hot startup figures and the ambient figures come from `signoff sim signoff/bollard_null.toml startup` and `ambient` with `--schematic`, on commits b1b1a3f to 03a1318, which add only wire estimates to b81885b.
 
 A repair must make nref settle at least 1.5 us earlier, for example by shrinking the gate area on nref at equal W/L (xrefb, xinjb and xpdrb hold most of it) or by a start-up path that does not act on iref. In the short deck at ss_cold, xrefb and xinjb at w=2u l=20u (a quarter of their area) left ibpf 0.88 mV and cggate 0.60 mV from final when pre falls. That change was not kept, because the two devices set the test-mode gain and the mismatch run of the test_mode bench, which it would loosen, was not repeated. The follower into iref was removed earlier because of timestep failures (note on the bias start-up push).
+
+Fix: the sinks on nref other than xinjb (xcmpb, xintb, xampb, xfeedb and xpdrb) were cut to a sixteenth of xrefb's gate area at their old currents (w=1.05u l=10u, and w=3.68u l=10u for xpdrb), and xrefb and xinjb kept their size for the test-mode gain. The width was set in the short deck at ss_cold so that every bias line ends within 8 mV of its old value (w=1.0u and w=1.1u land on either side). With the nref line at about two thirds of its former gate area, the short deck at ss_cold leaves ibpf 0.7 mV, cggate 0.5 mV and nref 0.5 mV from their final values when pre falls, against 3.7, 2.6 and 3.2 mV before. The startup bench on the extracted core then reads the first frame 0.16 mV from the third at ss_cold and 0.13 mV at ff_hot (`signoff sim signoff/bollard_null.toml startup --corner CORNER` on commit 7d4bf8e). ibpf at ss_cold is still 0.1 mV over the 0.6 mV that the plan gives each filtered line, which the first frame's 0.16 mV shows to be harmless.
