@@ -501,9 +501,10 @@ ramp-rejecting window and the model's repair, which are not built yet.
      - minor
      - Wire estimates, and the real diodes that noise.sp has (plan).
      - residual, frontend, booster_loop, sampling_loop and d_capacitance at
-       tt with the diodes (commit fadb3e6); ota_loops at every corner with
-       the OTA's internal estimates, after its operating-point search was
-       widened (commit 7d4bf8e, note on the OTA's internal wire loads)
+       tt with the diodes (commit fadb3e6), and the bias lines' estimates in
+       every channel run. The OTA's internal estimates are not in: with them
+       ota_loops lost its operating point at ff_cold_high and with wcs
+       passives in the crossing runs (note on the OTA's internal wire loads)
    * - E13
      - No guard ring. The shifters share the vss rail and substrate with M1,
        M2, the sinks and the memory, and extraction is capacitance only.
