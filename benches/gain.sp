@@ -1,4 +1,4 @@
-bollard-null gain, beacon 0 and 500 nA after a settling frame, at ambient iamb
+bollard-null gain, beacon 0 and then 500 nA, at ambient iamb
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/sequencer.spice
 .include $ROOT/benches/channel_supplies.spice
@@ -6,10 +6,9 @@ bollard-null gain, beacon 0 and 500 nA after a settling frame, at ambient iamb
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
-* light: ambient from the parameter iamb; frames at 250 (settling), 0 and 500 nA
+* light: ambient from the parameter iamb; frames at 0 and 500 nA
 iambient pdsup pd {iamb}
-ibeacon0 pdsup pd pulse(0 250n {tframe0+0*tframe+48*tclk} 2n 2n 498n 1u 8)
-ibeacon2 pdsup pd pulse(0 500n {tframe0+2*tframe+48*tclk} 2n 2n 498n 1u 8)
+ibeacon1 pdsup pd pulse(0 500n {tframe0+1*tframe+48*tclk} 2n 2n 498n 1u 8)
 
 * optical path
 rtest test 0 1k
@@ -22,9 +21,7 @@ rcode3 code3 0 1k
 .control
 set num_threads=1
 save v(outp) v(outn) v(valid) v(clk)
-* a 4 ns step limit: at 5 ns the ff_hot run with no ambient stops at the
-* compensate edge of its second frame with the widened booster
-tran 4n 42.35u uic
+tran 5n 30.35u uic
 let vdiff = v(outp) - v(outn)
 wrdata frames.txt vdiff v(valid) v(clk)
 .endc

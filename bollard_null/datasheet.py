@@ -495,7 +495,7 @@ def shift_plot(configuration, spec, models, stamp):
         dark = [run_folder(spec, "gain", f"{corner} iamb={ambient}") for ambient in ("0", "5e-06")]
         reads += dark
         low_ambient, high_ambient = (frame_outputs_v(folder, "gain") for folder in dark)
-        for frame, marker in ((1, "^"), (2, "v")):
+        for frame, marker in ((0, "^"), (1, "v")):
             axis.plot([5], [(high_ambient[frame] - low_ambient[frame]) * 1e3], marker, color="C1",
                       label=f"{netlist_label(dark[1])}, {FRAME_PLANS['gain'][frame]} nA, "
                             "separate runs")

@@ -18,10 +18,10 @@ STILL_LIMIT_MV = 1.0
 # beacon current of each frame, in nA, as the decks drive it
 FRAME_PLANS = {
     "frame": [250],
-    "gain": [250, 0, 500],
+    "gain": [0, 500],
     "ambient": [250, 250],
     "linearity": [0, 0, 125, 250, 375, 500],
-    "test_mode": [0, 0, 250, 0, 250],
+    "test_mode": [0, 250, 0, 250],
     "startup": [250, 250, 250],
 }
 
@@ -30,14 +30,14 @@ def figures(bench, vout):
     if bench == "frame":
         return {"vout_mv": vout[0] * 1e3}
     if bench == "gain":
-        return {"gain_mv_per_na": gain_mv_per_na(FRAME_PLANS["gain"][1:], vout[1:])}
+        return {"gain_mv_per_na": gain_mv_per_na(FRAME_PLANS["gain"], vout)}
     if bench == "ambient":
         return {"shift_mv": abs(vout[1] - vout[0]) * 1e3}
     if bench == "linearity":
         return {"inl_pct": inl_percent(FRAME_PLANS["linearity"][1:], vout[1:])}
     if bench == "test_mode":
-        optical = vout[2] - vout[1]
-        test = vout[4] - vout[3]
+        optical = vout[1] - vout[0]
+        test = vout[3] - vout[2]
         return {"gain_error_pct": gain_error_pct(test, optical),
                 "optical_step_mv": optical * 1e3, "test_step_mv": test * 1e3}
     if bench == "startup":

@@ -41,7 +41,7 @@ def test_linearity_bench_ignores_the_first_frame(tmp_path, capsys):
 
 def test_test_mode_error_from_unequal_steps(tmp_path, capsys):
     # test path 3 percent low against the optical path
-    write_wrdata(tmp_path / "frames.txt", *make_frames([0, 0, 250, 0, 242.5]))
+    write_wrdata(tmp_path / "frames.txt", *make_frames([0, 250, 0, 242.5]))
     code, figures, _ = run_post("test_mode", tmp_path, capsys)
     assert code == 0
     assert figures["gain_error_pct"] == pytest.approx(3.0, rel=1e-6)
