@@ -16,16 +16,18 @@ cw_nref nref vss 10f  $ mirror gate line to eight sinks
 xinjb sinj nref vss vss sg13_hv_nmos w=4u l=40u  $ exact copy of xrefb, sets the test gain
 xinjc ibp_inj iref sinj vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
 * the nref line settles with its gate area after the supply ramp, so the sinks
-* other than xinjb carry a sixteenth of xrefb's gate, widened to its current
+* into the compensator, the integrator and vpdr carry a sixteenth of xrefb's
+* gate, widened to its current. The amplifier's and the feed's sinks stay at a
+* quarter gate: the ota loop bench found no operating point at tt with them cut
 xcmpb scmp nref vss vss sg13_hv_nmos w=1.05u l=10u  $ sixteenth gate of xrefb, current of the former quarter gate
 xcmpc ibp_cmp iref scmp vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
 xintb sint nref vss vss sg13_hv_nmos w=1.05u l=10u  $ as xcmpb
 xintc ibp_int iref sint vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
-xampb samp nref vss vss sg13_hv_nmos w=1.05u l=10u  $ as xcmpb
+xampb samp nref vss vss sg13_hv_nmos w=2u l=20u  $ quarter gate of xrefb, about 5% below it
 xampc ibp_amp iref samp vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
 
 * feed of the pmos reference
-xfeedb sfeed nref vss vss sg13_hv_nmos w=1.05u l=10u  $ as xcmpb
+xfeedb sfeed nref vss vss sg13_hv_nmos w=2u l=20u  $ as xampb
 xfeedc pcasc iref sfeed vss sg13_hv_nmos w=2u l=1u  $ copy of xrefc
 
 * pmos reference cascode diode

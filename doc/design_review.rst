@@ -422,10 +422,10 @@ ramp-rejecting window and the model's repair, which are not built yet.
      - startup and ambient at every corner: 4.3 to 7.7 mV before the fix
        (CI run of commit 7212686). The dummies leave each line within 0.1 mV
        of its diode when pre falls, but the nref line was still 3 to 4 mV
-       short (note on the first frame's bias tail), so the sinks on nref
-       were cut to a sixteenth of the reference's gate; startup then read
-       0.16 mV at ss_cold and 0.13 mV at ff_hot on the extracted core
-       (commit 7d4bf8e)
+       short (note on the first frame's bias tail), so three of the sinks
+       on nref were cut to a sixteenth of the reference's gate; startup
+       then read 0.47 mV at ss_cold and 0.46 mV at ff_hot on the extracted
+       core
    * - E4
      - The README's main command stopped on a fresh clone with "there is no
        file build/gds/ambient_compensator.gds", because frame, sim and

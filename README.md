@@ -102,7 +102,7 @@ pytest and matplotlib (requirements.txt) with pip.
 |---|---|---|
 | bias_distribution | circuits/bias_distribution.spice | cascode mirrors from iref, vrst, vdump, vpre, vocm, vpdr |
 | ambient_compensator | circuits/ambient_compensator.spice | current memory with cascode, 1 pF hold, diode-connect switch with half-size dummy, Ib1 |
-| correlating_integrator | circuits/correlating_integrator.spice | booster, common-gate M1, cascode M2, Icg sink, phase and reset switches, caps A and B |
+| correlating_integrator | circuits/correlating_integrator.spice | booster, common-gate M1, cascode M2, Icg sink on a filtered gate line, phase and reset switches, caps A and B |
 | sc_amplifier | circuits/sc_amplifier.spice, circuits/ota.spice | transfer and reset switches, 2 x 2 pF Cf, two-stage Miller OTA, SC CMFB |
 | test_injector | circuits/test_injector.spice | 31.25 nA unit PMOS DAC, 2 uA ambient leg, steered between pd and vpdr |
 | level_shifter | circuits/level_shifter.spice | dvdd to avdd shifter used inside every block with switches |
@@ -113,24 +113,30 @@ ambient_compensator and correlating_integrator are drawn. Each has a klayout.db 
 layout/ that places the kit's PCells one at a time and draws every wire; `make gds` writes
 build/gds/CELL.gds, and `make pictures` writes the pictures doc/ambient_compensator.png and
 doc/correlating_integrator.png from it. Caps A and B form a common-centroid array of 1 pF units
-(A B B A over B A A B) with the pha and phb gates and their shifters mirrored about its axis.
-The hold capacitor sits beside the diode-connect switch and its dummy, and hold is labelled
-in the layout. Both cells pass the kit's DRC and match their schematics in LVS. Every channel
-bench that holds either cell simulates its extracted netlist. ota_loops holds neither, so the
-OTA's margins are of the schematic.
+(A B B A over B A A B), with the four 1 pF units of the Icg sink's filtered gate in a row
+under it. The switches on d are a mirror about the array's axis, the pha and phb enable lines
+run the same length over the same tracks, and a vss shield track separates every group of
+phase, reset and shifter lines from the bias lines and the cap track. A p+ ring surrounds the
+input cluster and another the compensator's memory group, each on a vss strap of its own
+apart from the shifters'. The hold capacitor sits beside the diode-connect switch and its
+dummy, and hold is labelled in the layout. Both cells pass the kit's DRC and match their
+schematics in LVS. Every channel bench that holds either cell simulates its extracted
+netlist. ota_loops holds neither, so the OTA's margins are of the schematic.
 
 | Drawn cell | Area |
 |---|---|
-| ambient_compensator | 2469.5 um2 |
-| correlating_integrator | 16192 um2 |
+| ambient_compensator | 2700.2 um2 |
+| correlating_integrator | 31166 um2 |
 
-The areas are the figures of `signoff run signoff/bollard_null_core.toml` in the CI run of
-commit 52153df. d, the switch node, spans both cells and the wire that joins them, for which
+The areas are the figures of `signoff run signoff/bollard_null_core.toml --only drc,lvs,pex`
+on commit 682458e. The integrator grew by the Icg gate units and the shield tracks. d, the
+switch node, spans both cells and the wire that joins them, for which
 circuits/channel.spice carries 1 fF. Its whole capacitance with every switch on it open,
 from its ac admittance at 1 MHz in benches/d_capacitance.sp (`signoff sim
 signoff/bollard_null_core.toml d_capacitance --corner CORNER` on commit 35c134b, extracted
-cells), is 6.10 fF at tt, 6.08 fF at ss_cold and 6.24 fF at ff_hot, against the 6 fF that the
-gain budget gave it. Of this, the extracted wiring of sense is 2.81 fF in the integrator and
+cells), was 6.10 fF at tt, 6.08 fF at ss_cold and 6.24 fF at ff_hot before the redraw of the
+integrator, against the 6 fF that the gain budget gave it, and 6.12 fF at tt after it (commit
+d671c2e). Of the first figure, the extracted wiring of sense was 2.81 fF in the integrator and
 0.15 fF in the compensator, and the rest is the devices on d and the joining wire.
 
 ## Pins
@@ -291,13 +297,12 @@ the whole sign-off. Both build the RTL and the drawn cells first. CI (.ci/run) i
 uses, builds from source, runs `make test` and then `signoff run` on signoff/bollard_null.toml
 and, beside it, on signoff/bollard_null_core.toml.
 
-The offset bench (benches/offset.sp) prints the zero-signal output with no beacon at 0, 2 and
-5 uA of ambient (offset_0ua_mv, offset_2ua_mv and offset_5ua_mv), each from the second of two
-frames at that ambient. No row of signoff/bollard_null.toml judges it yet, so the whole
-sign-off does not run it. `make sim BENCH=offset CORNER=...` runs it at any corner, and
-`make mismatch` runs it with mismatch. At tt, with the drawn core extracted, it printed 16.07,
-16.10 and 16.07 mV in 14.5 minutes of CPU time (`signoff sim signoff/bollard_null.toml offset
---corner tt` on commit 66a08b0).
+The offset bench (benches/offset.sp) prints the zero-signal output with no beacon (offset_mv)
+from the second of two frames at the ambient iamb. The project's own row zero_signal in
+signoff/bollard_null.toml runs it at 0, 2 and 5 uA at every corner, and the row a_less_b of
+signoff/bollard_null_core.toml holds the residual bench's cap A less cap B. Both rows are the
+project's, not the specification's: the drawn core's budget is 2 mV and 2 fC, and zero_signal
+stands at 2.5 mV because the core reads up to 1.99 mV (note on the reset line's coupling).
 
 After a whole run of both configurations, `make datasheet` writes doc/datasheet.md and its
 plots from build/, and `make results` writes the results tables above. `BUILD=path` reads

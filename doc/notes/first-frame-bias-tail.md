@@ -16,4 +16,4 @@ The first frame reads 2.1 mV from the third at ss_cold and at ff_hot, and 0.05 m
 
 A repair must make nref settle at least 1.5 us earlier, for example by shrinking the gate area on nref at equal W/L (xrefb, xinjb and xpdrb hold most of it) or by a start-up path that does not act on iref. In the short deck at ss_cold, xrefb and xinjb at w=2u l=20u (a quarter of their area) left ibpf 0.88 mV and cggate 0.60 mV from final when pre falls. That change was not kept, because the two devices set the test-mode gain and the mismatch run of the test_mode bench, which it would loosen, was not repeated. The follower into iref was removed earlier because of timestep failures (note on the bias start-up push).
 
-Fix: the sinks on nref other than xinjb (xcmpb, xintb, xampb, xfeedb and xpdrb) were cut to a sixteenth of xrefb's gate area at their old currents (w=1.05u l=10u, and w=3.68u l=10u for xpdrb), and xrefb and xinjb kept their size for the test-mode gain. The width was set in the short deck at ss_cold so that every bias line ends within 8 mV of its old value (w=1.0u and w=1.1u land on either side). With the nref line at about two thirds of its former gate area, the short deck at ss_cold leaves ibpf 0.7 mV, cggate 0.5 mV and nref 0.5 mV from their final values when pre falls, against 3.7, 2.6 and 3.2 mV before. The startup bench on the extracted core then reads the first frame 0.16 mV from the third at ss_cold and 0.13 mV at ff_hot (`signoff sim signoff/bollard_null.toml startup --corner CORNER` on commit 7d4bf8e). ibpf at ss_cold is still 0.1 mV over the 0.6 mV that the plan gives each filtered line, which the first frame's 0.16 mV shows to be harmless.
+Fix: the sinks on nref into the compensator, the integrator and vpdr (xcmpb, xintb and xpdrb) were cut to a sixteenth of xrefb's gate area at their old currents (w=1.05u l=10u, and w=3.68u l=10u for xpdrb), and xrefb and xinjb kept their size for the test-mode gain. The width was set in the short deck at ss_cold so that every bias line ends within 8 mV of its old value (w=1.0u and w=1.1u land on either side). The amplifier's sink (xampb) and the feed of the PMOS reference (xfeedb) were cut as well at first, which brought the short deck at ss_cold to 0.7 mV on ibpf and 0.5 mV on cggate when pre falls and the first frame to 0.16 mV (ss_cold) and 0.13 mV (ff_hot) from the third. With that change the OTA loop testbench lost its operating point at tt (a failed solve whose transient fallback ended in "timestep too small", which voids the run), as it did with w=1.0u and w=1.1u and with other solver settings, so those two sinks went back to the quarter gate. The nref line then carries about three quarters of its former gate area. The startup bench reads the first frame 0.47 mV from the third at ss_cold and 0.46 mV at ff_hot on the extracted core (`signoff sim signoff/bollard_null.toml startup --corner CORNER`, tree of commit a2fa006 with the amplifier's and feed's sinks at the quarter gate), within the 1 mV budget. The filtered lines themselves were not read in that run.
