@@ -396,9 +396,10 @@ ramp-rejecting window and the model's repair, which are not built yet.
        removing classes of extracted capacitance (plan).
      - offset bench (steady-state zero-signal output at 0, 2 and 5 uA) on
        the extracted core, 16.07 to 16.10 mV at tt before the fix (commit
-       66a08b0) and 1.32 to 1.99 mV at tt, ss_cold and ff_hot after it
-       (commit 682458e, row zero_signal); residual's A less B 0.19, 1.19
-       and 0.06 fC (row a_less_b). The redraw alone left 6.6 mV, from the
+       66a08b0) and 1.48 to 2.13 mV at tt, ss_cold and ff_hot after it
+       (CI run of commit 14bfad2, row zero_signal at 2.5 mV), so the 2 mV
+       budget is missed at ff_hot by 0.13 mV (pending list); residual's A
+       less B 0.05 to 1.19 fC (row a_less_b). The redraw alone left 6.6 mV, from the
        reset line, which the residual bench cannot see (note on the reset
        line's coupling)
    * - E2
@@ -423,17 +424,18 @@ ramp-rejecting window and the model's repair, which are not built yet.
        (CI run of commit 7212686). The dummies leave each line within 0.1 mV
        of its diode when pre falls, but the nref line was still 3 to 4 mV
        short (note on the first frame's bias tail), so three of the sinks
-       on nref were cut to a sixteenth of the reference's gate; startup
-       then read 0.47 mV at ss_cold and 0.46 mV at ff_hot on the extracted
-       core
+       on nref were cut to a sixteenth of the reference's gate. In the CI
+       run of commit 14bfad2 startup reads 0.13 to 0.47 mV and the ambient
+       shift 0.05 to 0.31 mV (0.37 mV over the ten mismatch samples)
    * - E4
      - The README's main command stopped on a fresh clone with "there is no
        file build/gds/ambient_compensator.gds", because frame, sim and
        signoff depended on the RTL alone.
      - serious
      - make frame, sim and signoff build the GDS of the drawn cells too.
-     - ``make frame`` on a fresh clone of commit 0374b92 with nothing run
-       before it, which built the RTL and both cells and ran the frame at tt
+     - ``make frame`` and ``make test`` on a fresh clone of commit 14bfad2
+       with an empty HOME and nothing run before them: the frame at tt read
+       494.13 mV, and 134 tests passed
    * - E5
      - The model is compared with the first frame after power-up, which
        carries the start-up error. At ff_hot the 0.02 mV agreement is a
@@ -485,8 +487,8 @@ ramp-rejecting window and the model's repair, which are not built yet.
      - make results names the run's commit and command and gives each row's
        source, from the same reading of the run's notes as the datasheet;
        the sentence corrected.
-     - tests of the results generator; the README table kept from the CI run
-       of commit 7212686 until a new whole run exists
+     - tests of the results generator; the README table from the CI run of
+       commit 14bfad2
    * - E11
      - .ci/run checked that its tools exist, not their versions, so
        ngspice 44 or Icarus Verilog 12 would pass.
@@ -567,4 +569,6 @@ ramp-rejecting window and the model's repair, which are not built yet.
      - minor
      - Ripple transistor frames as a make target, per-cell rows from the
        shortest benches (plan).
-     - CI wall time in the README; the aim is not met
+     - CI wall time in the README: 48 min 23 s and 317 CPU-min in the CI
+       run of commit 14bfad2, with the offset rows added and the settling
+       frames of the gain and test-mode benches dropped; the aim is not met
