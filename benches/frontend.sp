@@ -6,10 +6,7 @@ vdvdd dvdd 0 {vddl}
 iiref avdd iref 1u
 xbias avdd 0 iref ibn1 ibp1 ibn2 ibp2 ibnamp ibpamp ibpinj vrst vdump vpre vocm vpdr bias_distribution
 
-* amplifier and injector bias lines end in diodes like their own
-xloadn ibnamp ibnamp 0 0 sg13_hv_nmos w=2u l=2u
-xloadp ibpamp ibpamp avdd avdd sg13_hv_pmos w=1u l=1u
-xloadinj ibpinj ibpinj avdd avdd sg13_hv_pmos w=1u l=1u
+.include $ROOT/benches/bias_loads.spice
 
 * photodiode, beacon on in the first half of each period
 vcathode cathode 0 {vdd}

@@ -22,6 +22,7 @@ FRAME_PLANS = {
     "ambient": [250, 250],
     "linearity": [0, 0, 125, 250, 375, 500],
     "test_mode": [0, 250, 0, 250],
+    "offset": [0, 0],
     "startup": [250, 250, 250],
 }
 
@@ -40,6 +41,9 @@ def figures(bench, vout):
         test = vout[3] - vout[2]
         return {"gain_error_pct": gain_error_pct(test, optical),
                 "optical_step_mv": optical * 1e3, "test_step_mv": test * 1e3}
+    if bench == "offset":
+        # the second frame follows one at its own ambient
+        return {"offset_mv": vout[1] * 1e3}
     if bench == "startup":
         return {"first_frame_error_mv": abs(vout[0] - vout[2]) * 1e3}
     raise MeasurementError(f"no frame plan for bench {bench}")

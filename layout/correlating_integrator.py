@@ -741,8 +741,8 @@ segments = [
 
 # tracks from the bottom: every phase, enable and shifter line is kept from
 # the bias and high-impedance lines by a vss shield, because an edge coupled
-# onto ibn, ibp or the filtered icg gate moves icg in step with the phase
-# the cap track has a shield on each side, because rsthv runs the band's whole
+# onto ibn, ibp or the filtered icg gate moves icg in step with the phase. The
+# cap track has a shield on each side too, because rsthv runs the band's whole
 # width and its edge would otherwise land on whichever cap line runs beside it
 SHIELDS = ["shield%d" % index for index in range(5)]
 slots = ["d.en", "d.enb", SHIELDS[0], "vrst", "rsthv", SHIELDS[1], ("capa", "capb"), SHIELDS[2],

@@ -132,3 +132,21 @@ def test_output_moving_after_valid_fails_other_benches(tmp_path, capsys):
     write_wrdata(tmp_path / "frames.txt", *moving_after_valid(post.FRAME_PLANS["ambient"], 0.002))
     code, figures, error = run_post("ambient", tmp_path, capsys)
     assert code == 1 and "moved" in error and "shift_mv" not in figures
+
+
+def test_offset_bench_reads_its_second_frame(tmp_path, capsys):
+    # 1.5 nA gives +3 mV and -2.5 nA gives -5 mV; the other frame carries 20 nA
+    # (40 mV) and must not be read
+    write_wrdata(tmp_path / "frames.txt", *make_frames([20, 1.5]))
+    code, figures, _ = run_post("offset", tmp_path, capsys)
+    assert code == 0 and figures["offset_mv"] == pytest.approx(3.0, rel=1e-6)
+
+    write_wrdata(tmp_path / "frames.txt", *make_frames([1.5, -2.5]))
+    code, figures, _ = run_post("offset", tmp_path, capsys)
+    assert code == 0 and figures["offset_mv"] == pytest.approx(-5.0, rel=1e-6)
+
+
+def test_offset_run_cut_short_fails(tmp_path, capsys):
+    write_wrdata(tmp_path / "frames.txt", *make_frames([0]))
+    code, figures, error = run_post("offset", tmp_path, capsys)
+    assert code == 1 and "offset_mv" not in figures and "1 frames ended" in error
