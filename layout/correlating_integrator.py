@@ -876,6 +876,13 @@ for net, x in (("capa", array_x - 2.0), ("capb", array_x + span + 2.0)):
     box(top, "m3", x - 0.145, track[net] - 0.1, x + 0.145, track[net] + 0.1)
     label(top, "m4", x, cell_top - 0.2, net)
 
+# cap b's track runs on to its reset switch at the band's far end, beside the
+# shields, so cap a's runs on past its riser over pha's logic. 24 um brings its
+# extracted load within 1 fF of cap b's; the amplifier turns any difference into
+# an offset in proportion to vrst less its input level
+A_STUB = 24.0
+band.extend("capa", snap(capa_riser - A_STUB))
+
 # icg filter resistor right of the array, cggate end at the bus
 resistor = ly.create_cell("rhigh", "SG13_dev", DEVICE["rcg"][1])
 ends = [p.bbox().to_dtype(ly.dbu).center()

@@ -16,4 +16,4 @@ Fix: a vss shield track between rsthv and the cap track in the main band, and th
 
 The zero-signal figures are from `signoff sim signoff/bollard_null.toml offset --corner CORNER --at iamb=VALUE`, and the residual figures from `signoff sim signoff/bollard_null_core.toml residual --corner CORNER`. The 2 mV budget was met with 0.01 mV to spare at ff_hot and 5 uA, so the project's row zero_signal stands at 2.5 mV, and the row a_less_b of the core's configuration at 2 fC. In the CI run of commit 14bfad2, after the amplifier's and feed's sinks of the bias block went back to a quarter gate, zero_signal read 1.48 to 2.13 mV, the worst at ff_hot and 5 uA, so the 2 mV budget is missed there by 0.13 mV and stands on the pending list. a_less_b read 0.05 to 1.19 fC in the same run.
 
-The remaining 1.9 mV at tt does not move with ambient. In the same kind of run it builds up over the integration window, where each phase-A half period takes 0.1 to 1.2 fC more than the phase-B half period after it (a falling residue in a square window), and it was not traced further. Removing the filtered Icg gate's couplings onto capa and capb (3.4 and 3.6 fF) from a copy of the netlist moved it only to 1.81 mV.
+The remaining 1.9 mV at tt does not move with ambient. In the same kind of run it builds up over the integration window, where each phase-A half period takes 0.1 to 1.2 fC more than the phase-B half period after it (a falling residue in a square window), and it was not traced further. Removing the filtered Icg gate's couplings onto capa and capb (3.4 and 3.6 fF) from a copy of the netlist moved it only to 1.81 mV. Most of it was later traced to unequal wiring load on the two caps (note on the integrator's cap balance).
