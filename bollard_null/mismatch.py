@@ -121,11 +121,33 @@ def summarise(configuration, out, bench):
     return record, lines
 
 
+def earlier_record(path, bench):
+    """The commit line and table lines of one set in the document as it stands, or None."""
+    if not Path(path).is_file():
+        return None
+    text = Path(path).read_text().splitlines()
+    commit = [line for line in text if line.startswith(f"The {bench} set ran on commit ")]
+    rows = [line for line in text if line.startswith(f"| {bench}.")]
+    if len(commit) != 1 or not rows:
+        return None
+    return commit[0], rows
+
+
 def write_document(configuration, out, benches, path, configuration_path):
-    table, notes, records, unrecorded, ran_on = [], [], [], [], []
+    table, notes, records, unrecorded, ran_on, carried = [], [], [], [], [], []
     for bench in benches:
         planned, figures = SETS[bench]
         record, lines = summarise(configuration, out, bench)
+        earlier = earlier_record(path, bench)
+        if record is None and lines[0] is None and earlier is not None:
+            # a set that was not rerun keeps its figures and commit from the last document
+            commit_line, rows = earlier
+            carried.append(commit_line)
+            table += [[cell.strip() for cell in row.strip().strip("|").split("|")]
+                      for row in rows]
+            notes.append(f"The {bench} set was not rerun with the others, so its lines and "
+                         "commit are carried over from the previous version of this file.")
+            continue
         if record is None and lines[0] is None:
             notes.append(f"The {bench} set ({planned} samples) was not run.")
             for figure, sample_row, locked in figures:
@@ -183,6 +205,7 @@ def write_document(configuration, out, benches, path, configuration_path):
                         for run in sorted((Path(out) / bench / "spec" / bench).glob("*"))
                         for cell in sweeps.extracted_cells(run)})
     commit_lines = [f"The {bench} set ran on commit {commit}." for bench, commit in ran_on]
+    commit_lines += carried
     for bench, commit in unrecorded:
         if commit is None:
             commit_lines.append(f"The {bench} set has no run record, and its commit is not known.")
@@ -208,7 +231,8 @@ def write_document(configuration, out, benches, path, configuration_path):
         "stay as they are.",
         "",
         *commit_lines,
-        (f"Simulation time: {minutes:.0f} min of wall time, with at most {at_once} runs at once."
+        (f"Simulation time of the sets run from {out}/: {minutes:.0f} min of wall time, with "
+         f"at most {at_once} runs at once."
          if minutes else "No set finished, so no simulation time is recorded."),
         (f"Cells extracted from their layout: {', '.join(extracted)}. Every other cell is "
          "simulated from its schematic." if extracted else
@@ -223,9 +247,10 @@ def write_document(configuration, out, benches, path, configuration_path):
         markdown_table(["Figure", "Row", "Samples", "Worst", "Mean", "Sigma", "Unit", "Limit",
                         "Met", "Status"], table),
         "",
-        "The zero-signal offset (bench offset) is one frame with no beacon at 0 ambient and one "
-        "at 2 uA, in a single transient. The specification sets no bound on it, so it is "
-        "recorded and judged against nothing.",
+        "The zero-signal output (bench offset) is read from the second of two frames with no "
+        "beacon at one ambient, 0 or 2 uA, so that it follows a frame at its own ambient. The "
+        "specification sets no bound on it, so the sampled rows are recorded and judged against "
+        "nothing. The project's own row zero_signal bounds the unsampled output.",
         "",
         "## Not run or not met",
         "",

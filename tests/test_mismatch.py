@@ -74,6 +74,21 @@ def test_set_that_left_nothing_is_not_run(tmp_path):
     assert "The ambient set (30 samples) was not run." in text
 
 
+def test_set_not_rerun_keeps_its_last_lines(tmp_path):
+    document = tmp_path / "mismatch.md"
+    document.write_text("The ambient set ran on commit 89abcdef.\n\n"
+                        "| ambient.shift_mv | ambient_shift_mismatch | 30 | 7.4 (sample 4) | 6.1 "
+                        "| 0.31 | mV | at most 10 | 30 of 30 | met on the schematic |\n")
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", runs)
+    shutil.rmtree(runs / "ambient")
+    _, text = write(tmp_path, runs)
+    assert table_line(text, "ambient.shift_mv")[3] == "7.4 (sample 4)"
+    assert "The ambient set ran on commit 89abcdef." in text
+    assert "The ambient set was not rerun with the others" in text
+    assert "The residual set ran on commit 4567cdef." in text
+
+
 def test_garbled_values_fail(tmp_path):
     runs = tmp_path / "runs"
     shutil.copytree(CASES / "runs", runs)
