@@ -397,11 +397,14 @@ ramp-rejecting window and the model's repair, which are not built yet.
      - offset bench (steady-state zero-signal output at 0, 2 and 5 uA) on
        the extracted core, 16.07 to 16.10 mV at tt before the fix (commit
        66a08b0) and 1.48 to 2.13 mV at tt, ss_cold and ff_hot after it
-       (CI run of commit 14bfad2, row zero_signal at 2.5 mV), so the 2 mV
-       budget is missed at ff_hot by 0.13 mV (pending list); residual's A
-       less B 0.05 to 1.19 fC (row a_less_b). The redraw alone left 6.6 mV, from the
-       reset line, which the residual bench cannot see (note on the reset
-       line's coupling)
+       (CI run of commit 14bfad2). Of those 2 mV, 0.8 mV came from 7.3 fF
+       more wiring load on cap B than on cap A, and cap A's track now runs
+       as far beside the shields as cap B's, which gives 0.78 to 1.19 mV
+       (note on the integrator's cap balance, commit aee8d61; row
+       zero_signal at the 2 mV budget); residual's A less B 0.05 to 1.19
+       fC (row a_less_b). The redraw alone left 6.6 mV, from the reset
+       line, which the residual bench cannot see (note on the reset line's
+       coupling)
    * - E2
      - The Icg sink's gate line carries most of the noise: 91% of the front
        end's noise power at tt (3.28 pA/rtHz into the caps at 1 MHz against

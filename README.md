@@ -305,8 +305,7 @@ The offset bench (benches/offset.sp) prints the zero-signal output with no beaco
 from the second of two frames at the ambient iamb. The project's own row zero_signal in
 signoff/bollard_null.toml runs it at 0, 2 and 5 uA at every corner, and the row a_less_b of
 signoff/bollard_null_core.toml holds the residual bench's cap A less cap B. Both rows are the
-project's, not the specification's: the drawn core's budget is 2 mV and 2 fC, and zero_signal
-stands at 2.5 mV because the core reads up to 1.99 mV (note on the reset line's coupling).
+project's, not the specification's, and stand at the drawn core's budget of 2 mV and 2 fC.
 
 After a whole run of both configurations, `make datasheet` writes doc/datasheet.md and its
 plots from build/, and `make results` writes the results tables above. `BUILD=path` reads

@@ -56,4 +56,4 @@ Both bypasses still see their gate lines unequally. The Icg gate carries 0.38 fF
 
 ## Not drawn
 
-The dump switch's NMOS stays at the A end of the switch group, next to a.tn, behind the vss drop, because the kit's HV devices are at least 0.3 um wide and the switch is at that width, so it cannot be split into two halves. d.tp is on the axis. The booster, M1 and M2 stay on the A side and the Icg sink, its diode and the references on the B side, so the bias lines' own drops are not mirrored. What they leave on ibp and vcn was kept small by the port order and the shields rather than by placement.
+The dump switch's NMOS stays at the A end of the switch group, next to a.tn, behind the vss drop, because the kit's HV devices are at least 0.3 um wide and the switch is at that width, so it cannot be split into two halves. Two minimum devices, one at each end, would double its width, and the charge that it leaves on d as dmp opens at the end of cycle 47 goes onto cap A, which pha joins on the next edge in every frame, so that was not done. d.tp is on the axis. The booster, M1 and M2 stay on the A side and the Icg sink, its diode and the references on the B side, so the bias lines' own drops are not mirrored. What they leave on ibp and vcn was kept small by the port order and the shields rather than by placement.
