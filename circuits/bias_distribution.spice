@@ -39,8 +39,8 @@ cw_pcasc pcasc vss 5f  $ cascode gate line to three sources
 * pmos sources into the blocks' nmos diodes
 xcmpnb tcmp pgate avdd avdd sg13_hv_pmos w=8u l=4u  $ copy of xprefb
 xcmpnc ibn_cmp pcasc tcmp avdd sg13_hv_pmos w=4u l=1u  $ copy of xprefc
-xintnb tint pgate avdd avdd sg13_hv_pmos w=8u l=4u  $ copy of xprefb
-xintnc ibn_int pcasc tint avdd sg13_hv_pmos w=4u l=1u  $ copy of xprefc
+xintnb tint pgate avdd avdd sg13_hv_pmos w=64u l=4u ng=8  $ eight copies of xprefb, 8 uA
+xintnc ibn_int pcasc tint avdd sg13_hv_pmos w=32u l=1u ng=8  $ eight copies of xprefc
 xampnb tamp pgate avdd avdd sg13_hv_pmos w=8u l=4u  $ copy of xprefb
 xampnc ibn_amp pcasc tamp avdd sg13_hv_pmos w=4u l=1u  $ copy of xprefc
 

@@ -25,7 +25,7 @@ xtp a enb b avdd sg13_hv_pmos w=0.3u l=0.5u $ minimum, d stays small
 
 .subckt correlating_integrator avdd dvdd vss pd boost sense capa capb vrst vdump pha phb dmp rst pre ibn ibp
 * bias references
-xnref ibn ibn vss vss sg13_hv_nmos w=1u l=1u $ unit finger of every nmos mirror
+xnref ibn ibn vss vss sg13_hv_nmos w=8u l=1u ng=8 $ eight units at 8 uA, a quieter gate for the booster sink
 xpref ibp ibp avdd avdd sg13_hv_pmos w=2u l=1u $ unit finger of every pmos mirror
 
 * cascode gate of the sinks
