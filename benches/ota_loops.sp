@@ -44,15 +44,21 @@ lfb osb capb 1e12
 
 .param case_xfr=0 case_cf2=1 case_vos=0
 
-* starting guess of the operating point: the outputs vos apart about 1.5 V.
-* At ss_cold the dc solve of some cases fails gmin and source stepping from
-* ngspice's own guess, and its transient fallback cannot act through the 1 TH
-* inductors, so it ends away from the dc solution. Each case checks its
-* operating point against the inductors' dc constraints and, where they do not
-* hold, solves again from a guess shifted by op_shift
-.param op_shift=0
-.nodeset v(outp)={1.5+op_shift+case_xfr*case_vos/2} v(outn)={1.5+op_shift-case_xfr*case_vos/2}
 vavdd avdd 0 {vdd}
+
+* output pins
+* a cold solve of some cases fails gmin and source stepping, and the transient
+* fallback cannot act through the 1 TH inductors. Each case therefore starts
+* with its outputs pinned at a guess (release at 0, 1 S), sweeps release up to
+* 15 (1 fS) to let the loop take them, and is solved again with the pins moved
+* to where the sweep ended. The pins' inductors keep them off the ac sweep
+vrelease release 0 0
+vpinp pinp 0 1.5
+bpinp pinp pinsp i = (v(pinp)-v(pinsp))*pow(10, -v(release))
+lpinp pinsp outp 1e12
+vpinn pinn 0 1.5
+bpinn pinn pinsn i = (v(pinn)-v(pinsn))*pow(10, -v(release))
+lpinn pinsn outn 1e12
 
 * whole block in reset with both refresh phases held on, which pins its
 * outputs to vocm and cmc to the bias without a loop. It gives the quiescent
@@ -97,21 +103,14 @@ let worst_gain = 1000
 let worst_op = 0
 * made here, before any analysis, so that they live in the const plot, which
 * destroy all keeps
-let att = 0
 let op_err = 0
-let op_try = 0
-let sh = 0
-compose c_shift values 0 (-0.05) 0.05 (-0.1) 0.1 (-0.2) 0.2 (-0.3) 0.3 (-0.5) 0.5
+let op_drift = 0
+let last = 0
+let guess = 0
 compose c_xfr values 0 0 1 1 1 1 1 1
 compose c_cf2 values 1 0 1 1 1 0 0 0
 compose c_vos values 0 0 1 0 (-1) 1 0 (-1)
 let k = 0
-
-op
-let supply = -i(vblock)*1e6
-let trim = i(vblock_vocm)*1e6
-echo "ota_supply_ua = $&supply"
-echo "cm_trim_ua = $&trim"
 
 foreach name reset reset_cf1 transfer_pos transfer_zero transfer_neg transfer_pos_cf1 transfer_zero_cf1 transfer_neg_cf1
   let xv = c_xfr[k]
@@ -121,24 +120,43 @@ foreach name reset reset_cf1 transfer_pos transfer_zero transfer_neg transfer_po
   alterparam case_cf2 = $&cv
   alterparam case_vos = $&ov
 
-  * operating point: the inductors carry no voltage at dc, so cmc, capa and
-  * capb must equal cmdc, osa and osb. A failed solve leaves no plot after
-  * destroy all, so the expression fails and op_err keeps a value above 1 mV
-  let att = 0
+  * operating point
+  reset
+  destroy all
+  let guess = 1.5+xv*ov/2
+  alter vpinp dc = guess
+  let guess = 1.5-xv*ov/2
+  alter vpinn dc = guess
+  dc vrelease 0 15 0.25
+  set plot_sweep = $curplot
+  let last = length(v(release)) - 1
+  alter vpinp dc = v(outp)[last]
+  alter vpinn dc = v(outn)[last]
+  alter vrelease dc = 0
+  op
+
+  * operating point check
+  * the inductors carry no voltage at dc, so cmc, capa and capb must equal
+  * cmdc, osa and osb, and the pinned solve must match the sweep's last point,
+  * where the pins were released. A transient fallback misses the first by
+  * 0.27 V to 2.2 V, and a failed solve leaves no plot, so op_err keeps 1e9
   let op_err = 1e9
-  while op_err > 1
-    let sh = c_shift[att]
-    alterparam op_shift = $&sh
-    reset
-    destroy all
-    op
-    let op_err = 1e3*(abs(v(xcase.cmc)-v(xcase.cmdc))+abs(v(xcase.capa)-v(xcase.osa))+abs(v(xcase.capb)-v(xcase.osb)))
-    let att = att + 1
-    if att >= length(c_shift)
-      break
-    end
+  let op_err = 1e3*(abs(v(xcase.cmc)-v(xcase.cmdc))+abs(v(xcase.capa)-v(xcase.osa))+abs(v(xcase.capb)-v(xcase.osb)))
+  let op_drift = abs(15-{$plot_sweep}.v(release)[last])
+  let op_drift = op_drift+abs({$plot_sweep}.v(xcase.cmc)[last]-v(xcase.cmc))
+  let op_drift = op_drift+abs({$plot_sweep}.v(xcase.xcore.inp)[last]-v(xcase.xcore.inp))
+  let op_drift = op_drift+abs({$plot_sweep}.v(xcase.xcore.inn)[last]-v(xcase.xcore.inn))
+  let op_drift = op_drift+abs({$plot_sweep}.v(xcase.xcore.xota.n1p)[last]-v(xcase.xcore.xota.n1p))
+  let op_drift = op_drift+abs({$plot_sweep}.v(xcase.xcore.xota.n1n)[last]-v(xcase.xcore.xota.n1n))
+  let op_err = op_err+1e3*op_drift
+
+  * the whole block, solved with every case, is read once
+  if k = 0
+    let supply = -i(vblock)*1e6
+    let trim = i(vblock_vocm)*1e6
+    echo "ota_supply_ua = $&supply"
+    echo "cm_trim_ua = $&trim"
   end
-  let op_try = att
 
   * differential, voltage then current injection
   alter vvp acmag=1
@@ -203,7 +221,6 @@ foreach name reset reset_cf1 transfer_pos transfer_zero transfer_neg transfer_po
     let gain = 0
   end
   echo "op_error_{$name}_mv = $&op_err"
-  echo "op_attempts_{$name} = $&op_try"
   echo "pm_differential_{$name}_deg = $&pm_d"
   echo "unity_differential_{$name}_mhz = $&fu_mhz"
   echo "pm_common_mode_{$name}_deg = $&pm_c"
