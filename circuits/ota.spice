@@ -40,6 +40,16 @@ xsrn outn cmc avdd avdd sg13_hv_pmos w=24u l=1u ng=4 ; matches xsrp
 xskp outp ibn vss vss sg13_hv_nmos w=2u l=2u ; 1 uA, one copy of xbn
 xskn outn ibn vss vss sg13_hv_nmos w=2u l=2u ; matches xskp
 
+* wire loads
+cw_tail tail vss 5f ; tail, spill pair and input sources
+cw_n1p n1p vss 5f ; pair drain to the driver gate, sense and nulling resistor
+cw_n1n n1n vss 5f ; matches cw_n1p
+cw_cm1 cm1 vss 3f ; load gates and sense resistors
+cw_tref tref vss 3f ; tail and spill gates
+cw_ibn ibn vss 3f ; output sink gates
+cw_zp zp vss 2f ; nulling resistor to cc
+cw_zn zn vss 2f ; matches cw_zp
+
 * miller compensation
 xrzp n1p zp vss rppd w=0.5u l=15.6u ; 8 kohm, twice 1/gm of the driver
 xrzn n1n zn vss rppd w=0.5u l=15.6u ; matches xrzp

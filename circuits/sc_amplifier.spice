@@ -32,6 +32,12 @@ xs2tp tp outp cf2 cf2b avdd vss amplifier_switch
 xs2bp bp cmc cf2 cf2b avdd vss amplifier_switch
 xs2tn tn outn cf2 cf2b avdd vss amplifier_switch
 xs2bn bn cmc cf2 cf2b avdd vss amplifier_switch
+
+* wire loads
+cw_tp tp vss 2f ; refresh cap plate to its two switches
+cw_bp bp vss 2f ; as cw_tp
+cw_tn tn vss 2f ; as cw_tp
+cw_bn bn vss 2f ; as cw_tp
 .ends
 
 * the ota outputs (drvp, drvn) and the loaded outputs are separate ports so that
