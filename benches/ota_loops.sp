@@ -139,8 +139,10 @@ foreach name reset reset_cf1 transfer_pos transfer_zero transfer_neg transfer_po
   * the inductors carry no voltage at dc, so cmc, capa and capb must equal
   * cmdc, osa and osb, and the pinned solve must match the sweep's last point,
   * where the pins were released. A transient fallback misses the first by
-  * 0.27 V to 2.2 V, and a failed solve leaves no plot, so op_err keeps 1e9
+  * 0.27 V to 2.2 V, and a failed solve leaves no plot, so op_err and op_drift
+  * keep 1e9
   let op_err = 1e9
+  let op_drift = 1e9
   let op_err = 1e3*(abs(v(xcase.cmc)-v(xcase.cmdc))+abs(v(xcase.capa)-v(xcase.osa))+abs(v(xcase.capb)-v(xcase.osb)))
   let op_drift = abs(15-{$plot_sweep}.v(release)[last])
   let op_drift = op_drift+abs({$plot_sweep}.v(xcase.cmc)[last]-v(xcase.cmc))
