@@ -9,3 +9,5 @@ Later finding: the claim above holds for the reset cases only. Run one case at a
 Fix: the nodeset is now a starting guess that a case may change. Each case solves the operating point, checks the dc constraints of the 1 TH inductors (cmc, capa and capb within 1 mV of cmdc, osa and osb; the transient fallback's states missed them by 0.27 V to 1.9 V), and where they do not hold solves again with the nodeset of the outputs shifted by -50, +50, -100 and +100 mV. A case with no valid operating point prints zero margin and fails its row. Solver options (KLU, pivrel, rshunt, gmin, more iterations) were tried first in a copy of the deck at ss_cold and each lost a different case, so none is used. In `signoff sim ... ota_loops` at ss_cold, tt and ff_hot (one run each, schematic) every case holds within 1 mV; at ss_cold the transfer case at zero difference with cf1 needs the second guess and the others the first. At ss_cold the margins are now 77.65 degrees differential (unchanged, from the reset case) and 106.46 degrees common mode (105.79 before).
 
 In the CI run of commit 29c0e91 the same held: every case met the constraints, with the second guess for that one case at ss_cold. The sign-off still notes for ota_loops that an operating point converged only by the transient fallback: that is the first solve of that case at ss_cold, whose state fails the check and is not used (the run log shows one transient fallback at ss_cold and none at tt or ff_hot).
+
+The shifted guesses have since been replaced by output pins released in a dc sweep, described in the note "Wire estimates inside the OTA break its loop testbench" (section "Operating point from released output pins").
