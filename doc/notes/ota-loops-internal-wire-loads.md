@@ -41,6 +41,6 @@ With that search in place, the estimates are back in full: 5 fF on tail, n1p and
 | tt_passives_bcs | 70.72 | 93.15 | 81.42 | 53.96 |
 | tt_passives_wcs | 76.99 | 103.44 | 83.84 | 53.96 |
 
-At fs_hot_low the cold start of the reset case with cf1 on (outputs pinned at 1.5 V) fails gmin and source stepping, and the transient fallback ends in "timestep too small", which voids the run. The same pinned start converges with the whole sc_amplifier of the testbench left out, so the failure comes from solving that block together with the case. Taking the block to 0 V during the cases, after reading it in a solve of its own, fixed fs_hot_low but lost tt_passives_bcs and sent the block's own solve to the transient fallback at ss_cold, ss_cold_low and fs_cold_high, so it was not kept. fs_hot_low stays open.
+At fs_hot_low the cold start of the reset case with cf1 on (outputs pinned at 1.5 V) fails gmin and source stepping, and the transient fallback ends in "timestep too small", which voids the run. The same pinned start converges with the whole sc_amplifier of the testbench left out, so the failure comes from solving that block together with the case. Taking the block to 0 V during the cases, after reading it in a solve of its own, fixed fs_hot_low but lost tt_passives_bcs and sent the block's own solve to the transient fallback at ss_cold, ss_cold_low and fs_cold_high, so it was not kept. Without the estimates inside the OTA and the CMFB (circuits of commit 1729fef) the same testbench solves every case at fs_hot_low, with 72.84 degrees differential and 96.36 common mode, so the loss comes with the estimates. fs_hot_low stays open.
 
 `signoff sim signoff/bollard_null.toml amplifier --corner tt` on commit a7f59e9 gave a gain of 2.0096, a final common-mode start-up error of 0.23 mV and 503.56 mV out for 250 mV between caps A and B.
