@@ -81,6 +81,11 @@ xljp ibp_inj ibp_inj bias_avdd bias_avdd sg13_hv_pmos w=1u l=1u
 vblock_vocm block_vocm 0 1.5
 xblock block_avdd dvdd 0 block_capa block_capb block_outp block_outn block_vocm 0 dvdd dvdd
 + block_ibn block_ibp sc_amplifier
+
+* the block's level shifters are latches, and at fs_hot_low gmin and source
+* stepping fail from a guess that leaves them undecided
+.nodeset v(xblock.xlsx.x)=0 v(xblock.xlsx.xb)={vdd}
+.nodeset v(xblock.xls1.x)={vdd} v(xblock.xls1.xb)=0 v(xblock.xls2.x)={vdd} v(xblock.xls2.xb)=0
 xcase avdd 0 drvp drvn outp outn loop_case xfr={case_xfr} cf2={case_cf2} vos={case_vos}
 
 * probes

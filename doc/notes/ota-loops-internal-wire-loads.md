@@ -37,10 +37,10 @@ With that search in place, the estimates are back in full: 5 fF on tail, n1p and
 | sf_cold_high | 74.62 | 100.90 | 84.01 | 52.89 |
 | fs_cold_high | 75.78 | 100.04 | 83.55 | 53.65 |
 | sf_hot_low | 71.67 | 97.10 | 81.52 | 54.45 |
-| fs_hot_low | stopped | stopped | | 55.07 |
+| fs_hot_low | 72.70 | 96.21 | 81.82 | 55.07 |
 | tt_passives_bcs | 70.72 | 93.15 | 81.42 | 53.96 |
 | tt_passives_wcs | 76.99 | 103.44 | 83.84 | 53.96 |
 
-At fs_hot_low the cold start of the reset case with cf1 on (outputs pinned at 1.5 V) fails gmin and source stepping, and the transient fallback ends in "timestep too small", which voids the run. The same pinned start converges with the whole sc_amplifier of the testbench left out, so the failure comes from solving that block together with the case. Taking the block to 0 V during the cases, after reading it in a solve of its own, fixed fs_hot_low but lost tt_passives_bcs and sent the block's own solve to the transient fallback at ss_cold, ss_cold_low and fs_cold_high, so it was not kept. Without the estimates inside the OTA and the CMFB (circuits of commit 1729fef) the same testbench solves every case at fs_hot_low, with 72.84 degrees differential and 96.36 common mode, so the loss comes with the estimates. fs_hot_low stays open.
+At fs_hot_low the cold start of the reset case with cf1 on (outputs pinned at 1.5 V) first failed gmin and source stepping, and the transient fallback ended in "timestep too small", which voided the run. The same pinned start converged with the testbench's whole sc_amplifier left out. That block holds three level shifters, which are latches, and a .nodeset of each shifter's x and xb at the state its input sets (xfr low, cf1 and cf2 high) lets fs_hot_low solve every case with no transient fallback. Its row in the table above is from that deck, in the commit that adds the nodeset. Every other corner and crossing of the table was run again with it and gave the same margins to 0.01 degree, none with a transient fallback.
 
 `signoff sim signoff/bollard_null.toml amplifier --corner tt` on commit a7f59e9 gave a gain of 2.0096, a final common-mode start-up error of 0.23 mV and 503.56 mV out for 250 mV between caps A and B.
