@@ -499,7 +499,8 @@ ramp-rejecting window and the model's repair, which are not built yet.
      - .ci/run compares each preinstalled tool's version with the one on the
        project's machine and stops on a mismatch.
      - the version checks of .ci/run on this machine, and against a stand-in
-       ngspice that reports version 44; a whole CI run with them not yet run
+       ngspice that reports version 44, and the whole CI runs of commits
+       14bfad2 and 5a12662
    * - E12
      - Bias lines between blocks have no wire load, and block benches end the
        amplifier and injector bias lines on ideal sources.
@@ -507,9 +508,11 @@ ramp-rejecting window and the model's repair, which are not built yet.
      - Wire estimates, and the real diodes that noise.sp has (plan).
      - residual, frontend, booster_loop, sampling_loop and d_capacitance at
        tt with the diodes (commit fadb3e6), and the bias lines' estimates in
-       every channel run. The OTA's internal estimates are not in: with them
-       ota_loops lost its operating point at ff_cold_high and with wcs
-       passives in the crossing runs (note on the OTA's internal wire loads)
+       every channel run. The OTA's internal estimates went in once the loop
+       testbench found its operating point from output pins released in a
+       dc sweep (commits 1729fef, a7f59e9 and 2d10e4d); ota_loops then solved
+       every case at tt, ss_cold, ff_hot and the ten crossings, one run each
+       on the schematic (note on the OTA's internal wire loads)
    * - E13
      - No guard ring. The shifters share the vss rail and substrate with M1,
        M2, the sinks and the memory, and extraction is capacitance only.
