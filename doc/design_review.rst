@@ -512,7 +512,8 @@ ramp-rejecting window and the model's repair, which are not built yet.
        testbench found its operating point from output pins released in a
        dc sweep (commits 1729fef, a7f59e9 and 2d10e4d); ota_loops then solved
        every case at tt, ss_cold, ff_hot and the ten crossings, one run each
-       on the schematic (note on the OTA's internal wire loads)
+       on the schematic (note on the OTA's internal wire loads), and `make
+       crossings` on commit 7d7104c met every locked row at every crossing
    * - E13
      - No guard ring. The shifters share the vss rail and substrate with M1,
        M2, the sinks and the memory, and extraction is capacitance only.
