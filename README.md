@@ -320,12 +320,12 @@ unreadable path rather than leave a figure out.
 - doc/notes/: design failures met on the way, each with its cause and fix.
 - doc/crossings.md: each block's shortest benches at the crossings of the supply, temperature
   and process ranges, from `make crossings` (generated; runs outside CI). Its runs are of
-  commits 5628879 and 38a05a1 on the redrawn core, failures included.
+  commit 7d7104c, on the core as drawn now, and every run met every locked row.
 - doc/mismatch.md: fixed-seed mismatch samples beyond CI's ten, from `make mismatch`
-  (generated; runs outside CI). Its sets ran on commit 29c0e91, before the redraw of the
-  integrator, and were not run again on the redrawn core. Its offset set used the earlier
-  offset bench, which read the first frame after power-up at 0 uA and the frame right after a
-  step to 2 uA, so its offsets are not steady-state figures.
+  (generated; runs outside CI). Its offset set ran on commit aee8d61, on the core as drawn
+  now, with the two-frame steady-state offset bench. The residual, ambient and test-mode sets
+  were not run again, and their lines are carried from their earlier runs (commits e441fc4,
+  43ad50b and effc2f7), before the redraw of the integrator.
 - doc/ambient_compensator.png, doc/correlating_integrator.png: the drawn cells, from
   `make pictures`.
 - doc/datasheet.md and doc/datasheet_*.png: the datasheet, from `make datasheet` (generated
