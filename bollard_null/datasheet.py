@@ -768,20 +768,19 @@ def document(context):
         "",
         "## Mismatch",
         "",
-        f"![Mismatch spread]({PLOTS['mismatch']})",
-        "",
     ]
     if sets is None:
         lines += [
             "The mismatch sets at tt beyond the ten samples of the sign-off were not rerun "
-            "with these runs. The table is the record of their last runs in doc/mismatch.md, "
-            "which names the commit of each set, and the plot is the one drawn from those "
-            "runs and was not redrawn here.",
+            "with these runs, so no spread is plotted. The table is the record of their last "
+            "runs in doc/mismatch.md, which names the commit of each set.",
             "",
             context["mismatch_record"],
         ]
     else:
         lines += [
+            f"![Mismatch spread]({PLOTS['mismatch']})",
+            "",
             "The spread comes from the fixed-seed mismatch sets at tt beyond the ten samples of "
             "the sign-off, the runs that doc/mismatch.md records. The dashed lines are the limits "
             "of the rows that each figure answers. A set that did not finish is shown from the "
