@@ -89,10 +89,12 @@ logic:
 		|| { tail -n 30 $(LOGIC_BUILD)/verilator.log; exit 1; }
 	$(LOGIC_BUILD)/logic_bench +model_params=$(MODEL_PARAMS)
 
+# the log is written first and shown after, because a pipe into tee would hide the bench's exit status
 logic-check:
 	@mkdir -p $(BUILD)
-	$(MAKE) -s logic | tee $(BUILD)/logic_check.log
-	@grep -qx "failures = 0" $(BUILD)/logic_check.log
+	@$(MAKE) -s logic > $(BUILD)/logic_check.log 2>&1; status=$$?; \
+	cat $(BUILD)/logic_check.log; \
+	[ $$status -eq 0 ] && grep -qx "failures = 0" $(BUILD)/logic_check.log
 
 # the sequencer through the stock ORFS flow, timed at the slow and fast corners
 flow:
