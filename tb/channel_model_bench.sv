@@ -9,6 +9,7 @@ module channel_model_bench;
 
     logic       clk;
     logic       rst_n = 1'b0;
+    logic       window = 1'b0;
     logic       test = 1'b0;
     logic [3:0] code = 4'd0;
     logic       rst, cmp, pre, dmp, pha, phb, xfr, cf1, cf2, amb, valid;

@@ -14,16 +14,23 @@ module logic_bench;
     localparam real STILL_LIMIT = 1e-3;
     localparam real INJECTOR_UNIT = 31.25e-9;
 
+    // A beacon in phase with phb loses the 4 of its 64 cycles that fall on dmp
+    // (172 to 175) in the ramp-rejecting window.
+    localparam real WINDOW_PHASE_B_SHARE = 60.0 / 64.0;
+
     typedef enum {DARK, IN_PHASE_A, IN_PHASE_B} light_phase_t;
 
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
+    logic       window = 1'b0;
     logic       test = 1'b0;
     logic [3:0] code = 4'd0;
     logic       rst, cmp, pre, dmp, pha, phb, xfr, cf1, cf2, amb, valid;
     logic [3:0] leg;
     real        ambient = 0.0;
+    real        ambient_base = 0.0;
+    real        ambient_slope = 0.0;
     real        beacon = 0.0;
     logic       light = 1'b0;
     real        outp, outn;
@@ -35,8 +42,9 @@ module logic_bench;
 
     int           failures = 0;
     int           cycle = -1;
-    logic         test_at_edge = 1'b0;
-    logic [3:0]   code_at_edge = 4'd0;
+    logic         frame_window = 1'b0;
+    logic         frame_test = 1'b0;
+    logic [3:0]   frame_code = 4'd0;
     light_phase_t light_phase = DARK;
 
     task automatic fail(string message);
@@ -63,26 +71,34 @@ module logic_bench;
         return text;
     endfunction
 
-    // Bench cycle count and light, on the edge that the sequencer uses. Blocking
-    // assignments let the light change in the same time step as pha and phb.
+    // Bench cycle count, frame settings and light, on the edge that the sequencer
+    // uses. Blocking assignments let the light change in the same time step as pha
+    // and phb. The beacon keeps its square wave in both windows, and the ambient
+    // steps once a cycle along its slope from cycle 0.
     always @(posedge clk) begin
         if (!rst_n)
             cycle = -1;
         else
             cycle = (cycle < 0 || cycle == FRAME_CYCLES - 1) ? 0 : cycle + 1;
-        test_at_edge = test;
-        code_at_edge = code;
-        light = light_phase != DARK && cycle >= 48 && cycle <= 175
-                && (((cycle - 48) % 16 < 8) == (light_phase == IN_PHASE_A));
+        if (cycle == 0) begin
+            frame_window = window;
+            frame_test = test;
+            frame_code = code;
+        end
+        light = (light_phase == IN_PHASE_A && phase_a_cycle(cycle))
+                || (light_phase == IN_PHASE_B && phase_b_cycle(cycle, 1'b0));
+        if (ambient_slope != 0.0 && cycle >= 0)
+            ambient = ambient_base + ambient_slope * cycle;
     end
 
     // Every control must match the frame table in the middle of every cycle. Held in
     // reset, and until the first rising edge after release, only rst, pre and dmp are
-    // high. test and code act from the next rising edge, never latched for a frame.
+    // high. window, test and code are taken on the edge that starts cycle 0.
     always @(negedge clk) begin
         controls_t want;
         controls_t got;
-        want = rst_n ? window(cycle, test_at_edge, code_at_edge) : window(-1, 1'b0, 4'd0);
+        want = rst_n ? expected_controls(cycle, frame_window, frame_test, frame_code)
+                     : expected_controls(-1, 1'b0, 1'b0, 4'd0);
         got = observed();
         if (got !== want)
             fail($sformatf("cycle %0d:%s", cycle, differences(got, want)));
@@ -125,7 +141,7 @@ module logic_bench;
         vout = differential();
         if (magnitude(vout - first) > STILL_LIMIT)
             fail($sformatf("%s: output moved %.2f mV while valid", name, (vout - first) * 1e3));
-        $display("%-40s %9.2f mV", name, vout * 1e3);
+        $display("%-46s %9.2f mV", name, vout * 1e3);
     endtask
 
     task automatic run_frame(string name, real ambient_level, real beacon_level,
@@ -149,27 +165,37 @@ module logic_bench;
     task automatic check_reset_state(string when);
         controls_t got;
         got = observed();
-        if (got !== window(-1, 1'b0, 4'd0))
+        if (got !== expected_controls(-1, 1'b0, 1'b0, 4'd0))
             fail($sformatf("%s: not in the reset state at once:%s", when,
-                           differences(got, window(-1, 1'b0, 4'd0))));
+                           differences(got, expected_controls(-1, 1'b0, 1'b0, 4'd0))));
     endtask
 
-    function automatic int phase_a_cycles_before(int n);
-        int count = 0;
-        for (int i = 48; i < n && i <= 175; i++)
-            if ((i - 48) % 16 < 8)
-                count++;
-        return count;
-    endfunction
+    // An ambient ramp of a fixed step a cycle, from cycle 0 of the next frame. The square
+    // window reads 8 cycles of the step against each pair of half-periods.
+    task automatic ramp_frame(string name, real step, output real vout);
+        ambient_base = 2e-6;
+        ambient_slope = step;
+        next_frame(2e-6, 0.0, DARK, 1'b0, 4'd0);
+        finish_frame(name, vout);
+        ambient_slope = 0.0;
+    endtask
 
     real dark, dark_first, a250, a500, b250, b500, a250_no_ambient, a250_full_ambient;
     real optical_gain, test_zero, test_one, test_eight, test_fifteen, vout;
-    real early_cycles, mean_code;
+    real window_dark, window_a250, window_b250, window_test_zero, window_test_eight;
+    real square_ramp, window_ramp;
 
     initial begin
         $display("logic bench: sequencer around the channel model");
+
+        // held in reset with the ramp-rejecting window, test and a non-zero code, which
+        // must leave every control at its reset level; frame 0 is optical
+        window = 1'b1;
+        next_frame(2e-6, 0.0, DARK, 1'b1, 4'd13);
+        #(POWER_UP_HOLD / 2);
+        window = 1'b0;
         next_frame(2e-6, 0.0, DARK, 1'b0, 4'd0);
-        #(POWER_UP_HOLD);
+        #(POWER_UP_HOLD / 2);
         @(negedge clk);
         rst_n = 1'b1;
 
@@ -212,36 +238,86 @@ module logic_bench;
         check_near("test gain, code 15", (test_fifteen - test_zero) / (15 * INJECTOR_UNIT),
                    optical_gain, TEST_GAIN_TOLERANCE * optical_gain, "V/A");
 
-        // Code changed in cycle 100 of a test frame: the legs take the new code from
-        // the next edge, so the output is that of the mean code over the phase-A cycles.
+        // ramp-rejecting window: phase a and its gain are unchanged, and a beacon with
+        // phb loses the cycles on dmp
+        window = 1'b1;
+        run_frame("window, dark, 2 uA", 2e-6, 0.0, DARK, 1'b0, 4'd0, window_dark);
+        check_near("window, dark, 2 uA", window_dark, 0.0, SHIFT_LIMIT, "V");
+        run_frame("window, beacon with pha, 250 nA", 2e-6, 250e-9, IN_PHASE_A, 1'b0, 4'd0,
+                  window_a250);
+        check_gain("window, gain with pha, 250 nA", window_a250 - window_dark, 250e-9, GAIN);
+        run_frame("window, beacon with phb, 250 nA", 2e-6, 250e-9, IN_PHASE_B, 1'b0, 4'd0,
+                  window_b250);
+        check_gain("window, gain with phb, 250 nA", window_b250 - window_dark, 250e-9,
+                   -GAIN * WINDOW_PHASE_B_SHARE);
+        run_frame("window, test, code 0", 0.0, 0.0, DARK, 1'b1, 4'd0, window_test_zero);
+        run_frame("window, test, code 8", 0.0, 0.0, DARK, 1'b1, 4'd8, window_test_eight);
+        check_near("window, test gain, code 8",
+                   (window_test_eight - window_test_zero) / (8 * INJECTOR_UNIT), optical_gain,
+                   TEST_GAIN_TOLERANCE * optical_gain, "V/A");
+
+        // back to the square window between frames
+        window = 1'b0;
+        run_frame("dark, 2 uA, after the window", 2e-6, 0.0, DARK, 1'b0, 4'd0, vout);
+        check_near("dark after the window", vout - dark, 0.0, SHIFT_LIMIT, "V");
+
+        // an ambient ramp of 2 nA a cycle: the square window reads it as 16 nA of beacon,
+        // the ramp-rejecting window leaves under 2% of that
+        ramp_frame("ramp, square window", 2e-9, square_ramp);
+        check_near("ramp, square window", square_ramp - dark, -8.0 * 2e-9 * GAIN,
+                   0.1 * 8.0 * 2e-9 * GAIN, "V");
+        window = 1'b1;
+        ramp_frame("ramp, ramp-rejecting window", 2e-9, window_ramp);
+        check_near("ramp, ramp-rejecting window", window_ramp - window_dark, 0.0,
+                   0.02 * 8.0 * 2e-9 * GAIN, "V");
+        window = 1'b0;
+
+        // code changed in cycle 100: the frame keeps code 8, the next one takes code 3
         next_frame(0.0, 0.0, DARK, 1'b1, 4'd8);
         wait_for_cycle(100);
         code = 4'd3;
-        finish_frame("test, code 8 then 3 from cycle 101", vout);
-        early_cycles = phase_a_cycles_before(101);
-        mean_code = (8.0 * early_cycles + 3.0 * (64.0 - early_cycles)) / 64.0;
-        check_near("code changed in mid-frame", vout - test_zero,
-                   mean_code * (test_eight - test_zero) / 8.0,
-                   GAIN_TOLERANCE * mean_code * (test_eight - test_zero) / 8.0, "V");
+        finish_frame("test, code 8, code 3 set in cycle 100", vout);
+        check_near("code changed in mid-frame", vout, test_eight,
+                   GAIN_TOLERANCE * magnitude(test_eight - test_zero), "V");
+        finish_frame("test, code 3 from the next frame", vout);
+        check_near("code 3 in the next frame", vout - test_zero,
+                   3.0 / 8.0 * (test_eight - test_zero),
+                   GAIN_TOLERANCE * magnitude(test_eight - test_zero), "V");
 
-        // test dropped in cycle 100: the legs and the 2 uA leg stop at the next edge and
-        // the frame carries no result; the next whole optical frame is dark again
+        // test dropped in cycle 100: the frame stays a test frame, the next one is optical
         next_frame(0.0, 0.0, DARK, 1'b1, 4'd8);
         wait_for_cycle(100);
         test = 1'b0;
-        finish_frame("test dropped in cycle 100 (not judged)", vout);
+        finish_frame("test, code 8, test dropped in cycle 100", vout);
+        check_near("test dropped in mid-frame", vout, test_eight,
+                   GAIN_TOLERANCE * magnitude(test_eight - test_zero), "V");
         run_frame("dark, 2 uA, after test dropped", 2e-6, 0.0, DARK, 1'b0, 4'd0, vout);
         check_near("dark after test dropped", vout - dark, 0.0, SHIFT_LIMIT, "V");
 
-        // test raised in cycle 100: amb and the legs start at the next edge, the frame
-        // carries no result, and the next whole test frame gives the code-8 output
+        // test raised in cycle 100: the frame stays optical, the next one is a test frame
         next_frame(0.0, 0.0, DARK, 1'b0, 4'd8);
         wait_for_cycle(100);
         test = 1'b1;
-        finish_frame("test raised in cycle 100 (not judged)", vout);
-        run_frame("test, code 8, after test raised", 0.0, 0.0, DARK, 1'b1, 4'd8, vout);
+        finish_frame("dark, no ambient, test raised in cycle 100", vout);
+        check_near("test raised in mid-frame", vout, 0.0, SHIFT_LIMIT, "V");
+        finish_frame("test, code 8, after test raised", vout);
         check_near("code 8 after test raised", vout, test_eight,
                    GAIN_TOLERANCE * magnitude(test_eight - test_zero), "V");
+
+        // window raised and dropped in cycle 100, with the beacon in phase with phb
+        next_frame(2e-6, 250e-9, IN_PHASE_B, 1'b0, 4'd0);
+        wait_for_cycle(100);
+        window = 1'b1;
+        finish_frame("beacon with phb, window raised in cycle 100", vout);
+        check_near("window raised in mid-frame", vout, b250, STILL_LIMIT, "V");
+        finish_frame("beacon with phb, window from the next frame", vout);
+        check_near("window in the next frame", vout, window_b250, STILL_LIMIT, "V");
+        wait_for_cycle(100);
+        window = 1'b0;
+        finish_frame("beacon with phb, window dropped in cycle 100", vout);
+        check_near("window dropped in mid-frame", vout, window_b250, STILL_LIMIT, "V");
+        finish_frame("beacon with phb, square from the next frame", vout);
+        check_near("square window in the next frame", vout, b250, STILL_LIMIT, "V");
 
         // rst_n low in cycle 100: every control takes its reset level at once, without
         // a clock edge, and the frame restarts at cycle 0 on the first edge after release
@@ -257,6 +333,22 @@ module logic_bench;
         check_near("first frame after a reset in mid-frame", vout, a250,
                    GAIN_TOLERANCE * magnitude(a250 - dark), "V");
 
+        // the same in a test frame in the window, while the legs carry code 8 in phase a;
+        // the frame after release is that test frame again
+        window = 1'b1;
+        next_frame(0.0, 0.0, DARK, 1'b1, 4'd8);
+        wait_for_cycle(100);
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #1;
+        check_reset_state("rst_n low in cycle 100, test high, code 8, window high");
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        finish_frame("window, test, code 8, after reset", vout);
+        check_near("test frame after a reset in mid-frame", vout, window_test_eight,
+                   GAIN_TOLERANCE * magnitude(window_test_eight - window_test_zero), "V");
+        window = 1'b0;
+
         // rst_n low while valid is high ends the pulse at once; the frame gives no result
         next_frame(2e-6, 250e-9, IN_PHASE_A, 1'b0, 4'd0);
         wait_for_cycle(189);
@@ -271,13 +363,13 @@ module logic_bench;
 
         $display("failures = %0d", failures);
         if (failures != 0)
-            $display("LOGIC BENCH FAILED with %0d failures", failures);
+            $fatal(1, "logic bench failed with %0d failures", failures);
         $finish;
     end
 
     // watchdog
     initial begin
-        #(POWER_UP_HOLD + 40 * FRAME_CYCLES * PERIOD);
+        #(POWER_UP_HOLD + 80 * FRAME_CYCLES * PERIOD);
         $fatal(1, "logic bench: watchdog expired");
     end
 

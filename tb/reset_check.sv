@@ -5,6 +5,7 @@ module reset_check;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       window = 1'b0;
     logic       test = 1'b0;
     logic [3:0] code = 4'd0;
     logic       rst, cmp, pre, dmp, pha, phb, xfr, cf1, cf2, amb, valid;
@@ -26,6 +27,10 @@ module reset_check;
     endtask
 
     initial begin
+        // window, test and code set, so an unreset latch of them reaches the outputs
+        window = 1'b1;
+        test = 1'b1;
+        code = 4'd13;
         #100;
         rst_n = 1'b0;
         #10;
@@ -36,7 +41,25 @@ module reset_check;
             @(negedge clk);
             count_unknown("after reset");
         end
+
+        // again in mid-frame, with the inputs low
+        window = 1'b0;
+        test = 1'b0;
+        code = 4'd0;
+        #10;
+        rst_n = 1'b0;
+        #10;
+        count_unknown("in a second reset");
+        #200;
+        rst_n = 1'b1;
+        repeat (400) begin
+            @(negedge clk);
+            count_unknown("after a second reset");
+        end
+
         $display("unknown_outputs = %0d", unknown);
+        if (unknown != 0)
+            $fatal(1, "reset check failed");
         $finish;
     end
 
