@@ -14,10 +14,15 @@ rclk clk_source clk 50
 vrst_n rst_n_source 0 pwl(0 0 {trelease} 0 {trelease+2n} {vddl})
 rrst_n rst_n_source rst_n 1k
 
+* ramp-rejecting window, low unless a run sets window=1
+.param window=0
+vwindow window_source 0 pwl(0 0 {tramp} {window*vddl})
+rwindow window_source window 1k
+
 * photodiode capacitance
 cpd pd 0 1p
 
-xsequencer dvdd 0 clk rst_n test code0 code1 code2 code3
+xsequencer dvdd 0 clk rst_n test code0 code1 code2 code3 window
 + rst cmp pre dmp pha phb xfr cf1 cf2 leg0 leg1 leg2 leg3 amb valid sequencer_harness
 
 xchannel avdd dvdd 0 pd iref rst cmp pre dmp pha phb xfr cf1 cf2

@@ -1,5 +1,5 @@
 * sequencer rtl in d_cosim between kit buffers; the deck defines model sequencer_rtl
-.subckt sequencer_harness dvdd vss clk rst_n test code0 code1 code2 code3
+.subckt sequencer_harness dvdd vss clk rst_n test code0 code1 code2 code3 window
 + rst cmp pre dmp pha phb xfr cf1 cf2 leg0 leg1 leg2 leg3 amb valid
 
 xbuf_clk clk_buf clk dvdd vss sg13g2_buf_1
@@ -9,13 +9,14 @@ xbuf_code0 code0_buf code0 dvdd vss sg13g2_buf_1
 xbuf_code1 code1_buf code1 dvdd vss sg13g2_buf_1
 xbuf_code2 code2_buf code2 dvdd vss sg13g2_buf_1
 xbuf_code3 code3_buf code3 dvdd vss sg13g2_buf_1
+xbuf_window window_buf window dvdd vss sg13g2_buf_1
 
 * bridges: the first listed port is the vector's most significant bit
-ainputs [code3_buf code2_buf code1_buf code0_buf test_buf rst_n_buf clk_buf]
-+ [d_code3 d_code2 d_code1 d_code0 d_test d_rst_n d_clk] input_bridge
+ainputs [window_buf code3_buf code2_buf code1_buf code0_buf test_buf rst_n_buf clk_buf]
++ [d_window d_code3 d_code2 d_code1 d_code0 d_test d_rst_n d_clk] input_bridge
 .model input_bridge adc_bridge in_low={0.45*vddl} in_high={0.55*vddl} rise_delay=20p fall_delay=20p
 
-asequencer [d_code3 d_code2 d_code1 d_code0 d_test d_rst_n d_clk]
+asequencer [d_window d_code3 d_code2 d_code1 d_code0 d_test d_rst_n d_clk]
 + [d_valid d_amb d_leg3 d_leg2 d_leg1 d_leg0 d_cf2 d_cf1 d_xfr d_phb d_pha d_dmp d_pre d_cmp d_rst]
 + sequencer_rtl
 
