@@ -154,6 +154,7 @@ d671c2e). Of the first figure, the extracted wiring of sense was 2.81 fF in the 
 | rst_n | in | active-low reset; frame 0 starts on the first rising clock edge after release |
 | test | in | production test: the injector replaces the light |
 | code[3:0] | in | injector code under test, 31.25 nA a step |
+| window | in | ramp-rejecting correlation window when high, square window when low |
 | outp, outn | analog out | differential output, 2.0 mV/nA, valid while valid is high |
 | valid | out | high in cycles 188 to 190; the output is still through cycle 191 |
 
@@ -161,6 +162,9 @@ A sampler should hold on the falling edge of valid. A valid pulse that rst_n end
 shorter than three cycles, carries no result. rst_n must be held low for 5 us after the supplies
 are up, while the bias lines charge from iref; every frame bench runs that way, and shorter holds
 were not simulated.
+
+window, test and code are sampled on the rising clock edge that starts each frame and are held
+for the whole frame. A change later in a frame takes effect in the next one.
 
 ## Frame
 
