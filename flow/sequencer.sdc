@@ -4,7 +4,7 @@ set period 62.5
 create_clock -name clk -period $period [get_ports clk]
 
 # port budgets, a fifth of the period
-set inputs [get_ports {rst_n test code[*]}]
+set inputs [get_ports {rst_n window test code[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
 set_input_delay -clock clk -min 0 $inputs

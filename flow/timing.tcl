@@ -6,7 +6,14 @@ read_db $results/6_final.odb
 read_liberty $::env(TIMING_LIBERTY)
 set ::clock_tree_built 1
 source $::env(SEQUENCER_SDC)
-read_spef $results/6_final.spef
+
+# the flow's own extraction, scaled to the corner's RC extreme
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+adjust_rc -res_factor $::env(TIMING_RES_FACTOR) -cc_factor $::env(TIMING_CC_FACTOR) \
+    -gndc_factor $::env(TIMING_GNDC_FACTOR)
+write_spef $::env(TIMING_SPEF)
+read_spef $::env(TIMING_SPEF)
 
 set_timing_derate -early -cell_delay 0.95
 set_timing_derate -early -net_delay 0.95
