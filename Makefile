@@ -112,7 +112,13 @@ crossings: rtl gds
 mismatch: rtl gds
 	$(PYTHON) -m bollard_null.mismatch --jobs $(SWEEP_JOBS) $(if $(SETS),--sets $(SETS)) $(if $(SAMPLES),--samples $(SAMPLES))
 
-# the channel's real-number model against one transistor frame, at one corner
-.PHONY: model
+# the channel's real-number model against the transistor frames, at one corner
+.PHONY: model model-gaps
 model: rtl gds
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# the model against the gain and linearity frames of a finished sign-off; SIGNOFF_RUN is
+# its output folder, and MODEL_RUNS the model bench's where it ran apart
+SIGNOFF_RUN ?= $(BUILD)/signoff/bollard_null
+model-gaps:
+	$(PYTHON) -m bollard_null.model_gaps --runs $(SIGNOFF_RUN) $(if $(MODEL_RUNS),--model-runs $(MODEL_RUNS))

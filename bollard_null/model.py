@@ -1,9 +1,10 @@
 """Parameters of the channel's real-number model, fitted from block simulations at one corner,
-and the model bench that compares the model with a transistor frame."""
+and the model bench that compares the model with transistor frames."""
 
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,9 +14,13 @@ from pathlib import Path
 import numpy as np
 
 from .frames import frame_outputs, transfer_end_outputs, worst_abs
+from .post import FRAME_PLANS
+from .sweeps import SweepError, figure_lines, load_configuration
 from .waveform import MeasurementError, read_wrdata, window_mean
 
 ROOT = Path(__file__).resolve().parents[1]
+CHANNEL = ROOT / "circuits" / "channel.spice"
+INTEGRATOR = ROOT / "circuits" / "correlating_integrator.spice"
 
 CLOCK = 62.5e-9
 PERIOD = 1e-6
@@ -108,8 +113,90 @@ def frontend_schedule(frames=FRONTEND_FRAMES):
     return schedule, start
 
 
-def frontend_deck(header, netlist, frames=FRONTEND_FRAMES):
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6, "k": 1e3}
+
+
+def spice_value(text):
+    """A SPICE number with an optional scale suffix (30f, 1.5p, 2e-15)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise MeasurementError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def subcircuit_lines(path, name):
+    """Lines of one subcircuit, continuations joined and comments dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such netlist")
+    joined = []
+    for line in path.read_text().splitlines():
+        line = re.split(r"\s[;$]", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    inside, found = False, []
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1] == name
+        elif words[0].lower() == ".ends":
+            if inside:
+                return found
+        elif inside:
+            found.append(words)
+    raise MeasurementError(f"{path}: no whole subcircuit {name}")
+
+
+def wire_estimates(path=CHANNEL):
+    """The channel's estimated wire capacitors (cw_*), as (name, net, farads)."""
+    estimates = []
+    for words in subcircuit_lines(path, "bollard_null_analog"):
+        if not words[0].lower().startswith("cw_"):
+            continue
+        if len(words) != 4 or words[2] not in ("vss", "0"):
+            raise MeasurementError(f"{path}: unreadable wire estimate '{' '.join(words)}'")
+        estimates.append((words[0].lower(), words[1], spice_value(words[3])))
+    if not estimates:
+        raise MeasurementError(f"{path}: no wire estimates (cw_*) in bollard_null_analog")
+    return estimates
+
+
+def wire_lines(nets, estimates):
+    """The channel's wire estimates on the given nets, as capacitors to ground."""
+    return "".join(f"{name} {net} 0 {value:.6g}\n" for name, net, value in estimates if net in nets)
+
+
+def wire_on(net, estimates):
+    return sum(value for _, on, value in estimates if on == net)
+
+
+def capacitor_units(path=INTEGRATOR):
+    """The integrator's unit capacitor (model and sizes) and the number of units on each cap."""
+    units = {"capa": [], "capb": []}
+    for words in subcircuit_lines(path, "correlating_integrator"):
+        if (words[0].lower().startswith("x") and len(words) >= 4 and words[1] in units
+                and words[2] == "vss" and words[3].startswith("cap_")):
+            units[words[1]].append(" ".join(words[3:]))
+    kinds = set(units["capa"] + units["capb"])
+    if len(kinds) != 1 or len(units["capa"]) != len(units["capb"]):
+        raise MeasurementError(f"{path}: caps a and b are not built of one unit in equal numbers")
+    return kinds.pop(), len(units["capa"])
+
+
+# nets that the frontend and amplifier decks share with the channel
+FRONTEND_NETS = {"pd", "sense", "capa", "capb", "vrst", "vdump", "vpdr", "vocm", "ibn_cmp",
+                 "ibp_cmp", "ibn_int", "ibp_int", "ibn_amp", "ibp_amp", "ibp_inj"}
+AMPLIFIER_NETS = {"capa", "capb", "vrst", "vdump", "vpdr", "vocm", "ibn_cmp", "ibp_cmp",
+                  "ibn_int", "ibp_int", "ibn_amp", "ibp_amp", "ibp_inj"}
+
+
+def frontend_deck(header, netlist, frames=FRONTEND_FRAMES, estimates=None):
     """Compensator, integrator and the injector on pd, with the bias block, at several ambient levels."""
+    estimates = wire_estimates() if estimates is None else estimates
     schedule, end = frontend_schedule(frames)
     rst, dmp, cmp, pha, phb = [], [], [], [], []
     for frame in schedule:
@@ -156,16 +243,17 @@ vdvdd dvdd 0 {{vddl}}
 iiref avdd iref 1u
 riref avdd iref 1g
 ciref iref 0 1p
-xbias avdd 0 iref ibn1 ibp1 ibn2 ibp2 ibnamp ibpamp ibpinj vrst vdump vpre vocm vpdr bias_distribution
+xbias avdd 0 iref ibn_cmp ibp_cmp ibn_int ibp_int ibn_amp ibp_amp ibp_inj vrst vdump vpre vocm vpdr
++ bias_distribution
 
 * the amplifier's bias lines end in their own diodes
-xloadn ibnamp ibnamp 0 0 sg13_hv_nmos w=2u l=2u
-xloadp ibpamp ibpamp avdd avdd sg13_hv_pmos w=1u l=1u
+xloadn ibn_amp ibn_amp 0 0 sg13_hv_nmos w=2u l=2u
+xloadp ibp_amp ibp_amp avdd avdd sg13_hv_pmos w=1u l=1u
 
 * the injector loads pd with its legs steered away, as in optical use
 vlegs legs_source 0 0
 rlegs legs_source legs 1k
-xinj avdd dvdd 0 pd vpdr legs legs legs legs legs ibpinj test_injector
+xinj avdd dvdd 0 pd vpdr legs legs legs legs legs ibp_inj test_injector
 
 * photodiode: ambient steps at each sub-frame's reset, beacon in phase a
 vcathode cathode 0 {{vdd}}
@@ -176,19 +264,11 @@ cpd pd 0 1p
 * controls; pre stays low, so the first sub-frame is a steady-state one
 vpre pre 0 0
 {control("rst", rst)}{control("dmp", dmp)}{control("cmp", cmp)}{control("pha", pha)}{control("phb", phb)}
-xcomp avdd dvdd 0 pd sense cmp pre vpre ibn1 ibp1 ambient_compensator
-xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst pre ibn2 ibp2 correlating_integrator
+xcomp avdd dvdd 0 pd sense cmp pre vpre ibn_cmp ibp_cmp ambient_compensator
+xint avdd dvdd 0 pd pd sense capa capb vrst vdump pha phb dmp rst pre ibn_int ibp_int correlating_integrator
 
 * wire estimates of the channel
-cw_pd pd 0 30f
-cw_pdwell pd 0 22f
-cw_sense sense 0 1f
-cw_capa capa 0 15f
-cw_capb capb 0 15f
-cw_vrst vrst 0 20f
-cw_vdump vdump 0 20f
-cw_vpdr vpdr 0 20f
-
+{wire_lines(FRONTEND_NETS, estimates)}
 .control
 set num_threads=1
 save v(capa) v(capb) v(vrst) v(vdump) v(pd)
@@ -209,8 +289,6 @@ BENCH_FRAME = BENCH_CYCLES * CLOCK
 PRECHARGE_END = 1.0e-6
 INJECT = (1.2e-6, 2.2e-6)
 NOMINAL_CAPACITOR = 4e-12
-# the integrator's 1 pF unit
-CAPACITOR_UNIT = "cap_cmim w=25.82u l=25.82u"
 
 
 def amplifier_schedule(steps=AMPLIFIER_STEPS):
@@ -231,8 +309,10 @@ def amplifier_schedule(steps=AMPLIFIER_STEPS):
     return frames, AMPLIFIER_START + len(steps) * BENCH_FRAME
 
 
-def amplifier_deck(header, netlist, steps=AMPLIFIER_STEPS):
-    """The amplifier with its bias block, transferring known charges from 4 pF caps."""
+def amplifier_deck(header, netlist, steps=AMPLIFIER_STEPS, estimates=None):
+    """The amplifier with its bias block, transferring known charges from the integrator's caps."""
+    estimates = wire_estimates() if estimates is None else estimates
+    unit, count = capacitor_units()
     frames, end = amplifier_schedule(steps)
     xfr, cf1, cf2, precharge = [], [], [], [(0.0, AMPLIFIER_START)]
     for cycle in range(int(round(end / CLOCK))):
@@ -255,8 +335,8 @@ def amplifier_deck(header, netlist, steps=AMPLIFIER_STEPS):
             injections[cap] += [(t0, 0.0), (t0 + EDGE, current), (t1, current), (t1 + EDGE, 0.0)]
     on = window_points(precharge, "{vdd}")
     off = window_points(precharge, 0, low="{vdd}")
-    units = "\n".join(f"xc{cap}{unit} cap{cap} 0 {CAPACITOR_UNIT}"
-                      for cap in ("a", "b", "ref") for unit in range(1, 5))
+    units = "\n".join(f"xc{cap}{index} cap{cap} 0 {unit}"
+                      for cap in ("a", "b", "ref") for index in range(1, count + 1))
 
     text = f"""amplifier of the channel model: transfers of known charges
 .include {header}
@@ -272,7 +352,7 @@ vbench bench 0 pwl(0 0 1u {{vdd}})
 iiref avdd iref 1u
 riref avdd iref 1g
 ciref iref 0 1p
-xbias avdd 0 iref ibn_cmp ibp_cmp ibn_int ibp_int ibn ibp ibp_inj vrst vdump vpre vocm vpdr
+xbias avdd 0 iref ibn_cmp ibp_cmp ibn_int ibp_int ibn_amp ibp_amp ibp_inj vrst vdump vpre vocm vpdr
 + bias_distribution
 xloadcn ibn_cmp ibn_cmp 0 0 sg13_hv_nmos w=2u l=2u
 xloadin ibn_int ibn_int 0 0 sg13_hv_nmos w=2u l=2u
@@ -282,7 +362,7 @@ xloadjp ibp_inj ibp_inj avdd avdd sg13_hv_pmos w=1u l=1u
 
 * controls at dvdd levels through 1 kohm
 {control("xfr", xfr)}{control("cf1", cf1)}{control("cf2", cf2)}
-* caps a and b, 4 pF of the integrator's units, precharged to 0.8 V through
+* caps a and b, of the integrator's units, precharged to 0.8 V through
 * bench gates; a third cap with its own gate calibrates the units alone
 vprecharge level 0 0.8
 {source_lines("vpron", "pron", "0", on)}{source_lines("vproff", "proff", "0", off)}xpan level pron capa 0 sg13_hv_nmos w=4u l=0.6u
@@ -295,12 +375,10 @@ xprp level proff capref bench sg13_hv_pmos w=4u l=0.5u
 
 * known charges while the caps stand alone
 {source_lines("iqa", "0", "capa", injections["a"])}{source_lines("iqb", "0", "capb", injections["b"])}{source_lines("iqref", "0", "capref", injections["ref"])}
-xamp avdd dvdd 0 capa capb outp outn vocm xfr cf1 cf2 ibn ibp sc_amplifier
+xamp avdd dvdd 0 capa capb outp outn vocm xfr cf1 cf2 ibn_amp ibp_amp sc_amplifier
 
-* the integrator's side of caps a and b, and the sampler
-cw_capa capa 0 15f
-cw_capb capb 0 15f
-cload_p outp 0 1p
+* wire estimates of the channel, and the sampler
+{wire_lines(AMPLIFIER_NETS, estimates)}cload_p outp 0 1p
 cload_n outn 0 1p
 
 .control
@@ -374,16 +452,54 @@ set num_threads=1
 """
 
 
-def frame_deck(header, netlist, root=ROOT):
-    """The project's frame bench, with the run's models and cells in place of its own."""
-    source = (root / "benches" / "frame.sp").read_text().splitlines()
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise MeasurementError("PDK_ROOT is not set")
-    lines = [source[0], f".include {header}", f".include {netlist}"]
-    for line in source[1:]:
-        lines.append(line.replace("$ROOT", str(root)).replace("$PDK_ROOT", pdk))
-    return "\n".join(lines) + "\n"
+# transistor frames: the second follows a frame at its own ambient and beacon, so it is in
+# steady state, and the first is the first after power-up
+AGREEMENT_POINT = (2e-6, 250e-9)
+FRAME_PLAN = [AGREEMENT_POINT, AGREEMENT_POINT]
+SEQUENCER = "sequencer.vvp"
+
+
+def frame_deck(header, netlist, plan=FRAME_PLAN):
+    """Frames of the whole channel at one ambient, one beacon level a frame, driven as the
+    project's frame benches drive them."""
+    ambients = {ambient for ambient, _ in plan}
+    if len(ambients) != 1:
+        raise MeasurementError("the transistor frames run at one ambient")
+    ambient = ambients.pop()
+    beacons = "".join(f"ibeacon{index} pdsup pd pulse(0 {beacon:.6g} {{tframe0+{index}*tframe+48*tclk}} "
+                      f"2n 2n 498n 1u 8)\n" for index, (_, beacon) in enumerate(plan) if beacon > 0)
+    levels = ", ".join(f"{beacon * 1e9:g}" for _, beacon in plan)
+    # release, the frames and one cycle after the last valid, as in benches/frame.sp
+    stop = 6.35 + 12 * len(plan)
+    return f"""bollard-null frames for the model bench, {ambient * 1e6:g} uA ambient, beacon {levels} nA
+.include {header}
+.include {netlist}
+.include $ROOT/circuits/channel.spice
+.include $ROOT/benches/sequencer.spice
+.include $ROOT/benches/channel_supplies.spice
+.include $ROOT/benches/channel_bench.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["./{SEQUENCER}"]
+
+* light: ambient, and eight beacon periods a frame from the clock edge that opens phase a
+iambient pdsup pd {ambient:.6g}
+{beacons}
+* optical path
+rtest test 0 1k
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+rcode2 code2 0 1k
+rcode3 code3 0 1k
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(valid) v(clk)
+tran 5n {stop:g}u uic
+let vdiff = v(outp) - v(outn)
+wrdata frames.txt vdiff v(valid) v(clk)
+.endc
+.end
+"""
 
 
 # fitting
@@ -552,8 +668,23 @@ def quadratic(x, y):
     return constant, linear, square
 
 
-def fit_amplifier(time, columns, frames, wire=15e-15):
+def amplifier_output(drive, feedback, beta, ota_gain, ota_swing):
+    """The differential output that model/sc_amplifier.sv settles to, for an ideal-amplifier
+    output `drive`, by the same bisection."""
+    low, high = min(drive, 0.0), max(drive, 0.0)
+    middle = 0.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if middle * (1.0 + (1.0 + (middle / ota_swing) ** 2) / (ota_gain * beta)) > drive:
+            high = middle
+        else:
+            low = middle
+    return middle
+
+
+def fit_amplifier(time, columns, frames, estimates=None):
     """Cf, the OTA's gain and swing, offset, input common mode and the amplifier's input load."""
+    estimates = wire_estimates() if estimates is None else estimates
     capa, capb, capref, outp, outn, inp, inn = columns
 
     def at(wave, when):
@@ -610,25 +741,40 @@ def fit_amplifier(time, columns, frames, wire=15e-15):
                                            vout + vid / beta, rcond=None)[0]
         feedback = 1 / slope
     beta = feedback / (feedback + (bench_a + bench_b) / 2)
-    fitted = drive / feedback + intercept - vid / beta
-    worst = float(np.max(np.abs(fitted - vout)))
+    offset = intercept - input_offset / beta
+
+    # charge conservation with the measured input difference: Cf and the caps alone
+    conserved = drive / feedback + intercept - vid / beta
+    conservation = float(np.max(np.abs(conserved - vout)))
+    if not math.isfinite(conservation) or conservation > AMPLIFIER_FIT_LIMIT:
+        raise MeasurementError(f"the amplifier's transfer breaks charge conservation by "
+                               f"{conservation * 1e3:.3g} mV (at most {AMPLIFIER_FIT_LIMIT * 1e3:g} mV)")
+
+    # the model's own equation from the fitted parameters, which sees the OTA's inputs only
+    # through its gain and swing
+    ground = common[0] + common[1] * (va + vb) / 2
+    modelled = np.array([amplifier_output((bench_a * (a - g) - bench_b * (b - g)) / feedback + offset,
+                                          feedback, beta, ota_gain, ota_swing)
+                         for a, b, g in zip(va, vb, ground)])
+    worst = float(np.max(np.abs(modelled - vout)))
     if not math.isfinite(worst) or worst > AMPLIFIER_FIT_LIMIT:
-        raise MeasurementError(f"the amplifier's transfer misses its fit by {worst * 1e3:.3g} mV "
+        raise MeasurementError(f"the amplifier's transfer misses the model by {worst * 1e3:.3g} mV "
                                f"(at most {AMPLIFIER_FIT_LIMIT * 1e3:g} mV)")
     return {
         "feedback": feedback,
         "ota_gain": ota_gain,
         "ota_swing": ota_swing,
-        "amplifier_offset": intercept - input_offset / beta,
+        "amplifier_offset": offset,
         "input_common_mode_0": common[0],
         "input_common_mode_1": common[1],
         "vocm": float(np.mean([row["cm"] for row in rows])),
-        "input_load_a": bench_a - units - wire,
-        "input_load_b": bench_b - units - wire,
+        "input_load_a": bench_a - units - wire_on("capa", estimates),
+        "input_load_b": bench_b - units - wire_on("capb", estimates),
         "bench_a": bench_a,
         "bench_b": bench_b,
         "units": units,
         "misfit": worst,
+        "conservation": conservation,
     }
 
 
@@ -661,7 +807,6 @@ def fit_injector(values):
 
 # model bench
 
-AGREEMENT_POINT = (2e-6, 250e-9)
 GRID_AMBIENT = [step * 1e-6 for step in range(6)]
 GRID_SIGNAL = [step * 100e-9 for step in range(6)]
 SOURCES = ["model/channel_parameters.sv", "model/channel_equations.sv",
@@ -669,6 +814,96 @@ SOURCES = ["model/channel_parameters.sv", "model/channel_equations.sv",
            "model/input_stage.sv", "model/correlating_integrator.sv", "model/sc_amplifier.sv",
            "model/channel_model.sv", "rtl/sequencer.sv", "tb/channel_model_bench.sv"]
 DESIGN = {"ib1": 5e-6, "icg": 4e-6}
+CONFIGURATION = "signoff/bollard_null.toml"
+# frames that each deck's figure is read from; linearity's first frame only settles
+COMPARED_BENCHES = {"gain": 0, "linearity": 1}
+
+
+def deck_runs(bench, corner, root=ROOT, configuration=CONFIGURATION):
+    """The ambient of each run that the sign-off makes of a frame deck at a corner, with the
+    suffix of its run folder: the deck's own iambient, or every iamb that its rows are judged
+    at. Empty where no row of the deck is judged at that corner."""
+    deck = root / "benches" / f"{bench}.sp"
+    if not deck.is_file():
+        raise MeasurementError(f"{deck}: no such deck")
+    values = [line.split()[3] for line in deck.read_text().splitlines()
+              if line.split()[:3] == ["iambient", "pdsup", "pd"] and len(line.split()) == 4]
+    if len(values) != 1:
+        raise MeasurementError(f"{deck}: no single iambient line")
+    try:
+        loaded = load_configuration(root / configuration, root)
+    except SweepError as error:
+        raise MeasurementError(str(error))
+    every = [item["name"] for item in loaded["corner"]]
+    rows = [row for row in loaded["spec"] if row.get("figure", "").startswith(f"{bench}.")
+            and corner in row.get("corners", every)]
+    if not rows:
+        return []
+    if values[0] != "{iamb}":
+        return [(spice_value(values[0]), "")]
+    found = set()
+    for row in rows:
+        levels = row.get("at", {}).get("iamb")
+        found.update(levels if isinstance(levels, list) else [] if levels is None else [levels])
+    if not found:
+        raise MeasurementError(f"no row gives {bench} its iamb")
+    return [(float(level), f"_iamb_{level}") for level in sorted(found)]
+
+
+def compared_plans(corner, root=ROOT):
+    """The model's plans for the sign-off's gain and linearity decks at a corner: name, bench,
+    run folder suffix, plan of (ambient, beacon) and the first frame that is compared."""
+    plans = []
+    for bench, first in COMPARED_BENCHES.items():
+        for ambient, suffix in deck_runs(bench, corner, root):
+            plan = [(ambient, beacon * 1e-9) for beacon in FRAME_PLANS[bench]]
+            plans.append({"name": f"{bench}{suffix}", "bench": bench, "suffix": suffix,
+                          "plan": plan, "first": first})
+    return plans
+
+
+def transistor_frames(folder, bench):
+    """Frame outputs (V) that a finished frame bench's post script printed."""
+    log = Path(folder) / "post.log"
+    count = len(FRAME_PLANS[bench])
+    if not Path(folder).is_dir():
+        raise MeasurementError(f"no {bench} run at {folder}")
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such log (the {bench} run has not finished)")
+    figures = figure_lines(log.read_text(errors="replace"))
+    names = [f"frame{index}_vout_mv" for index in range(1, count + 1)]
+    missing = [name for name in names if len(figures.get(name, [])) != 1]
+    if missing:
+        raise MeasurementError(f"{log}: no single value of {', '.join(missing)}")
+    return np.array([figures[name][0] for name in names]) * 1e-3
+
+
+def frame_gap_mv(model, transistor, first=0):
+    """Worst distance between model and transistor frames from `first` on, in mV."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.size != transistor.size or model.size <= first:
+        raise MeasurementError(f"{model.size} model frames against {transistor.size} transistor frames")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise MeasurementError("an output to compare is not a number")
+    return float(np.max(np.abs(model[first:] - transistor[first:]))) * 1e3
+
+
+def deck_gaps(model_folder, frames_root, corner, root=ROOT):
+    """Worst gap of each bench compared at a corner (gain, and linearity where it runs) between
+    the model's outputs that the model bench left in its run folder and the sign-off's
+    transistor frames."""
+    gaps = {}
+    for item in compared_plans(corner, root):
+        log = Path(model_folder) / f"model_{item['name']}.log"
+        if not log.is_file():
+            raise MeasurementError(f"{log}: no such model log")
+        model = parse_model_log(log.read_text(), len(item["plan"]))
+        transistor = transistor_frames(
+            Path(frames_root) / item["bench"] / f"{corner}{item['suffix']}", item["bench"])
+        gap = frame_gap_mv(model, transistor, item["first"])
+        gaps[item["bench"]] = max(gaps.get(item["bench"], 0.0), gap)
+    return gaps
 
 
 def agreement_mv(model, transistor):
@@ -743,12 +978,15 @@ def run_logged(command, folder, log, env=None):
     return usage.ru_utime + usage.ru_stime
 
 
-def run_ngspice(folder, deck, outputs):
+def run_ngspice(folder, deck, outputs, root=ROOT):
     """Run a deck in its own folder; an error line or a missing output file fails it."""
-    cpu = run_logged(["ngspice", "-b", deck], folder, "run.log")
+    # ngspice expands $ROOT and $PDK_ROOT in .include lines itself, and keeps their case
+    cpu = run_logged(["ngspice", "-b", deck], folder, "run.log", env=dict(os.environ, ROOT=str(root)))
     for line in (folder / "run.log").read_text().splitlines():
         lowered = line.lower()
-        if "error" in lowered or "aborted" in lowered or "timestep too small" in lowered:
+        # d_cosim only warns when it cannot open its program, and the run goes on without it
+        if ("error" in lowered or "aborted" in lowered or "timestep too small" in lowered
+                or "unable to open" in lowered):
             raise MeasurementError(f"{folder / 'run.log'}: {line.strip()}")
     for name in outputs:
         if not (folder / name).is_file():
@@ -769,13 +1007,13 @@ def build_model(folder, root=ROOT):
     return build / "channel_model_bench"
 
 
-def run_model(binary, folder, parameters_path, plan):
+def run_model(binary, folder, parameters_path, plan, name="model"):
     """Model outputs, one a frame of the plan, and the CPU time of the run."""
-    plan_path = folder / "model_plan.txt"
+    plan_path = folder / f"{name}_plan.txt"
     plan_path.write_text("".join(f"{ambient:.6e} {beacon:.6e}\n" for ambient, beacon in plan))
     cpu = run_logged([str(binary), f"+model_params={parameters_path}", f"+model_plan={plan_path}"],
-                     folder, "model.log")
-    outputs = parse_model_log((folder / "model.log").read_text(), len(plan))
+                     folder, f"{name}.log")
+    outputs = parse_model_log((folder / f"{name}.log").read_text(), len(plan))
     return outputs, cpu
 
 
@@ -798,17 +1036,17 @@ def parse_model_log(text, frames):
     return np.array(outputs)
 
 
-def transistor_output(folder, vddl):
-    """The transistor frame's output, read as the frame bench reads it, and how far it
-    moves in the cycle after valid falls, in mV.
+def transistor_outputs(folder, vddl, frames):
+    """The transistor frames' outputs, read as the frame bench reads them, and how far they
+    move in the cycle after valid falls, worst, in mV.
 
     The model's transfer is read at the same instant, so the two are compared there even
     when the output is still moving; the frame bench's own rows judge the stillness.
     """
     time, (vdiff, valid, clock) = read_wrdata(folder / "frames.txt", 3)
-    vout = frame_outputs(time, vdiff, valid, clock, 1, 0.5 * vddl)
-    held = transfer_end_outputs(time, vdiff, valid, clock, 1, 0.5 * vddl)
-    return float(vout[0]), worst_abs(held - vout) * 1e3
+    vout = frame_outputs(time, vdiff, valid, clock, frames, 0.5 * vddl)
+    held = transfer_end_outputs(time, vdiff, valid, clock, frames, 0.5 * vddl)
+    return vout, worst_abs(held - vout) * 1e3
 
 
 def required(value, name):
@@ -824,6 +1062,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--vddl", default=os.environ.get("SIGNOFF_VDDL"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args(argv)
     try:
@@ -832,13 +1071,19 @@ def main(argv=None):
         netlist = Path(required(args.netlist, "SIGNOFF_NETLIST")).resolve()
         vdd = float(required(args.vdd, "SIGNOFF_VDD"))
         vddl = float(required(args.vddl, "SIGNOFF_VDDL"))
-        for path in (header, netlist, ROOT / "build" / "rtl" / "sequencer.vvp"):
+        sequencer = ROOT / "build" / "rtl" / "sequencer.vvp"
+        for path in (header, netlist, sequencer):
             if not path.is_file():
                 raise MeasurementError(f"{path} is missing (make rtl builds the sequencer)")
+        if not os.environ.get("PDK_ROOT"):
+            raise MeasurementError("PDK_ROOT is not set")
+        corner = required(args.corner, "SIGNOFF_CORNER")
+        plans = compared_plans(corner)
 
-        # block decks and the transistor frame
-        frontend_text, schedule = frontend_deck(header, netlist)
-        amplifier_text, amplifier_frames = amplifier_deck(header, netlist)
+        # block decks and the transistor frames
+        estimates = wire_estimates()
+        frontend_text, schedule = frontend_deck(header, netlist, estimates=estimates)
+        amplifier_text, amplifier_frames = amplifier_deck(header, netlist, estimates=estimates)
         decks = {
             "frame": (frame_deck(header, netlist), ["frames.txt"]),
             "frontend": (frontend_text, ["frontend.txt"]),
@@ -848,6 +1093,9 @@ def main(argv=None):
         for name, (text, _) in decks.items():
             (folder / name).mkdir(parents=True, exist_ok=True)
             (folder / name / f"{name}.sp").write_text(text)
+        # d_cosim takes its program's path in lower case, so the copy beside the deck is
+        # named relatively and in lower case
+        shutil.copyfile(sequencer, folder / "frame" / SEQUENCER)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             runs = {name: pool.submit(run_ngspice, folder / name, f"{name}.sp", outputs)
                     for name, (_, outputs) in decks.items()}
@@ -857,7 +1105,7 @@ def main(argv=None):
         time, columns = read_wrdata(folder / "frontend" / "frontend.txt", 5)
         frontend = fit_frontend(time, columns, schedule)
         time, columns = read_wrdata(folder / "amplifier" / "amplifier.txt", 7)
-        amplifier = fit_amplifier(time, columns, amplifier_frames)
+        amplifier = fit_amplifier(time, columns, amplifier_frames, estimates)
         injector = fit_injector(read_echoes(
             folder / "injector" / "run.log",
             [f"injector_code{code}" for code in INJECTOR_CODES] + ["injector_ambient_leg"]))
@@ -870,23 +1118,42 @@ def main(argv=None):
                   f"pd {frame['pd']:.4g} V, vrst {frame['vrst']:.4g} V")
         print(f"amplifier: bench caps {amplifier['bench_a'] * 1e12:.5f} and "
               f"{amplifier['bench_b'] * 1e12:.5f} pF, units alone {amplifier['units'] * 1e12:.5f} pF, "
-              f"fit {amplifier['misfit'] * 1e6:.3g} uV")
+              f"model fit {amplifier['misfit'] * 1e6:.3g} uV, "
+              f"conservation {amplifier['conservation'] * 1e6:.3g} uV")
         for name, value in parameters.items():
             print(f"parameter {name} {value:.6e}")
 
         # model against the transistors
         binary = build_model(folder)
-        plan = [AGREEMENT_POINT] + [(a, s) for a in GRID_AMBIENT for s in GRID_SIGNAL]
-        outputs, model_cpu = run_model(binary, folder, parameters_path, plan)
-        transistor, still = transistor_output(folder / "frame", vddl)
-        agreement = agreement_mv(outputs[0], transistor)
-        inl = grid_inl_percent([s for _, s in plan[1:]], outputs[1:])
-        print(f"transistor_vout_mv = {transistor * 1e3:.4f}")
+        grid = [AGREEMENT_POINT] + [(a, s) for a in GRID_AMBIENT for s in GRID_SIGNAL]
+        outputs, model_cpu = run_model(binary, folder, parameters_path, grid)
+        inl = grid_inl_percent([s for _, s in grid[1:]], outputs[1:])
+        model_frames, _ = run_model(binary, folder, parameters_path, FRAME_PLAN, "model_frames")
+        for item in plans:
+            run_model(binary, folder, parameters_path, item["plan"], f"model_{item['name']}")
+        transistor, still = transistor_outputs(folder / "frame", vddl, len(FRAME_PLAN))
+        agreement = agreement_mv(model_frames[1], transistor[1])
+        first_gap = agreement_mv(model_frames[0], transistor[0])
+        print(f"transistor_first_vout_mv = {transistor[0] * 1e3:.4f}")
+        print(f"transistor_vout_mv = {transistor[1] * 1e3:.4f}")
         print(f"transistor_still_mv = {still:.4g}")
-        print(f"model_vout_mv = {outputs[0] * 1e3:.4f}")
-        print(f"model_cpu_ms_per_frame = {model_cpu / len(plan) * 1e3:.4g}")
+        print(f"model_first_vout_mv = {model_frames[0] * 1e3:.4f}")
+        print(f"model_vout_mv = {model_frames[1] * 1e3:.4f}")
+        print(f"model_cpu_ms_per_frame = {model_cpu / len(grid) * 1e3:.4g}")
         for name, cpu in spice_cpu.items():
             print(f"{name}_cpu_s = {cpu:.4g}")
+        print(f"first_frame_gap_mv = {first_gap:.4f}")
+
+        # the sign-off's gain and linearity frames, where this run's are already done; a
+        # single bench run has none, and make model-gaps reads them from a finished sign-off
+        try:
+            gaps = deck_gaps(folder, folder.parents[1], corner)
+        except MeasurementError as error:
+            print(f"no gain and linearity gaps: {error}")
+        else:
+            for bench, gap in gaps.items():
+                print(f"{bench}_gap_mv = {gap:.4f}")
+
         print(f"agreement_mv = {agreement:.4f}")
         print(f"grid_inl_pct = {inl:.5f}")
     except (MeasurementError, OSError, ValueError) as error:

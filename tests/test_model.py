@@ -236,8 +236,19 @@ def test_model_stops_on_a_garbled_line(model_binary):
     assert "expected a name and a number" in result.stdout + result.stderr
 
 
-def synthetic_amplifier(feedback, ota_gain, ota_swing, bench=4.05e-12, units=4.02e-12):
-    """Amplifier waveforms that follow the model's transfer at every time the fit reads."""
+def model_ota(gain, swing):
+    """Input difference of the OTA that model/sc_amplifier.sv describes, at an output."""
+    return lambda vout: vout * (1 + (vout / swing) ** 2) / gain
+
+
+def tanh_ota(gain, limit):
+    """Input difference of an OTA whose output compresses as a tanh towards `limit`."""
+    return lambda vout: limit / gain * math.atanh(vout / limit)
+
+
+def synthetic_transfer(feedback, ota, bench=4.05e-12, units=4.02e-12):
+    """Amplifier waveforms of an OTA with the input difference `ota(vout)`, settled by charge
+    conservation, at every time the fit reads."""
     frames, end = model.amplifier_schedule()
     beta = feedback / (feedback + bench)
     points = {0.0: [0.8, 0.8, 0.8, 1.5, 1.5, 1.1, 1.1]}
@@ -248,12 +259,12 @@ def synthetic_amplifier(feedback, ota_gain, ota_swing, bench=4.05e-12, units=4.0
         low, high = -abs(drive), abs(drive)
         for _ in range(100):
             middle = (low + high) / 2
-            if middle * (1 + (1 + (middle / ota_swing) ** 2) / (ota_gain * beta)) > drive:
+            if middle + ota(middle) / beta > drive:
                 high = middle
             else:
                 low = middle
         vout = middle
-        vid = vout * (1 + (vout / ota_swing) ** 2) / ota_gain
+        vid = ota(vout)
         ref = 0.8 + 0.25 * 4e-12 / units
         for when in (frame["read_before"] - 1e-9, frame["read_before"]):
             points[when] = [0.8, 0.8, 0.8, 1.5, 1.5, 1.1, 1.1]
@@ -266,6 +277,11 @@ def synthetic_amplifier(feedback, ota_gain, ota_swing, bench=4.05e-12, units=4.0
     time = np.array(sorted(points))
     columns = np.array([points[t] for t in time]).T
     return time, list(columns), frames
+
+
+def synthetic_amplifier(feedback, ota_gain, ota_swing, bench=4.05e-12, units=4.02e-12):
+    """Amplifier waveforms that follow the model's transfer at every time the fit reads."""
+    return synthetic_transfer(feedback, model_ota(ota_gain, ota_swing), bench, units)
 
 
 def test_amplifier_fit_recovers_cf_gain_and_swing():
@@ -299,7 +315,7 @@ def test_amplifier_fit_fails_on_a_clipped_output():
     window = (time >= frames[3]["read_out"] - 60e-9) & (time <= frames[3]["read_out"])
     columns[3] = np.where(window, 1.5 + 0.55, columns[3])
     columns[4] = np.where(window, 1.5 - 0.55, columns[4])
-    with pytest.raises(MeasurementError, match="misses its fit"):
+    with pytest.raises(MeasurementError, match="breaks charge conservation"):
         model.fit_amplifier(time, columns, frames)
 
 
@@ -310,3 +326,181 @@ def test_model_changeover_charge_sets_the_zero_signal_output(model_binary):
     assert result.returncode == 0, result.stdout + result.stderr
     # seven changeovers from phase b to phase a a frame, 1 mV each on cap A, twice at the output
     assert model.parse_model_log(result.stdout, 1) == pytest.approx([0.014], abs=1e-9)
+
+
+def test_amplifier_guard_passes_an_ota_the_model_describes():
+    time, columns, frames = synthetic_amplifier(1.95e-12, 300.0, 1.1)
+    fit = model.fit_amplifier(time, columns, frames)
+    assert fit["misfit"] < 1e-6
+    assert fit["conservation"] < 1e-9
+
+
+def test_amplifier_guard_trips_on_a_compressing_ota():
+    # a tanh OTA conserves charge exactly, but its compression near 1.26 V is steeper
+    # than the model's cubic: about 3 mV off at full scale
+    time, columns, frames = synthetic_transfer(2e-12, tanh_ota(100.0, 1.26))
+    with pytest.raises(MeasurementError, match="misses the model"):
+        model.fit_amplifier(time, columns, frames)
+
+
+def test_amplifier_output_known_answers():
+    # an ideal OTA gives the drive; a finite one loses 1/(A beta) of it
+    assert model.amplifier_output(0.5, 2e-12, 1 / 3, 1e12, 1e3) == pytest.approx(0.5, abs=1e-9)
+    assert model.amplifier_output(-0.3, 2e-12, 0.5, 100.0, 1e3) == pytest.approx(-0.3 / 1.02, rel=1e-6)
+    # at the swing the OTA's gain has halved
+    assert model.amplifier_output(1.0 + 2 / 50, 2e-12, 0.5, 100.0, 1.0) == pytest.approx(1.0, rel=1e-9)
+
+
+CHANNEL_TEXT = """.subckt other a vss
+cw_a a vss 99f
+.ends
+.subckt bollard_null_analog avdd vss pd capa capb
++ outp outn
+cw_pd pd vss 30f
+cw_pdwell pd vss 22f  $ the well
+cw_capa capa vss 15f ; pin to switch
+cw_capb capb vss 1.5e-14
+cw_far far vss 20f
+.ends
+"""
+
+
+def test_wire_estimates_come_from_the_channel(tmp_path):
+    path = tmp_path / "channel.spice"
+    path.write_text(CHANNEL_TEXT)
+    estimates = model.wire_estimates(path)
+    assert [(name, net) for name, net, _ in estimates] == [
+        ("cw_pd", "pd"), ("cw_pdwell", "pd"), ("cw_capa", "capa"), ("cw_capb", "capb"), ("cw_far", "far")]
+    assert model.wire_on("pd", estimates) == pytest.approx(52e-15, rel=1e-12)
+    assert model.wire_on("capb", estimates) == pytest.approx(15e-15, rel=1e-12)
+    assert model.wire_lines({"pd", "capa"}, estimates) == (
+        "cw_pd pd 0 3e-14\ncw_pdwell pd 0 2.2e-14\ncw_capa capa 0 1.5e-14\n")
+
+
+def test_wire_estimates_fail_on_a_garbled_or_missing_channel(tmp_path):
+    path = tmp_path / "channel.spice"
+    path.write_text(CHANNEL_TEXT.replace("cw_capa capa vss 15f", "cw_capa capa vss fifteen"))
+    with pytest.raises(MeasurementError, match="not a SPICE number"):
+        model.wire_estimates(path)
+    path.write_text(CHANNEL_TEXT.replace(".ends\n", "", 2))
+    with pytest.raises(MeasurementError, match="no whole subcircuit"):
+        model.wire_estimates(path)
+    with pytest.raises(MeasurementError, match="no such netlist"):
+        model.wire_estimates(tmp_path / "absent.spice")
+
+
+def test_block_decks_carry_the_channels_wire_estimates():
+    estimates = model.wire_estimates()
+    assert model.wire_on("capa", estimates) > 0
+    moved = [(name, net, value * 2) for name, net, value in estimates]
+    frontend, _ = model.frontend_deck("header.spice", "cells.spice", estimates=moved)
+    amplifier, _ = model.amplifier_deck("header.spice", "cells.spice", estimates=moved)
+    for name, net, value in moved:
+        line = f"{name} {net} 0 {value:.6g}\n"
+        assert line in frontend
+        if net in model.AMPLIFIER_NETS:
+            assert line in amplifier
+
+
+def test_capacitor_units_come_from_the_integrator(tmp_path):
+    unit, count = model.capacitor_units()
+    assert unit.startswith("cap_cmim ") and count == 4
+    path = tmp_path / "integrator.spice"
+    path.write_text(".subckt correlating_integrator capa capb vss\nxca1 capa vss cap_cmim w=2u l=2u\n"
+                    "xcb1 capb vss cap_cmim w=2u l=2u\nxcb2 capb vss cap_cmim w=2u l=2u\n.ends\n")
+    with pytest.raises(MeasurementError, match="equal numbers"):
+        model.capacitor_units(path)
+
+
+def test_frame_deck_leaves_paths_to_ngspice():
+    deck = model.frame_deck("/Run/header.spice", "/Run/cells.spice")
+    assert str(model.ROOT) not in deck
+    assert ".include $ROOT/circuits/channel.spice" in deck
+    assert ".include $PDK_ROOT/ihp-sg13g2/" in deck
+    assert 'sim_args=["./sequencer.vvp"]' in deck
+    assert deck.count("ibeacon") == 2 and "{tframe0+1*tframe+48*tclk}" in deck
+    assert "tran 5n 30.35u uic" in deck
+    with pytest.raises(MeasurementError, match="one ambient"):
+        model.frame_deck("h", "n", [(0.0, 0.0), (1e-6, 0.0)])
+
+
+def test_run_ngspice_fails_without_its_sequencer(tmp_path, monkeypatch):
+    def fake(command, folder, log, env=None):
+        (folder / log).write_text("$root/build/rtl/sequencer.vvp: Unable to open input file.\n")
+        (folder / "frames.txt").write_text("")
+        return 1.0
+    monkeypatch.setattr(model, "run_logged", fake)
+    with pytest.raises(MeasurementError, match="Unable to open"):
+        model.run_ngspice(tmp_path, "frame.sp", ["frames.txt"])
+
+
+def test_compared_plans_follow_the_decks():
+    # the linearity row is judged at tt alone
+    assert [item["name"] for item in model.compared_plans("ff_hot")] == ["gain_iamb_0", "gain_iamb_5e-06"]
+    plans = {item["name"]: item for item in model.compared_plans("tt")}
+    assert sorted(plans) == ["gain_iamb_0", "gain_iamb_5e-06", "linearity"]
+    assert np.allclose(plans["gain_iamb_5e-06"]["plan"], [(5e-6, 0.0), (5e-6, 500e-9)], rtol=1e-12)
+    assert plans["linearity"]["plan"][0] == (1e-6, 0.0) and len(plans["linearity"]["plan"]) == 6
+    assert plans["linearity"]["first"] == 1 and plans["gain_iamb_0"]["first"] == 0
+
+
+def test_frame_gap_known_answer_and_failures():
+    assert model.frame_gap_mv([0.0, 0.5, 1.0], [0.003, 0.498, 1.001]) == pytest.approx(3.0)
+    assert model.frame_gap_mv([0.0, 0.5, 1.0], [0.003, 0.498, 1.001], first=1) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError, match="2 model frames against 3"):
+        model.frame_gap_mv([0.0, 0.5], [0.0, 0.5, 1.0])
+    with pytest.raises(MeasurementError, match="not a number"):
+        model.frame_gap_mv([0.0, float("nan")], [0.0, 0.5])
+
+
+def write_sign_off(root, corner="tt", gain_offset=0.002, linearity_offset=-0.001):
+    """A sign-off's gain and linearity post logs, and the model logs of its model bench."""
+    model_folder = root / "spec" / "model" / corner
+    model_folder.mkdir(parents=True)
+    for item in model.compared_plans(corner):
+        outputs = [2.0e6 * beacon for _, beacon in item["plan"]]
+        (model_folder / f"model_{item['name']}.log").write_text("".join(
+            f"frame {index} ambient {ambient:.6e} beacon {beacon:.6e} vout {vout:.9e}\n"
+            for index, ((ambient, beacon), vout) in enumerate(zip(item["plan"], outputs))))
+        offset = gain_offset if item["bench"] == "gain" else linearity_offset
+        folder = root / "spec" / item["bench"] / f"{corner}{item['suffix']}"
+        folder.mkdir(parents=True)
+        # the linearity bench's settling frame is far off and not compared
+        transistor = [vout + offset for vout in outputs]
+        if item["first"]:
+            transistor[0] += 0.05
+        (folder / "post.log").write_text("".join(
+            f"frame{index}_vout_mv = {vout * 1e3:.4f}\n" for index, vout in enumerate(transistor, 1))
+            + "still_mv = 0.001\n")
+    return model_folder
+
+
+def test_deck_gaps_from_a_finished_sign_off(tmp_path):
+    folder = write_sign_off(tmp_path)
+    gaps = model.deck_gaps(folder, tmp_path / "spec", "tt")
+    assert gaps == pytest.approx({"gain": 2.0, "linearity": 1.0}, abs=1e-6)
+
+
+def test_deck_gaps_fail_on_an_unfinished_or_garbled_run(tmp_path):
+    folder = write_sign_off(tmp_path)
+    log = tmp_path / "spec" / "linearity" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("frame3_vout_mv = ", "frame3_vout_mv = x"))
+    with pytest.raises(MeasurementError, match="frame3_vout_mv"):
+        model.deck_gaps(folder, tmp_path / "spec", "tt")
+    log.unlink()
+    with pytest.raises(MeasurementError, match="has not finished"):
+        model.deck_gaps(folder, tmp_path / "spec", "tt")
+    with pytest.raises(MeasurementError, match="no gain run"):
+        model.deck_gaps(folder, tmp_path / "elsewhere", "tt")
+
+
+def test_model_gaps_at_every_corner(tmp_path, capsys):
+    from bollard_null import model_gaps
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        write_sign_off(tmp_path, corner)
+    assert model_gaps.main(["--runs", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split() == ["tt", "2.0000", "1.0000"] and len(lines) == 4
+    assert lines[3].split() == ["ff_hot", "2.0000", "not", "run"]
+    (tmp_path / "spec" / "gain" / "ff_hot_iamb_0" / "post.log").unlink()
+    assert model_gaps.main(["--runs", str(tmp_path)]) == 1
