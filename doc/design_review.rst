@@ -370,8 +370,8 @@ two schematic runs at tt (a .noise of the front end, and the residual bench
 with cap A and cap B printed apart) and the README's main command on a fresh
 clone. The revised plan (the architecture, section Revision of the drawn core)
 was then checked by arithmetic alone, in rows F1 to F5. E1 to E4, E9 to E13
-and F1 to F3 are built on the redrawn core. E5 to E8, E14 and F4 belong to the
-ramp-rejecting window and the model's repair, which are not built yet.
+and F1 to F3 are built on the redrawn core, and E5 to E7 and E14 in the model
+bench. E8 and F4 belong to the ramp-rejecting window, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -445,9 +445,10 @@ ramp-rejecting window and the model's repair, which are not built yet.
        cancellation, with the model about 4.4 mV below the steady-state
        frame.
      - serious
-     - Agreement against a steady-state frame, with the first-frame gap
-       printed apart (plan).
-     - not yet run
+     - Agreement against a steady-state frame, the second of two at 2 uA
+       and 250 nA, with the first-frame gap printed apart.
+     - model bench at tt, ss_cold and ff_hot, commit e9c8d84 (note on the
+       Miller-capacitor fault for tt)
    * - E6
      - The amplifier fit's 2 mV guard cannot trip, because with the measured
        input difference it checks charge conservation. Transfers from a tanh
@@ -455,16 +456,19 @@ ramp-rejecting window and the model's repair, which are not built yet.
        to 2.2 mV.
      - serious
      - The guard evaluates the model's equation from the fitted parameters,
-       and conservation is checked apart (plan).
-     - not yet run (a test on a synthetic compressing OTA)
+       and conservation is checked apart.
+     - tests/test_model.py, a tanh OTA that trips it and an OTA of the
+       model's form that passes; the Miller-capacitor fault trips it at
+       8.76 mV
    * - E7
      - The model is never compared with frames it was not fitted on. The
        agreement point (2 uA, 250 nA) is one of the frontend fit's
        sub-frames.
      - serious
-     - The model also printed against the gain and linearity frames at
-       every corner (plan).
-     - not yet run
+     - The model runs the gain and linearity decks' plans in its bench, and
+       ``make model-gaps`` compares them with a finished sign-off's frames
+       at every corner (linearity only at tt, where its row runs).
+     - ``make model-gaps``, run by CI after the sign-off
    * - E8
      - ``amb <= test`` in reset survives every logic bench and the reset
        check, because every reset there has test low.
@@ -528,8 +532,12 @@ ramp-rejecting window and the model's repair, which are not built yet.
        d_cosim cannot open the sequencer, so the bench stops with "0 frames
        ended in the run".
      - serious
-     - $ROOT left for ngspice to expand (plan).
-     - not yet run
+     - $ROOT and $PDK_ROOT left for ngspice to expand in the .include
+       lines, and the sequencer copied beside the deck under a relative
+       lower-case name, because d_cosim's path is neither expanded nor kept
+       in case. A log line "Unable to open" now fails the run.
+     - model bench at tt from a clone under /tmp/ModelCheck, commit
+       e9c8d84
    * - F1
      - A 4 pF Icg gate cap cannot charge in the 5 us hold from a 1 uA diode
        (3 to 4 us for 3 to 4 pC). About 0.3 V short at release, settling with

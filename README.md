@@ -223,7 +223,9 @@ which keeps the parameters in an associative array keyed by name.
 | injector_unit, injector_ambient | A | injector run |
 
 The command bench model (`make model CORNER=tt`) fits the parameters at each corner from three
-block runs. They simulate the sign-off's own netlists, so the drawn cells are extracted.
+block runs. They simulate the sign-off's own netlists, so the drawn cells are extracted, and
+they carry the channel's wire estimates as circuits/channel.spice gives them (its cw_ lines)
+and the integrator's capacitor unit as circuits/correlating_integrator.spice draws it.
 
 - frontend: the compensator and the integrator, with the injector on pd (legs steered away)
   and the bias block. A lead-in sub-frame at 3.5 uA of ambient is followed by sub-frames at 2,
@@ -237,18 +239,35 @@ block runs. They simulate the sign-off's own netlists, so the drawn cells are ex
   mode. The OTA's gain and swing come from its input difference against its output.
 - injector: operating points at codes 0, 1, 8 and 15 and with the 2 uA leg.
 
-A fit that leaves more than 0.5 mV rms on a frontend sub-frame's cap voltages, or more than
-2 mV on an amplifier output, fails the bench. The bench then builds the model under Verilator
-in its run folder, runs one transistor frame (benches/frame.sp) at the corner, and prints:
+The bench fails when a fit leaves more than 0.5 mV rms on a frontend sub-frame's cap
+voltages, or when an amplifier output is more than 2 mV from the model's own transfer
+(model/sc_amplifier.sv with the fitted parameters and the caps' voltages). Charge conservation
+on Cf, with the OTA's measured input difference, is held to the same 2 mV apart. The bench then
+builds the model under Verilator in its run folder and runs two transistor frames at 2 uA of
+ambient and 250 nA of beacon, the first after power-up as in benches/frame.sp and the second in
+steady state. It prints:
 
 | Figure | Meaning |
 |---|---|
-| agreement_mv | distance between the model's frame output at 2 uA ambient and 250 nA beacon and the transistor frame's |
+| agreement_mv | distance between the model's output and the transistors' in the steady-state frame |
+| first_frame_gap_mv | the same distance in the first frame after power-up, which the model, having no bias start-up, does not follow; not judged |
 | grid_inl_pct | integral nonlinearity of the model over the ambient-by-signal grid, in % of the 1.0 V full scale |
 | transistor_vout_mv, model_vout_mv | the two outputs that agreement_mv compares, both read up to the clock edge on which valid falls |
-| transistor_still_mv | how far the transistor frame's output moves in the cycle after valid falls |
+| transistor_first_vout_mv, model_first_vout_mv | the two outputs of the first frame |
+| transistor_still_mv | how far the transistor frames' output moves in the cycle after valid falls, worst of the two |
 | frame_cpu_s, frontend_cpu_s, amplifier_cpu_s, injector_cpu_s | CPU time of each ngspice run |
-| model_cpu_ms_per_frame | CPU time of the model bench over its 37 frames, a frame |
+| model_cpu_ms_per_frame | CPU time of the model over the 37 frames of its grid run, a frame |
+| gain_gap_mv, linearity_gap_mv | worst distance between the model and the sign-off's gain and linearity frames at the corner, printed only when those runs of the same sign-off have finished; not judged |
+
+The model also runs the frame plans of the gain deck (at each iamb of its rows) and of the
+linearity deck (at the corners where its row is judged), each from power-up, and leaves their
+outputs in model_gain_iamb_*.log and model_linearity.log in its run folder. A bench cannot rely
+on another bench of the same run having finished, so `make model-gaps` reads a finished
+sign-off's run folders and prints gain_gap_mv and linearity_gap_mv at every corner, or stops
+at the first missing or unreadable run. The linearity gap leaves out the deck's settling
+frame. `SIGNOFF_RUN=path` names the sign-off's output folder (default
+build/signoff/bollard_null) and `MODEL_RUNS=paths` the model bench's where it ran apart. CI
+runs it after the sign-off.
 
 The grid is ambient 0 to 5 uA in steps of 1 uA by beacon 0 to 500 nA in steps of 100 nA. One
 least-squares line of output against beacon current is fitted through all 36 points, so that
@@ -280,8 +299,25 @@ The model bench of that run, on the extracted core, at each corner:
 
 The block runs are the frontend, amplifier and injector simulations that set the model's
 parameters. One model frame costs about a millionth of the CPU time of one transistor frame
-(0.12 ms against 171 s at tt). The model is still compared with the first frame after
-power-up, which now lies within 0.5 mV of the third (startup row).
+(0.12 ms against 171 s at tt). In that run the model was compared with the first frame after
+power-up. It is now compared with a steady-state frame that follows it in the same transient,
+which adds 12 us of channel and about 2 minutes of CPU time a corner.
+
+The model bench on commit e9c8d84 (`signoff sim signoff/bollard_null.toml model --corner
+CORNER`, run alone from a clone under /tmp/ModelCheck, on the extracted core), with the gain
+and linearity gaps from `make model-gaps` against the frames of the CI run of commit b9865f2,
+whose netlists are the same:
+
+| Corner | agreement_mv | first_frame_gap_mv | gain_gap_mv | linearity_gap_mv | grid_inl_pct | transistor frames, CPU s | block runs, CPU s | wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.6309 | 2.3836 | 3.720 | 3.730 | 0.05518 | 244.7 | 132.3 | 4 min 41 s |
+| ss_cold | 2.2693 | 1.9723 | 3.733 | not run | 0.03276 | 228.7 | 267.3 | 4 min 44 s |
+| ff_hot | 3.5298 | 3.6634 | 6.178 | not run | 0.11439 | 272.1 | 145.1 | 4 min 54 s |
+
+The wall times are with two ngspice runs at a time beside a CI run on the same eight cores.
+The model reads below the transistors in every compared frame: at zero signal by 3.0 mV at tt
+(-1.99 against +0.97 mV), 1.0 mV at ss_cold and 6.2 mV at ff_hot (-4.60 against +1.57 mV), and
+at 500 nA by 3.5 to 4.0 mV.
 
 ## Sign-off
 
