@@ -21,6 +21,7 @@ from .waveform import MeasurementError, read_wrdata, window_mean
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "circuits" / "channel.spice"
 INTEGRATOR = ROOT / "circuits" / "correlating_integrator.spice"
+CHANNEL_BENCH = ROOT / "benches" / "channel_bench.spice"
 
 CLOCK = 62.5e-9
 PERIOD = 1e-6
@@ -165,6 +166,29 @@ def wire_estimates(path=CHANNEL):
     return estimates
 
 
+def bench_capacitors(path=CHANNEL_BENCH):
+    """Capacitors that the frame benches hang on the channel (photodiode, sampler), by name,
+    each as (net, farads)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such netlist")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("c") and len(words) == 4 and words[2] in ("0", "vss"):
+            found[words[0].lower()] = (words[1], spice_value(words[3]))
+    return found
+
+
+def bench_lines(names, capacitors=None):
+    """The frame benches' own capacitors of the given names, each required."""
+    capacitors = bench_capacitors() if capacitors is None else capacitors
+    missing = [name for name in names if name not in capacitors]
+    if missing:
+        raise MeasurementError(f"the frame benches have no capacitor {', '.join(missing)}")
+    return "".join(f"{name} {capacitors[name][0]} 0 {capacitors[name][1]:.6g}\n" for name in names)
+
+
 def wire_lines(nets, estimates):
     """The channel's wire estimates on the given nets, as capacitors to ground."""
     return "".join(f"{name} {net} 0 {value:.6g}\n" for name, net, value in estimates if net in nets)
@@ -257,8 +281,7 @@ xinj avdd dvdd 0 pd vpdr legs legs legs legs legs ibp_inj test_injector
 
 * photodiode: ambient steps at each sub-frame's reset, beacon in phase a
 vcathode cathode 0 {{vdd}}
-cpd pd 0 1p
-{source_lines("iambient", "cathode", "pd", ambient)}{source_lines("ibeacon", "cathode", "pd", beacon)}
+{bench_lines(["cpd"])}{source_lines("iambient", "cathode", "pd", ambient)}{source_lines("ibeacon", "cathode", "pd", beacon)}
 * calibration: a known charge on and off each cap while it stands alone
 {source_lines("ical_a", "0", "capa", calibration["a"])}{source_lines("ical_b", "0", "capb", calibration["b"])}
 * controls; pre stays low, so the first sub-frame is a steady-state one
@@ -378,9 +401,7 @@ xprp level proff capref bench sg13_hv_pmos w=4u l=0.5u
 xamp avdd dvdd 0 capa capb outp outn vocm xfr cf1 cf2 ibn_amp ibp_amp sc_amplifier
 
 * wire estimates of the channel, and the sampler
-{wire_lines(AMPLIFIER_NETS, estimates)}cload_p outp 0 1p
-cload_n outn 0 1p
-
+{wire_lines(AMPLIFIER_NETS, estimates)}{bench_lines(["cload_p", "cload_n"])}
 .control
 set num_threads=1
 save v(capa) v(capb) v(capref) v(outp) v(outn) v(xamp.xcore.inp) v(xamp.xcore.inn)
@@ -889,12 +910,14 @@ def frame_gap_mv(model, transistor, first=0):
     return float(np.max(np.abs(model[first:] - transistor[first:]))) * 1e3
 
 
-def deck_gaps(model_folder, frames_root, corner, root=ROOT):
+def deck_gaps(model_folder, frames_root, corner, root=ROOT, benches=COMPARED_BENCHES):
     """Worst gap of each bench compared at a corner (gain, and linearity where it runs) between
     the model's outputs that the model bench left in its run folder and the sign-off's
     transistor frames."""
     gaps = {}
     for item in compared_plans(corner, root):
+        if item["bench"] not in benches:
+            continue
         log = Path(model_folder) / f"model_{item['name']}.log"
         if not log.is_file():
             raise MeasurementError(f"{log}: no such model log")
@@ -1146,13 +1169,14 @@ def main(argv=None):
 
         # the sign-off's gain and linearity frames, where this run's are already done; a
         # single bench run has none, and make model-gaps reads them from a finished sign-off
-        try:
-            gaps = deck_gaps(folder, folder.parents[1], corner)
-        except MeasurementError as error:
-            print(f"no gain and linearity gaps: {error}")
-        else:
-            for bench, gap in gaps.items():
-                print(f"{bench}_gap_mv = {gap:.4f}")
+        for bench in COMPARED_BENCHES:
+            try:
+                gaps = deck_gaps(folder, folder.parents[1], corner, benches=[bench])
+            except MeasurementError as error:
+                print(f"no {bench} gap: {error}")
+                continue
+            if bench in gaps:
+                print(f"{bench}_gap_mv = {gaps[bench]:.4f}")
 
         print(f"agreement_mv = {agreement:.4f}")
         print(f"grid_inl_pct = {inl:.5f}")

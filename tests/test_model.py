@@ -504,3 +504,22 @@ def test_model_gaps_at_every_corner(tmp_path, capsys):
     assert lines[3].split() == ["ff_hot", "2.0000", "not", "run"]
     (tmp_path / "spec" / "gain" / "ff_hot_iamb_0" / "post.log").unlink()
     assert model_gaps.main(["--runs", str(tmp_path)]) == 1
+
+
+def test_bench_capacitors_come_from_the_frame_benches(tmp_path):
+    capacitors = model.bench_capacitors()
+    assert capacitors["cpd"] == ("pd", pytest.approx(1e-12))
+    assert model.bench_lines(["cload_p"], {"cload_p": ("outp", 1e-12)}) == "cload_p outp 0 1e-12\n"
+    with pytest.raises(MeasurementError, match="no capacitor cload_n"):
+        model.bench_lines(["cload_n"], {"cload_p": ("outp", 1e-12)})
+    path = tmp_path / "bench.spice"
+    path.write_text("cpd pd 0 one\n")
+    with pytest.raises(MeasurementError, match="not a SPICE number"):
+        model.bench_capacitors(path)
+
+
+def test_deck_gaps_of_one_bench(tmp_path):
+    folder = write_sign_off(tmp_path)
+    (tmp_path / "spec" / "linearity" / "tt" / "post.log").unlink()
+    assert model.deck_gaps(folder, tmp_path / "spec", "tt", benches=["gain"]) == pytest.approx(
+        {"gain": 2.0}, abs=1e-6)
