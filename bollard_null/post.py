@@ -24,6 +24,7 @@ FRAME_PLANS = {
     "test_mode": [0, 250, 0, 250],
     "offset": [0, 0],
     "startup": [250, 250, 250],
+    "ripple": [0, 0, 0, 0],
 }
 
 
@@ -44,6 +45,9 @@ def figures(bench, vout):
     if bench == "offset":
         # the second frame follows one at its own ambient
         return {"offset_mv": vout[1] * 1e3}
+    if bench == "ripple":
+        # frames 2 and 4 share the ripple's phase, frame 3 is in antiphase
+        return {"ripple_half_mv": (vout[1] + vout[3] - 2 * vout[2]) / 4 * 1e3}
     if bench == "startup":
         return {"first_frame_error_mv": abs(vout[0] - vout[2]) * 1e3}
     raise MeasurementError(f"no frame plan for bench {bench}")
