@@ -103,7 +103,7 @@ flow:
 datasheet:
 	$(PYTHON) -m bollard_null.datasheet --build $(BUILD) $(if $(MODEL_RUNS),--model-runs $(MODEL_RUNS)) $(if $(MISMATCH_RUNS),--mismatch $(MISMATCH_RUNS))
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch ripple
 SWEEP_JOBS ?= 5
 
 crossings: rtl gds
@@ -111,6 +111,9 @@ crossings: rtl gds
 
 mismatch: rtl gds
 	$(PYTHON) -m bollard_null.mismatch --jobs $(SWEEP_JOBS) $(if $(SETS),--sets $(SETS)) $(if $(SAMPLES),--samples $(SAMPLES))
+
+ripple: rtl gds
+	$(PYTHON) -m bollard_null.ripple record --jobs $(SWEEP_JOBS)
 
 # the channel's real-number model against one transistor frame, at one corner
 .PHONY: model

@@ -6,10 +6,11 @@ import math
 import os
 import shutil
 import sys
+from functools import partial
 from pathlib import Path
 
-import numpy as np
-
+from . import sweeps
+from .sweeps import SweepError, format_value, markdown_table
 from .waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -188,21 +189,224 @@ def write_curve(path, results):
                          f"{row['rejection_db']:.3f}\n")
 
 
+# transistor record at tt
+
+CONFIGURATION = "signoff/bollard_null.toml"
+RIPPLE_CONFIGURATION = "sweeps/ripple.toml"
+OUT = "build/sweeps/ripple"
+DOCUMENT = "doc/ripple.md"
+CORNER = "tt"
+PHASE_RUNS = [0, 90]
+MODE_BENCHES = ["frame", "gain", "ambient"]
+
+
+def record_runs():
+    """Name, configuration, bench and settings of every run of the record, longest first."""
+    runs = [("model", CONFIGURATION, "model", [])]
+    for window in WINDOWS:
+        for phase in PHASE_RUNS:
+            runs.append((f"ripple_window{window}_phase{phase}", RIPPLE_CONFIGURATION, "ripple",
+                         ["--at", f"window={window}", "--at", f"rphase={phase}"]))
+    for bench in MODE_BENCHES:
+        for window in WINDOWS:
+            runs.append((f"{bench}_window{window}", CONFIGURATION, bench,
+                         ["--at", f"window={window}"]))
+    return runs
+
+
+def run_one(root, out, name, configuration, bench, settings):
+    arguments = [configuration, bench, "--corner", CORNER, *settings]
+    return sweeps.run_signoff(arguments, Path(out) / name, root, Path(out) / f"{name}.json")
+
+
+def run_folder(out, name, bench):
+    """The one run folder that signoff left for a run of the record."""
+    folders = sorted((Path(out) / name / "spec" / bench).glob(f"{CORNER}*"))
+    if len(folders) != 1:
+        raise SweepError(f"{Path(out) / name}: {len(folders)} run folders of {bench}, expected 1")
+    return folders[0]
+
+
+def collect(out):
+    """Each run's record and figures; a run not made or failed has its reason instead."""
+    results = {}
+    for name, _, bench, _ in record_runs():
+        record = sweeps.read_record(Path(out) / f"{name}.json")
+        result = {"record": record, "figures": {}, "problem": None}
+        if record is None:
+            result["problem"] = "not run"
+        elif record["returncode"] != 0:
+            messages = sweeps.signoff_messages(record["stdout"], bench)
+            result["problem"] = (messages[0] if messages else
+                                 f"signoff exited with {record['returncode']}")
+        else:
+            try:
+                folder = run_folder(out, name, bench)
+                result["folder"] = folder
+                result["figures"] = {key: values[-1] for key, values in
+                                     sweeps.read_run_figures(folder).items()}
+            except SweepError as error:
+                result["problem"] = str(error)
+        results[name] = result
+    return results
+
+
+def read_curve(path):
+    rows = []
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split()[:2] != ["window", "frequency_hz"]:
+        raise SweepError(f"{path}: not a ripple curve")
+    names = lines[0].split()
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != len(names):
+            raise SweepError(f"{path}: unreadable line '{line}'")
+        rows.append({"window": words[0], **{key: float(value) for key, value in
+                                             zip(names[1:], words[1:])}})
+    return rows
+
+
+def transistor_check(results, curve):
+    """Rows of the transistor check: each window's ripple from two phases in quadrature,
+    referred to the input by the window's own gain, beside the model."""
+    rows = []
+    for window, label in WINDOWS.items():
+        halves = []
+        for phase in PHASE_RUNS:
+            result = results[f"ripple_window{window}_phase{phase}"]
+            halves.append(result["figures"].get("ripple_half_mv") if not result["problem"]
+                          else None)
+        gain = results[f"gain_window{window}"]["figures"].get("gain_mv_per_na")
+        model = [row for row in curve if row["window"] == label and row["mean_a"] == CHECK_MEAN
+                 and math.isclose(row["frequency_hz"], ANTIPHASE, rel_tol=1e-6)]
+        model_mv = model[0]["output_v"] * 1e3 if model else None
+        model_db = model[0]["rejection_db"] if model else None
+        amplitude = math.hypot(*halves) if None not in halves else None
+        measured_db = None
+        if amplitude and gain:
+            measured_db = rejection_db(DEPTH * CHECK_MEAN, amplitude * 1e-3, gain * 1e6)
+        difference = (measured_db - model_db
+                      if measured_db is not None and model_db is not None else None)
+        rows.append([label, format_value(halves[0]), format_value(halves[1]),
+                     format_value(amplitude), format_value(model_mv), format_value(gain),
+                     format_value(measured_db), format_value(model_db), format_value(difference)])
+    return rows
+
+
+def write_document(out, path, root):
+    results = collect(out)
+    records = [result["record"] for result in results.values() if result["record"]]
+    commits = sorted({record["commit"] for record in records})
+    model = results["model"]
+    curve = []
+    if not model["problem"]:
+        curve_path = model["folder"] / "ripple" / "ripple_curve.txt"
+        if curve_path.is_file():
+            curve = read_curve(curve_path)
+        else:
+            model["problem"] = f"the model run left no {curve_path.name}"
+
+    lines = [
+        "# Ambient ripple",
+        "",
+        "<!-- generated by `make ripple` (bollard_null.ripple); do not edit by hand -->",
+        "",
+        "The square window (window low) rejects a constant residue of ambient, and the "
+        "ramp-rejecting window (window high) also rejects a ramp. This record gives the "
+        "rejection of a sinusoidal ripple on the ambient by the real-number model, and checks "
+        "it against transistor frames of the channel at tt.",
+        "",
+        f"Runs: `signoff sim` at {CORNER} on commit {', '.join(commits) or 'none'}, "
+        f"{sum(record['seconds'] for record in records):.0f} s of runs in all. The transistor "
+        "frames use the drawn core extracted from its layout and the other blocks as "
+        "schematics. The model's parameters are fitted by the model bench of the same "
+        "commit at the same corner.",
+        "",
+        "## Transistor frames against the model",
+        "",
+        f"10% of {CHECK_MEAN * 1e6:g} uA of ambient ripples at {ANTIPHASE / 1e3:.2f} kHz, so "
+        "frames 12 us apart are exactly antiphase. Each run reads frames 2 to 4 after "
+        "power-up. Half the difference of antiphase frames removes the zero-signal output, "
+        "and runs with the ripple's phase 0 and 90 degrees at the start of frame 2 give its "
+        "amplitude. The rejection refers the amplitude to the input with the window's own "
+        "gain from the gain bench.",
+        "",
+        markdown_table(["Window", "Phase 0 (mV)", "Phase 90 (mV)", "Transistors (mV)",
+                        "Model (mV)", "Gain (mV/nA)", "Transistors (dB)", "Model (dB)",
+                        "Difference (dB)"], transistor_check(results, curve)),
+        "",
+        "## Rejection by the model",
+        "",
+        f"10% of {MEAN * 1e6:g} uA of ambient at {CORNER}, four phases a frequency.",
+        "",
+    ]
+    frequencies = sorted({row["frequency_hz"] for row in curve if row["mean_a"] == MEAN})
+    table = []
+    for frequency in frequencies:
+        cells = [format_value(frequency)]
+        for label in WINDOWS.values():
+            found = [row for row in curve if row["window"] == label and row["mean_a"] == MEAN
+                     and row["frequency_hz"] == frequency]
+            cells.append(format_value(found[0]["rejection_db"]) if found else "")
+        table.append(cells)
+    lines += [markdown_table(["Frequency (Hz)", "Square window (dB)", "Ramp window (dB)"],
+                             table) if table else "No model curve: see the failures below.", ""]
+
+    lines += ["## Frames in both windows", "",
+              f"The frame, gain and ambient benches at {CORNER}, each run once with window "
+              "low and once with window high.", ""]
+    rows = []
+    for bench in MODE_BENCHES:
+        names = sorted({key for window in WINDOWS for key in
+                        results[f"{bench}_window{window}"]["figures"]})
+        for figure in names:
+            rows.append([f"{bench}.{figure}"] + [
+                format_value(results[f"{bench}_window{window}"]["figures"].get(figure))
+                for window in WINDOWS])
+    lines += [markdown_table(["Figure", "Window low", "Window high"], rows), ""]
+
+    problems = [(name, result["problem"]) for name, result in results.items()
+                if result["problem"]]
+    lines += ["## Failures", ""]
+    if problems:
+        lines += [f"- {name}: {problem}" for name, problem in problems]
+    else:
+        lines.append("Every run of the record ended and gave its figures.")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--params", required=True, help="model parameters of one corner")
-    parser.add_argument("--dir", required=True, help="run folder")
+    commands = parser.add_subparsers(dest="command", required=True)
+    model = commands.add_parser("model", help="the model's rejection at one corner")
+    model.add_argument("--params", required=True, help="model parameters of one corner")
+    model.add_argument("--dir", required=True, help="run folder")
+    record = commands.add_parser("record", help="transistor frames at tt, and doc/ripple.md")
+    record.add_argument("--jobs", type=int, default=4)
+    record.add_argument("--out", default=OUT)
+    record.add_argument("--document-only", action="store_true",
+                        help="write the document from the runs already made")
     args = parser.parse_args(argv)
     try:
-        folder = Path(args.dir).resolve()
-        results = run(folder, Path(args.params).resolve())
-        write_curve(folder / "ripple_curve.txt", results)
-        for name, value in figures(results).items():
-            print(f"{name} = {value:.4f}")
-    except (MeasurementError, OSError, ValueError) as error:
+        if args.command == "model":
+            folder = Path(args.dir).resolve()
+            results = run(folder, Path(args.params).resolve())
+            write_curve(folder / "ripple_curve.txt", results)
+            for name, value in figures(results).items():
+                print(f"{name} = {value:.4f}")
+            return 0
+        out = ROOT / args.out
+        if not args.document_only:
+            out.mkdir(parents=True, exist_ok=True)
+            jobs = [partial(run_one, ROOT, out, *run) for run in record_runs()]
+            sweeps.run_all(jobs, args.jobs)
+        problems = write_document(out, ROOT / DOCUMENT, ROOT)
+        print(f"wrote {DOCUMENT}; {len(problems)} runs failed or gave no figures")
+        return 1 if problems else 0
+    except (MeasurementError, SweepError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":
