@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import mismatch, sweeps
+from . import mismatch, ripple, sweeps
 from .post import FRAME_PLANS
 
 CHANNEL = "bollard_null"
@@ -50,6 +50,7 @@ PLOTS = {
     "inl": "datasheet_inl.png",
     "noise": "datasheet_noise.png",
     "mismatch": "datasheet_mismatch.png",
+    "ripple": "datasheet_ripple.png",
 }
 
 
@@ -538,6 +539,57 @@ def inl_plot(configuration, spec, models, stamp):
     return finish(plt, figure, "integral nonlinearity over the ambient-by-signal grid", stamp), reads
 
 
+def read_ripple_curves(models):
+    """The model's ripple curve at each corner, from the model bench's run folders."""
+    curves = {}
+    for corner in CORNERS:
+        path = models[corner] / "ripple" / "ripple_curve.txt"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no ripple curve in the model run")
+        try:
+            curves[corner] = [row for row in ripple.read_curve(path)
+                              if row["mean_a"] == ripple.MEAN]
+        except sweeps.SweepError as error:
+            raise DatasheetError(str(error))
+        for label in ripple.WINDOWS.values():
+            if not any(row["window"] == label for row in curves[corner]):
+                raise DatasheetError(f"{path}: no {label} window")
+    return curves
+
+
+def ripple_plot(curves, stamp):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    styles = {"square": "-", "ramp": "--"}
+    for index, corner in enumerate(CORNERS):
+        for label, style in styles.items():
+            rows = sorted((row for row in curves[corner] if row["window"] == label),
+                          key=lambda row: row["frequency_hz"])
+            axis.semilogx([row["frequency_hz"] for row in rows],
+                          [row["rejection_db"] for row in rows], style, color=f"C{index}",
+                          linewidth=1, marker="o", markersize=3,
+                          label=f"{label} window, {corner}")
+    axis.set_xlabel("ripple frequency (Hz)")
+    axis.set_ylabel("rejection (dB)")
+    axis.grid(alpha=0.3, which="both")
+    return finish(plt, figure, "rejection of 10% ripple on 5 uA of ambient, model", stamp,
+                  columns=2)
+
+
+def ripple_table(curves):
+    rows = []
+    for corner in CORNERS:
+        cells = [corner]
+        for label in ripple.WINDOWS.values():
+            for frequency in ripple.REPORTED.values():
+                found = [row["rejection_db"] for row in curves[corner] if row["window"] == label
+                         and math.isclose(row["frequency_hz"], frequency)]
+                cells.append(sweeps.format_value(found[0]) if found else "not run")
+        rows.append(cells)
+    return sweeps.markdown_table(["Corner", "Square, 1 kHz (dB)", "Square, 40 kHz (dB)",
+                                  "Ramp, 1 kHz (dB)", "Ramp, 40 kHz (dB)"], rows)
+
+
 def noise_budget(spec):
     budget = {}
     for corner in CORNERS:
@@ -749,6 +801,28 @@ def document(context):
         "through the whole grid, as the model row judges it. The transistor marks are "
         "measured from their own best-fit line, as the row inl judges it.",
         "",
+        "## Ambient ripple",
+        "",
+        "The window pin selects the correlation window for the next frame. The square window "
+        "(window low) rejects a constant residue of ambient. The ramp-rejecting window (window "
+        "high) opens with phase B a quarter period early and closes it a quarter period early, "
+        "so its phases have equal area and equal first moment and it also rejects a ramp. Its "
+        "rejection of a sinusoidal ripple rises 40 dB a decade where the square window's rises "
+        "20 dB. The curves are the model at each corner, from antiphase frames, with the "
+        "rejection referred to the input by the model's own gain.",
+        "",
+        f"![Rejection of ambient ripple]({PLOTS['ripple']})",
+        "",
+        ripple_table(context["ripple"]),
+        "",
+    ]
+    if context["ripple_check"]:
+        lines += ["Transistor frames at tt against the model, from doc/ripple.md (`make ripple`):",
+                  "", context["ripple_check"], ""]
+    else:
+        lines += ["The transistor check of the ripple (`make ripple`, doc/ripple.md) has no "
+                  "record yet.", ""]
+    lines += [
         "## Noise",
         "",
         f"![Output noise budget]({PLOTS['noise']})",
@@ -892,6 +966,13 @@ def build_datasheet(root, build, model_runs, mismatch_out, document_path):
     for key, plot in (("gain", gain_plot), ("shift", shift_plot), ("inl", inl_plot)):
         files[doc / PLOTS[key]], reads = plot(channel, spec, models, stamp)
         context["reads"][key] = sorted({relative(path, root) for path in reads})
+    context["ripple"] = read_ripple_curves(models)
+    files[doc / PLOTS["ripple"]] = ripple_plot(context["ripple"], stamp)
+    context["reads"]["ripple"] = [relative(models[corner] / "ripple" / "ripple_curve.txt", root)
+                                  for corner in CORNERS]
+    record = root / ripple.DOCUMENT
+    context["ripple_check"] = (readme_section(record.read_text(), "Transistor frames against the model")
+                               if record.is_file() else None)
     context["noise"] = noise_budget(spec)
     files[doc / PLOTS["noise"]] = noise_plot(context["noise"], stamp)
     context["reads"]["noise"] = [relative(folder, root) for folder, _ in context["noise"].values()]

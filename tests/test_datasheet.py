@@ -156,3 +156,25 @@ def test_missing_build_fails_loudly(tmp_path, capsys):
                            "--document", str(tmp_path / "datasheet.md")]) == 1
     assert str(tmp_path / "build") in capsys.readouterr().err
     assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_ripple_curves_need_both_windows_at_every_corner(tmp_path):
+    models = {}
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / corner / "ripple"
+        folder.mkdir(parents=True)
+        (folder / "ripple_curve.txt").write_text(
+            "window frequency_hz mean_a ripple_a gain_v_per_a output_v rejection_db\n"
+            "square 1000 5e-06 5e-07 2e+06 3.1e-03 50.1\n"
+            "ramp 1000 5e-06 5e-07 2e+06 4.2e-06 107.5\n")
+        models[corner] = tmp_path / corner
+    curves = datasheet.read_ripple_curves(models)
+    assert [row["rejection_db"] for row in curves["tt"]] == [50.1, 107.5]
+    assert "| tt | 50.1 | not run | 107.5 | not run |" in datasheet.ripple_table(curves)
+    path = models["ff_hot"] / "ripple" / "ripple_curve.txt"
+    path.write_text(path.read_text().splitlines()[0] + "\nsquare 1000 5e-06 5e-07 2e+06 3e-03 50\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_ripple_curves(models)
+    path.unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_ripple_curves(models)
