@@ -101,7 +101,7 @@ flow:
 # from the runs of a whole sign-off; MODEL_RUNS and MISMATCH_RUNS point elsewhere
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) -m bollard_null.datasheet --build $(BUILD) $(if $(MODEL_RUNS),--model-runs $(MODEL_RUNS)) $(if $(MISMATCH_RUNS),--mismatch $(MISMATCH_RUNS))
+	$(PYTHON) -m bollard_null.datasheet --build $(BUILD) $(if $(MODEL_RUNS),--model-runs $(MODEL_RUNS)) $(if $(MISMATCH_RUNS),--mismatch $(MISMATCH_RUNS)) $(if $(MISMATCH_RECORD),--mismatch-record)
 
 .PHONY: crossings mismatch ripple
 SWEEP_JOBS ?= 5
