@@ -105,7 +105,7 @@ flow:
 datasheet:
 	$(PYTHON) -m bollard_null.datasheet --build $(BUILD) $(if $(MODEL_RUNS),--model-runs $(MODEL_RUNS)) $(if $(MISMATCH_RUNS),--mismatch $(MISMATCH_RUNS)) $(if $(MISMATCH_RECORD),--mismatch-record)
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch ripple
 SWEEP_JOBS ?= 5
 
 crossings: rtl gds
@@ -113,6 +113,9 @@ crossings: rtl gds
 
 mismatch: rtl gds
 	$(PYTHON) -m bollard_null.mismatch --jobs $(SWEEP_JOBS) $(if $(SETS),--sets $(SETS)) $(if $(SAMPLES),--samples $(SAMPLES))
+
+ripple: rtl gds
+	$(PYTHON) -m bollard_null.ripple record --jobs $(SWEEP_JOBS)
 
 # the channel's real-number model against the transistor frames, at one corner
 .PHONY: model model-gaps

@@ -337,10 +337,11 @@ def test_amplifier_guard_passes_an_ota_the_model_describes():
 
 def test_amplifier_guard_trips_on_a_compressing_ota():
     # a tanh OTA conserves charge exactly, but its compression near 1.26 V is steeper
-    # than the model's cubic: about 3 mV off at full scale
+    # than the model's cubic: about 3 mV off at full scale, past the 2 mV of the row
     time, columns, frames = synthetic_transfer(2e-12, tanh_ota(100.0, 1.26))
-    with pytest.raises(MeasurementError, match="misses the model"):
-        model.fit_amplifier(time, columns, frames)
+    fit = model.fit_amplifier(time, columns, frames)
+    assert fit["misfit"] > 2e-3
+    assert fit["conservation"] < 1e-9
 
 
 def test_amplifier_output_known_answers():
