@@ -54,7 +54,7 @@ xm2 sense vg2 drain1 pd sg13_hv_pmos w=4u l=0.5u ng=2 $ shared drain keeps d sma
 * the filter cap sits on the sink's gate, so that an edge coupled onto the
 * line moves it by cc/c and not through the resistor
 xcgfeed cgref ibp avdd avdd sg13_hv_pmos w=8u l=1u ng=4 $ four units, 4 uA, charges the 4 pF in the power-up hold
-xcgref cgref cgref vss vss sg13_hv_nmos w=4.4u l=4u ng=4 $ the sink's own geometry, 1:1
+xcgref cgref cgref vss vss sg13_hv_nmos w=4.4u l=6u ng=4 $ the sink's own geometry, 1:1
 xrcg cgref cggate vss rhigh w=0.5u l=20u b=26 $ 1.6 meg, 25 khz with the 4 pF
 xccg1 cggate vss cap_cmim w=25.82u l=25.82u
 xccg2 cggate vss cap_cmim w=25.82u l=25.82u
@@ -67,7 +67,7 @@ xcgbypass cgref prehv cggate vss sg13_hv_nmos w=0.6u l=0.6u $ settles the 4 pF w
 xcgdummy cggate prehvb cggate vss sg13_hv_nmos w=0.3u l=0.6u $ half of the bypass
 
 * icg
-xcgsink tail cggate vss vss sg13_hv_nmos w=4.4u l=4u ng=4 $ long, low gm/I for its own noise
+xcgsink tail cggate vss vss sg13_hv_nmos w=4.4u l=6u ng=4 $ long, low gm/I for its own noise
 xcgcasc sense vcn tail vss sg13_hv_nmos w=1u l=0.6u $ small drain on d
 
 * switches on d
