@@ -370,8 +370,8 @@ two schematic runs at tt (a .noise of the front end, and the residual bench
 with cap A and cap B printed apart) and the README's main command on a fresh
 clone. The revised plan (the architecture, section Revision of the drawn core)
 was then checked by arithmetic alone, in rows F1 to F5. E1 to E4, E9 to E13
-and F1 to F3 are built on the redrawn core, and E5 to E7 and E14 in the model
-bench. E8 and F4 belong to the ramp-rejecting window, which is not built yet.
+and F1 to F3 are built on the redrawn core, E5 to E7 and E14 in the model
+bench, and E8 and F4 with the ramp-rejecting window.
 
 .. list-table::
    :header-rows: 1
@@ -455,11 +455,12 @@ bench. E8 and F4 belong to the ramp-rejecting window, which is not built yet.
        OTA passed with 1e-12 mV while the model's own equation missed by up
        to 2.2 mV.
      - serious
-     - The guard evaluates the model's equation from the fitted parameters,
-       and conservation is checked apart.
-     - tests/test_model.py, a tanh OTA that trips it and an OTA of the
-       model's form that passes; the Miller-capacitor fault trips it at
-       8.76 mV
+     - The model's equation from the fitted parameters is held to the
+       transfer by the project's row model_amplifier_fit (at most 2 mV), and
+       conservation is checked apart inside the fit.
+     - tests/test_model.py, a tanh OTA whose misfit exceeds 2 mV and an OTA
+       of the model's form that fits; the Miller-capacitor fault misses by
+       8.76 mV (note on the Miller-capacitor fault)
    * - E7
      - The model is never compared with frames it was not fitted on. The
        agreement point (2 uA, 250 nA) is one of the frontend fit's
@@ -474,8 +475,12 @@ bench. E8 and F4 belong to the ramp-rejecting window, which is not built yet.
        check, because every reset there has test low.
      - serious
      - Resets with test high and a non-zero code, expected legs and amb low
-       in reset; make logic fails on failures (plan).
-     - not yet run
+       in reset; make logic fails on failures. window, test and code are
+       held from cycle 0 of each frame.
+     - the Verilator logic bench and the Icarus sequencer bench, with resets
+       under test high, code 13 and window high; the planted fault
+       ambient_leg_in_reset (``amb <= test`` in reset) gives 44 failures and
+       a non-zero exit from ``make logic``, in a scratch copy
    * - E9
      - The pending list carried the frame's stillness as a limitation of the
        sign-off command, although a row of the project's own can judge
@@ -575,9 +580,12 @@ bench. E8 and F4 belong to the ramp-rejecting window, which is not built yet.
        arithmetic) would print 51 dB. 500 nA of ripple also takes d below the
        sink's headroom.
      - serious
-     - Half-difference of antiphase frames; transistor frames at 10% of
-       2 uA and 41.67 kHz (plan).
-     - not yet run
+     - Half-difference of antiphase frames, and two runs with the ripple's
+       phases in quadrature; transistor frames at 10% of 2 uA and
+       41.67 kHz.
+     - the model bench's ripple plan at every corner (tests/test_ripple.py
+       puts an offset and a beacon into synthetic frames, and neither
+       reaches the figure); ``make ripple`` at tt (doc/ripple.md)
    * - F5
      - CI took 42 to 45 min against its 30-minute aim, and the plan adds
        ripple frames, per-cell configurations and extracted cells.
