@@ -35,14 +35,29 @@ def test_rows_keep_the_sign_off_figures_and_gain_a_source():
 
 
 def test_block_names_the_commits():
-    block = results.results_block({"bollard_null": "| a |", "bollard_null_core": "| b |"},
+    block = results.results_block({"bollard_null": "| a |", "bollard_null_core": "| b |", "model": "| c |"},
                                   {"bollard_null": "7212686", "bollard_null_core": "7212686"},
                                   "the CI run (.ci/run)")
     assert "in the CI run (.ci/run) on commit 7212686," in block
-    block = results.results_block({"bollard_null": "| a |", "bollard_null_core": "| b |"},
+    block = results.results_block({"bollard_null": "| a |", "bollard_null_core": "| b |", "model": "| c |"},
                                   {"bollard_null": "7212686", "bollard_null_core": "29c0e91"}, "build")
     assert "on commits 7212686 and 29c0e91," in block
-    assert block.index("| a |") < block.index("| b |")
+    assert block.index("| a |") < block.index("| b |") < block.index("| c |")
+
+
+def test_model_table_needs_every_corner_and_figure(tmp_path):
+    spec = tmp_path / "spec"
+    figures = ["agreement_mv = 2.5", "first_frame_gap_mv = 2.2", "amplifier_misfit_mv = 0.01"]
+    figures += [f"{name} = 50" for name in results.ripple_names()]
+    for corner in ("tt", "ss_cold"):
+        (spec / "model" / corner).mkdir(parents=True)
+        (spec / "model" / corner / "command.log").write_text("\n".join(figures) + "\n")
+    with pytest.raises(DatasheetError, match="ff_hot"):
+        results.model_table(spec)
+    (spec / "model" / "ff_hot").mkdir(parents=True)
+    (spec / "model" / "ff_hot" / "command.log").write_text("\n".join(figures[1:]) + "\n")
+    with pytest.raises(DatasheetError, match="agreement_mv"):
+        results.model_table(spec)
 
 
 def test_garbled_table_fails(tmp_path):
