@@ -210,7 +210,7 @@ def record_runs():
     for bench in MODE_BENCHES:
         for window in WINDOWS:
             runs.append((f"{bench}_window{window}", CONFIGURATION, bench,
-                         ["--at", f"window={window}"]))
+                         ["--at", f"window={window}", "--samples", "0"]))
     return runs
 
 
