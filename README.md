@@ -184,6 +184,20 @@ to 183 only. While rst_n is low, pre, rst and dmp are high and every other contr
 the memory starts off and caps A and B start at vrst. Under test, legs 0 to 3 follow pha with the
 bits of code, and the 2 uA leg is on for the whole frame.
 
+With window high the frame uses the ramp-rejecting window. Reset, compensate, hold and
+transfer are unchanged, and the integration span moves four cycles earlier:
+
+| Window | Cycles | Switches on |
+|---|---|---|
+| settle | 40 to 43 | dmp, OTA reset |
+| integrate | 44 to 171 | phb in 44 to 47, pha in 48+16k to 55+16k (k = 0 to 7), phb in 56+16k to 63+16k (k = 0 to 6) and in 168 to 171; OTA reset |
+| dump | 172 to 175 | dmp, OTA reset |
+
+Phase A keeps its cycles, so the signal and the gain are those of the square window. The A and
+B halves have equal area and equal first moment, so a constant and a ramp of residual current
+both cancel, and a sinusoidal ripple on the ambient is rejected 40 dB a decade where the
+square window gives 20 dB. doc/ripple.md records the rejection on transistors and on the model.
+
 ## Model
 
 model/ holds a real-number model of the channel in SystemVerilog, one module a file, under
@@ -368,6 +382,9 @@ unreadable path rather than leave a figure out.
   now, with the two-frame steady-state offset bench. The residual, ambient and test-mode sets
   were not run again, and their lines are carried from their earlier runs (commits e441fc4,
   43ad50b and effc2f7), before the redraw of the integrator.
+- doc/ripple.md: transistor frames at tt under 10% ripple on 2 uA of ambient at 41.67 kHz in
+  both windows, beside the model, and the frame, gain and ambient benches once in each window,
+  from `make ripple` (generated; runs outside CI).
 - doc/ambient_compensator.png, doc/correlating_integrator.png: the drawn cells, from
   `make pictures`.
 - doc/datasheet.md and doc/datasheet_*.png: the datasheet, from `make datasheet` (generated
