@@ -20,3 +20,5 @@ Both runs are `signoff sim signoff/bollard_null.toml model --corner tt` on commi
 | grid_inl_pct | 0.05518 | 1.797 |
 
 The faulted run fails model_inl (1.797% against 0.5%) and model_amplifier_fit (8.76 mV against 2 mV), and agreement stays within its 10 mV limit.
+
+With the misfit as a row, `signoff sim signoff/bollard_null.toml model --corner tt` on commit 3e68101 (drawn core extracted) gave model_amplifier_fit 0.0072 mV, model_inl 0.05518% and model_agreement 2.6309 mV, all met. The same run in a clone with the patch applied gave 8.7586 mV, 1.797% and 3.3971 mV, so model_inl and model_amplifier_fit both missed and the bench printed every figure.
