@@ -219,12 +219,29 @@ def run_one(root, out, name, configuration, bench, settings):
     return sweeps.run_signoff(arguments, Path(out) / name, root, Path(out) / f"{name}.json")
 
 
-def run_folder(out, name, bench):
-    """The one run folder that signoff left for a run of the record."""
+def run_folders(out, name, bench):
+    """The run folders that signoff left for a run of the record, by the settings in their
+    names other than the window (for example 'iamb=0'), at least one."""
     folders = sorted((Path(out) / name / "spec" / bench).glob(f"{CORNER}*"))
-    if len(folders) != 1:
-        raise SweepError(f"{Path(out) / name}: {len(folders)} run folders of {bench}, expected 1")
-    return folders[0]
+    if not folders:
+        raise SweepError(f"{Path(out) / name}: no run folder of {bench}")
+    found = {}
+    for folder in folders:
+        words = folder.name[len(CORNER):].strip("_").split("_")
+        pairs = [f"{words[i]}={words[i + 1]}" for i in range(0, len(words) - 1, 2)
+                 if words[i] not in ("window", "rphase")]
+        found[" ".join(pairs)] = folder
+    return found
+
+
+def folder_figures(folder):
+    """Figures of one run folder: a deck's run.log and post logs, or a command's command.log."""
+    command = folder / "command.log"
+    if command.is_file() and not (folder / "run.log").is_file():
+        lines = sweeps.figure_lines(command.read_text(errors="replace"))
+    else:
+        lines = sweeps.read_run_figures(folder)
+    return {key: values[-1] for key, values in lines.items()}
 
 
 def collect(out):
@@ -232,7 +249,7 @@ def collect(out):
     results = {}
     for name, _, bench, _ in record_runs():
         record = sweeps.read_record(Path(out) / f"{name}.json")
-        result = {"record": record, "figures": {}, "problem": None}
+        result = {"record": record, "figures": {}, "folders": {}, "problem": None}
         if record is None:
             result["problem"] = "not run"
         elif record["returncode"] != 0:
@@ -241,14 +258,29 @@ def collect(out):
                                  f"signoff exited with {record['returncode']}")
         else:
             try:
-                folder = run_folder(out, name, bench)
-                result["folder"] = folder
-                result["figures"] = {key: values[-1] for key, values in
-                                     sweeps.read_run_figures(folder).items()}
+                result["folders"] = run_folders(out, name, bench)
+                for settings, folder in result["folders"].items():
+                    for key, value in folder_figures(folder).items():
+                        label = f"{key} {settings}" if len(result["folders"]) > 1 else key
+                        result["figures"][label] = value
             except SweepError as error:
                 result["problem"] = str(error)
         results[name] = result
     return results
+
+
+def gain_at(figures, ambient):
+    """The gain bench's gain at an ambient, linear between the ambients that it ran."""
+    points = []
+    for key, value in figures.items():
+        words = key.split()
+        if words[0] == "gain_mv_per_na" and len(words) == 2 and words[1].startswith("iamb="):
+            points.append((float(words[1][5:]), value))
+    points.sort()
+    if len(points) < 2:
+        raise SweepError("the gain bench ran at fewer than two ambients")
+    (low, low_gain), (high, high_gain) = points[0], points[-1]
+    return low_gain + (high_gain - low_gain) * (ambient - low) / (high - low)
 
 
 def read_curve(path):
@@ -276,7 +308,8 @@ def transistor_check(results, curve):
             result = results[f"ripple_window{window}_phase{phase}"]
             halves.append(result["figures"].get("ripple_half_mv") if not result["problem"]
                           else None)
-        gain = results[f"gain_window{window}"]["figures"].get("gain_mv_per_na")
+        gain_run = results[f"gain_window{window}"]
+        gain = None if gain_run["problem"] else gain_at(gain_run["figures"], CHECK_MEAN)
         model = [row for row in curve if row["window"] == label and row["mean_a"] == CHECK_MEAN
                  and math.isclose(row["frequency_hz"], ANTIPHASE, rel_tol=1e-6)]
         model_mv = model[0]["output_v"] * 1e3 if model else None
@@ -300,7 +333,7 @@ def write_document(out, path, root):
     model = results["model"]
     curve = []
     if not model["problem"]:
-        curve_path = model["folder"] / "ripple" / "ripple_curve.txt"
+        curve_path = next(iter(model["folders"].values())) / "ripple" / "ripple_curve.txt"
         if curve_path.is_file():
             curve = read_curve(curve_path)
         else:
@@ -319,8 +352,8 @@ def write_document(out, path, root):
         f"Runs: `signoff sim` at {CORNER} on commit {', '.join(commits) or 'none'}, "
         f"{sum(record['seconds'] for record in records):.0f} s of runs in all. The transistor "
         "frames use the drawn core extracted from its layout and the other blocks as "
-        "schematics. The model's parameters are fitted by the model bench of the same "
-        "commit at the same corner.",
+        "schematics. The model's parameters are fitted by the model bench run of the record "
+        "(bench model, the drawn core extracted), at the same corner.",
         "",
         "## Transistor frames against the model",
         "",
@@ -329,7 +362,7 @@ def write_document(out, path, root):
         "power-up. Half the difference of antiphase frames removes the zero-signal output, "
         "and runs with the ripple's phase 0 and 90 degrees at the start of frame 2 give its "
         "amplitude. The rejection refers the amplitude to the input with the window's own "
-        "gain from the gain bench.",
+        "gain from the gain bench, taken linearly between its runs at 0 and 5 uA.",
         "",
         markdown_table(["Window", "Phase 0 (mV)", "Phase 90 (mV)", "Transistors (mV)",
                         "Model (mV)", "Gain (mV/nA)", "Transistors (dB)", "Model (dB)",
@@ -347,10 +380,14 @@ def write_document(out, path, root):
         for label in WINDOWS.values():
             found = [row for row in curve if row["window"] == label and row["mean_a"] == MEAN
                      and row["frequency_hz"] == frequency]
-            cells.append(format_value(found[0]["rejection_db"]) if found else "")
+            cells += ([format_value(found[0]["output_v"] * 1e6),
+                       format_value(found[0]["rejection_db"])] if found else ["", ""])
         table.append(cells)
-    lines += [markdown_table(["Frequency (Hz)", "Square window (dB)", "Ramp window (dB)"],
-                             table) if table else "No model curve: see the failures below.", ""]
+    lines += [markdown_table(["Frequency (Hz)", "Square, output (uV)", "Square (dB)",
+                              "Ramp, output (uV)", "Ramp (dB)"], table)
+              if table else "No model curve: see the failures below.", "",
+              "Where the ramp window leaves well under 1 uV of output, the figures no longer "
+              "fall steadily with frequency, so they are best read as lower bounds.", ""]
 
     lines += ["## Frames in both windows", "",
               f"The frame, gain and ambient benches at {CORNER}, each run once with window "

@@ -86,3 +86,19 @@ def test_transistor_half_difference(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert code == 0
     assert float(figures["ripple_half_mv"]) == pytest.approx(2.0 * (10 + 6 + 8) / 4, rel=1e-6)
+
+
+def test_gain_between_the_gain_bench_ambients():
+    figures = {"gain_mv_per_na iamb=0": 2.0, "gain_mv_per_na iamb=5e-06": 1.9, "still_mv iamb=0": 0}
+    assert ripple.gain_at(figures, 2e-6) == pytest.approx(1.96)
+    with pytest.raises(ripple.SweepError):
+        ripple.gain_at({"gain_mv_per_na": 2.0}, 2e-6)
+
+
+def test_run_folders_by_their_settings(tmp_path):
+    for name in ("tt_iamb_0_window_1.0", "tt_iamb_5e-06_window_1.0"):
+        (tmp_path / "gain_window1" / "spec" / "gain" / name).mkdir(parents=True)
+    found = ripple.run_folders(tmp_path, "gain_window1", "gain")
+    assert sorted(found) == ["iamb=0", "iamb=5e-06"]
+    with pytest.raises(ripple.SweepError):
+        ripple.run_folders(tmp_path, "frame_window1", "frame")
