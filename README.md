@@ -258,9 +258,11 @@ and the integrator's capacitor unit as circuits/correlating_integrator.spice dra
 - injector: operating points at codes 0, 1, 8 and 15 and with the 2 uA leg.
 
 The bench fails when a fit leaves more than 0.5 mV rms on a frontend sub-frame's cap
-voltages, or when an amplifier output is more than 2 mV from the model's own transfer
-(model/sc_amplifier.sv with the fitted parameters and the caps' voltages). Charge conservation
-on Cf, with the OTA's measured input difference, is held to the same 2 mV apart. The bench then
+voltages, or when charge conservation on Cf, with the OTA's measured input difference, is
+missed by more than 2 mV. The amplifier's worst distance from the model's own transfer
+(model/sc_amplifier.sv with the fitted parameters and the caps' voltages) is printed as
+amplifier_misfit_mv and judged by the project's row model_amplifier_fit (at most 2 mV), so a
+bad fit still lets the rows that rest on the model fail on their own figures. The bench then
 builds the model under Verilator in its run folder and runs two transistor frames at 2 uA of
 ambient and 250 nA of beacon, the first after power-up as in benches/frame.sp and the second in
 steady state. It prints:
@@ -275,6 +277,9 @@ steady state. It prints:
 | transistor_still_mv | how far the transistor frames' output moves in the cycle after valid falls, worst of the two |
 | frame_cpu_s, frontend_cpu_s, amplifier_cpu_s, injector_cpu_s | CPU time of each ngspice run |
 | model_cpu_ms_per_frame | CPU time of the model over the 37 frames of its grid run, a frame |
+| amplifier_misfit_mv | worst distance of the amplifier run's outputs from the model's own transfer |
+| rejection_1khz_db_square, rejection_40khz_db_square, rejection_1khz_db_ramp, rejection_40khz_db_ramp | the model's rejection of 10% ripple on 5 uA of ambient in each window, not judged |
+| check_ripple_mv_square, check_ripple_mv_ramp | the model's output amplitude under 10% ripple on 2 uA at 41.67 kHz, for `make ripple` |
 | gain_gap_mv, linearity_gap_mv | worst distance between the model and the sign-off's gain and linearity frames at the corner, printed only when those runs of the same sign-off have finished; not judged |
 
 The model also runs the frame plans of the gain deck (at each iamb of its rows) and of the
@@ -286,6 +291,13 @@ at the first missing or unreadable run. The linearity gap leaves out the deck's 
 frame. `SIGNOFF_RUN=path` names the sign-off's output folder (default
 build/signoff/bollard_null) and `MODEL_RUNS=paths` the model bench's where it ran apart. CI
 runs it after the sign-off.
+
+The ripple plan (bollard_null/ripple.py, tb/ripple_bench.sv) runs the model with the ambient
+as a sine of 10% on its mean, from 100 Hz to 100 kHz, in both windows. Each frame starts the
+ripple at a phase of 0, 90, 180 or 270 degrees. Half the difference of antiphase frames drops
+the zero-signal output and the beacon, the two in quadrature give the amplitude, and the
+rejection refers that amplitude to the input through the model's own gain from a dark and a
+lit frame without ripple. The curve is left in ripple/ripple_curve.txt in the run folder.
 
 The grid is ambient 0 to 5 uA in steps of 1 uA by beacon 0 to 500 nA in steps of 100 nA. One
 least-squares line of output against beacon current is fitted through all 36 points, so that
