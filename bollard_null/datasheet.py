@@ -807,11 +807,13 @@ def document(context):
         "",
         "The window pin selects the correlation window for the next frame. The square window "
         "(window low) rejects a constant residue of ambient. The ramp-rejecting window (window "
-        "high) opens with phase B a quarter period early and closes it a quarter period early, "
-        "so its phases have equal area and equal first moment and it also rejects a ramp. Its "
-        "rejection of a sinusoidal ripple rises 40 dB a decade where the square window's rises "
-        "20 dB. The curves are the model at each corner, from antiphase frames, with the "
-        "rejection referred to the input by the model's own gain.",
+        "high) starts with phase B a quarter period before the first phase A and ends its last "
+        "phase B a quarter period early, so its phases have equal area and equal first moment "
+        "and it also rejects a ramp. Its rejection of a sinusoidal ripple rises 40 dB a decade "
+        "where the square window's rises 20 dB. The curves are the model at each corner, from "
+        "antiphase frames, with the rejection referred to the input by the model's own gain. "
+        "Below 1 kHz the ramp window leaves well under 1 uV of output and its curve no longer "
+        "falls steadily, so those points are best read as lower bounds.",
         "",
         f"![Rejection of ambient ripple]({PLOTS['ripple']})",
         "",

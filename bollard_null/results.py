@@ -59,7 +59,7 @@ def model_table(spec):
                     + [sweeps.format_value(figures[name][-1]) for name in ripple_names()])
     header = (["Corner"] + [label for _, label in MODEL_FIGURES]
               + [f"{bench} frames (mV)" for bench in COMPARED_BENCHES]
-              + [f"{window}, {label} (dB)" for window in ripple.WINDOWS.values()
+              + [f"{window}, {label.replace('khz', ' kHz')} (dB)" for window in ripple.WINDOWS.values()
                  for label in ripple.REPORTED])
     return sweeps.markdown_table(header, rows)
 
