@@ -832,10 +832,12 @@ def fit_injector(values):
 
 GRID_AMBIENT = [step * 1e-6 for step in range(6)]
 GRID_SIGNAL = [step * 100e-9 for step in range(6)]
-SOURCES = ["model/channel_parameters.sv", "model/channel_equations.sv",
-           "model/test_injector.sv", "model/photodiode_node.sv", "model/ambient_compensator.sv",
-           "model/input_stage.sv", "model/correlating_integrator.sv", "model/sc_amplifier.sv",
-           "model/channel_model.sv", "rtl/sequencer.sv", "tb/channel_model_bench.sv"]
+MODEL_SOURCES = ["model/channel_parameters.sv", "model/channel_equations.sv",
+                 "model/test_injector.sv", "model/photodiode_node.sv",
+                 "model/ambient_compensator.sv", "model/input_stage.sv",
+                 "model/correlating_integrator.sv", "model/sc_amplifier.sv",
+                 "model/channel_model.sv", "rtl/sequencer.sv"]
+SOURCES = MODEL_SOURCES + ["tb/channel_model_bench.sv"]
 DESIGN = {"ib1": 5e-6, "icg": 4e-6}
 CONFIGURATION = "signoff/bollard_null.toml"
 # frames that each deck's figure is read from; linearity's first frame only settles
@@ -1019,17 +1021,17 @@ def run_ngspice(folder, deck, outputs, root=ROOT):
     return cpu
 
 
-def build_model(folder, root=ROOT):
-    """Verilator binary of the model bench, built from source in the run folder."""
+def build_model(folder, root=ROOT, top="channel_model_bench", sources=SOURCES):
+    """Verilator binary of a bench around the model, built from source in the run folder."""
     build = folder / "verilator"
     if build.exists():
         shutil.rmtree(build)
     environment = dict(os.environ, OBJCACHE="")
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1",
-               "--top-module", "channel_model_bench", "-Mdir", str(build),
-               "-o", "channel_model_bench"] + [str(root / source) for source in SOURCES]
+               "--top-module", top, "-Mdir", str(build),
+               "-o", top] + [str(root / source) for source in sources]
     run_logged(command, folder, "verilator.log", env=environment)
-    return build / "channel_model_bench"
+    return build / top
 
 
 def run_model(binary, folder, parameters_path, plan, name="model"):
@@ -1175,17 +1177,6 @@ def main(argv=None):
         ripple.write_curve(folder / "ripple" / "ripple_curve.txt", rows)
         for name, value in ripple.figures(rows).items():
             print(f"{name} = {value:.4f}")
-
-        # the sign-off's gain and linearity frames, where this run's are already done; a
-        # single bench run has none, and make model-gaps reads them from a finished sign-off
-        for bench in COMPARED_BENCHES:
-            try:
-                gaps = deck_gaps(folder, folder.parents[1], corner, benches=[bench])
-            except MeasurementError as error:
-                print(f"no {bench} gap: {error}")
-                continue
-            if bench in gaps:
-                print(f"{bench}_gap_mv = {gaps[bench]:.4f}")
 
         print(f"agreement_mv = {agreement:.4f}")
         print(f"grid_inl_pct = {inl:.5f}")

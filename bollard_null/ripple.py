@@ -3,13 +3,11 @@ and in the ramp-rejecting window."""
 
 import argparse
 import math
-import os
-import shutil
 import sys
 from functools import partial
 from pathlib import Path
 
-from . import sweeps
+from . import model, sweeps
 from .sweeps import SweepError, format_value, markdown_table
 from .waveform import MeasurementError
 
@@ -31,10 +29,7 @@ REPORTED = {"1khz": 1e3, "40khz": 4e4}
 # the transistor check runs 10% of 2 uA at the antiphase frequency
 CHECK_MEAN = 2e-6
 
-SOURCES = ["model/channel_parameters.sv", "model/channel_equations.sv",
-           "model/test_injector.sv", "model/photodiode_node.sv", "model/ambient_compensator.sv",
-           "model/input_stage.sv", "model/correlating_integrator.sv", "model/sc_amplifier.sv",
-           "model/channel_model.sv", "rtl/sequencer.sv", "tb/ripple_bench.sv"]
+
 
 
 def plan(frequencies=FREQUENCIES, mean=MEAN, depth=DEPTH, windows=WINDOWS):
@@ -152,29 +147,15 @@ def figures(results):
     return {name: found[name] for name in wanted}
 
 
-def build(folder, root=ROOT):
-    """Verilator binary of the ripple bench, built from source in the run folder."""
-    from .model import run_logged
-    target = folder / "verilator"
-    if target.exists():
-        shutil.rmtree(target)
-    environment = dict(os.environ, OBJCACHE="")
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1",
-               "--top-module", "ripple_bench", "-Mdir", str(target),
-               "-o", "ripple_bench"] + [str(root / source) for source in SOURCES]
-    run_logged(command, folder, "verilator.log", env=environment)
-    return target / "ripple_bench"
-
-
 def run(folder, parameters_path, frames=None):
     """Run the ripple plan on the model in `folder`; returns the analysed rows."""
-    from .model import run_logged
     frames = plan() if frames is None else frames
     folder.mkdir(parents=True, exist_ok=True)
-    binary = build(folder)
+    binary = model.build_model(folder, top="ripple_bench",
+                               sources=model.MODEL_SOURCES + ["tb/ripple_bench.sv"])
     plan_path = folder / "ripple_plan.txt"
     write_plan(plan_path, frames)
-    run_logged([str(binary), f"+model_params={parameters_path}", f"+ripple_plan={plan_path}"],
+    model.run_logged([str(binary), f"+model_params={parameters_path}", f"+ripple_plan={plan_path}"],
                folder, "ripple.log")
     outputs = parse_log((folder / "ripple.log").read_text(), frames)
     return analyse(frames, outputs)
@@ -310,10 +291,10 @@ def transistor_check(results, curve):
                           else None)
         gain_run = results[f"gain_window{window}"]
         gain = None if gain_run["problem"] else gain_at(gain_run["figures"], CHECK_MEAN)
-        model = [row for row in curve if row["window"] == label and row["mean_a"] == CHECK_MEAN
+        matches = [row for row in curve if row["window"] == label and row["mean_a"] == CHECK_MEAN
                  and math.isclose(row["frequency_hz"], ANTIPHASE, rel_tol=1e-6)]
-        model_mv = model[0]["output_v"] * 1e3 if model else None
-        model_db = model[0]["rejection_db"] if model else None
+        model_mv = matches[0]["output_v"] * 1e3 if matches else None
+        model_db = matches[0]["rejection_db"] if matches else None
         amplitude = math.hypot(*halves) if None not in halves else None
         measured_db = None
         if amplitude and gain:
@@ -330,14 +311,14 @@ def write_document(out, path, root):
     results = collect(out)
     records = [result["record"] for result in results.values() if result["record"]]
     commits = sorted({record["commit"] for record in records})
-    model = results["model"]
+    model_run = results["model"]
     curve = []
-    if not model["problem"]:
-        curve_path = next(iter(model["folders"].values())) / "ripple" / "ripple_curve.txt"
+    if not model_run["problem"]:
+        curve_path = next(iter(model_run["folders"].values())) / "ripple" / "ripple_curve.txt"
         if curve_path.is_file():
             curve = read_curve(curve_path)
         else:
-            model["problem"] = f"the model run left no {curve_path.name}"
+            model_run["problem"] = f"the model run left no {curve_path.name}"
 
     lines = [
         "# Ambient ripple",
@@ -416,9 +397,9 @@ def write_document(out, path, root):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
-    model = commands.add_parser("model", help="the model's rejection at one corner")
-    model.add_argument("--params", required=True, help="model parameters of one corner")
-    model.add_argument("--dir", required=True, help="run folder")
+    on_model = commands.add_parser("model", help="the model's rejection at one corner")
+    on_model.add_argument("--params", required=True, help="model parameters of one corner")
+    on_model.add_argument("--dir", required=True, help="run folder")
     record = commands.add_parser("record", help="transistor frames at tt, and doc/ripple.md")
     record.add_argument("--jobs", type=int, default=4)
     record.add_argument("--out", default=OUT)

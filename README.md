@@ -289,13 +289,13 @@ steady state. It prints:
 | amplifier_misfit_mv | worst distance of the amplifier run's outputs from the model's own transfer |
 | rejection_1khz_db_square, rejection_40khz_db_square, rejection_1khz_db_ramp, rejection_40khz_db_ramp | the model's rejection of 10% ripple on 5 uA of ambient in each window, not judged |
 | check_ripple_mv_square, check_ripple_mv_ramp | the model's output amplitude under 10% ripple on 2 uA at 41.67 kHz, for `make ripple` |
-| gain_gap_mv, linearity_gap_mv | worst distance between the model and the sign-off's gain and linearity frames at the corner, printed only when those runs of the same sign-off have finished; not judged |
 
 The model also runs the frame plans of the gain deck (at each iamb of its rows) and of the
 linearity deck (at the corners where its row is judged), each from power-up, and leaves their
 outputs in model_gain_iamb_*.log and model_linearity.log in its run folder. A bench cannot rely
-on another bench of the same run having finished, so `make model-gaps` reads a finished
-sign-off's run folders and prints gain_gap_mv and linearity_gap_mv at every corner, or stops
+on another bench of the same run having finished, so the bench prints no gap itself, and
+`make model-gaps` reads a finished sign-off's run folders and prints gain_gap_mv and
+linearity_gap_mv (the worst distance between the model and those frames) at every corner, or stops
 at the first missing or unreadable run. The linearity gap leaves out the deck's settling
 frame. `SIGNOFF_RUN=path` names the sign-off's output folder (default
 build/signoff/bollard_null) and `MODEL_RUNS=paths` the model bench's where it ran apart. CI
