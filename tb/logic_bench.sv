@@ -172,6 +172,17 @@ module logic_bench;
 
     // An ambient ramp of a fixed step a cycle, from cycle 0 of the next frame. The square
     // window reads 8 cycles of the step against each pair of half-periods.
+    // rst_n low a quarter cycle into a cycle, checked at once, held for some cycles
+    task automatic reset_in_cycle(int n, int held, string when);
+        wait_for_cycle(n);
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #1;
+        check_reset_state(when);
+        repeat (held) @(negedge clk);
+        rst_n = 1'b1;
+    endtask
+
     task automatic ramp_frame(string name, real step, output real vout);
         ambient_base = 2e-6;
         ambient_slope = step;
@@ -322,13 +333,7 @@ module logic_bench;
         // rst_n low in cycle 100: every control takes its reset level at once, without
         // a clock edge, and the frame restarts at cycle 0 on the first edge after release
         next_frame(2e-6, 250e-9, IN_PHASE_A, 1'b0, 4'd0);
-        wait_for_cycle(100);
-        #(PERIOD / 4);
-        rst_n = 1'b0;
-        #1;
-        check_reset_state("rst_n low in cycle 100");
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
+        reset_in_cycle(100, 3, "rst_n low in cycle 100");
         finish_frame("beacon with pha, 250 nA, after reset", vout);
         check_near("first frame after a reset in mid-frame", vout, a250,
                    GAIN_TOLERANCE * magnitude(a250 - dark), "V");
@@ -337,13 +342,7 @@ module logic_bench;
         // the frame after release is that test frame again
         window = 1'b1;
         next_frame(0.0, 0.0, DARK, 1'b1, 4'd8);
-        wait_for_cycle(100);
-        #(PERIOD / 4);
-        rst_n = 1'b0;
-        #1;
-        check_reset_state("rst_n low in cycle 100, test high, code 8, window high");
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
+        reset_in_cycle(100, 3, "rst_n low in cycle 100, test high, code 8, window high");
         finish_frame("window, test, code 8, after reset", vout);
         check_near("test frame after a reset in mid-frame", vout, window_test_eight,
                    GAIN_TOLERANCE * magnitude(window_test_eight - window_test_zero), "V");
@@ -351,13 +350,7 @@ module logic_bench;
 
         // rst_n low while valid is high ends the pulse at once; the frame gives no result
         next_frame(2e-6, 250e-9, IN_PHASE_A, 1'b0, 4'd0);
-        wait_for_cycle(189);
-        #(PERIOD / 4);
-        rst_n = 1'b0;
-        #1;
-        check_reset_state("rst_n low in cycle 189");
-        repeat (2) @(negedge clk);
-        rst_n = 1'b1;
+        reset_in_cycle(189, 2, "rst_n low in cycle 189");
         run_frame("dark, 2 uA, after reset in valid", 2e-6, 0.0, DARK, 1'b0, 4'd0, vout);
         check_near("dark after a reset in valid", vout - dark, 0.0, SHIFT_LIMIT, "V");
 

@@ -26,36 +26,32 @@ module reset_check;
             end
     endtask
 
+    task automatic reset_and_watch(string name);
+        rst_n = 1'b0;
+        #10;
+        count_unknown({"in ", name});
+        #200;
+        rst_n = 1'b1;
+        repeat (400) begin
+            @(negedge clk);
+            count_unknown({"after ", name});
+        end
+    endtask
+
     initial begin
         // window, test and code set, so an unreset latch of them reaches the outputs
         window = 1'b1;
         test = 1'b1;
         code = 4'd13;
         #100;
-        rst_n = 1'b0;
-        #10;
-        count_unknown("in reset");
-        #200;
-        rst_n = 1'b1;
-        repeat (400) begin
-            @(negedge clk);
-            count_unknown("after reset");
-        end
+        reset_and_watch("reset");
 
         // again in mid-frame, with the inputs low
         window = 1'b0;
         test = 1'b0;
         code = 4'd0;
         #10;
-        rst_n = 1'b0;
-        #10;
-        count_unknown("in a second reset");
-        #200;
-        rst_n = 1'b1;
-        repeat (400) begin
-            @(negedge clk);
-            count_unknown("after a second reset");
-        end
+        reset_and_watch("a second reset");
 
         $display("unknown_outputs = %0d", unknown);
         if (unknown != 0)
