@@ -96,7 +96,23 @@ def worst_abs(values):
 
 
 def gain_error_pct(test_step_v, optical_step_v):
-    """Test-path output step against the optical one, as a magnitude in percent."""
+    """Test-path output step against the optical one, in percent, negative where low."""
     if optical_step_v == 0:
         raise MeasurementError("the optical step is zero")
-    return abs(test_step_v / optical_step_v - 1) * 100
+    return (test_step_v / optical_step_v - 1) * 100
+
+
+def code_errors_pct(codes, optical_v, test_v):
+    """Signed test-mode error at each code other than 0, each step taken from the frame at
+    code 0 and judged against the optical step of the same current."""
+    codes = [int(code) for code in codes]
+    optical_v = np.asarray(optical_v, dtype=float)
+    test_v = np.asarray(test_v, dtype=float)
+    if not (len(codes) == optical_v.size == test_v.size):
+        raise MeasurementError("test mode needs one optical and one test frame at each code")
+    if codes.count(0) != 1 or len(set(codes)) != len(codes) or len(codes) < 2:
+        raise MeasurementError("test mode needs distinct codes, exactly one of them 0")
+    zero = codes.index(0)
+    return {code: gain_error_pct(test_v[index] - test_v[zero],
+                                 optical_v[index] - optical_v[zero])
+            for index, code in enumerate(codes) if code != 0}

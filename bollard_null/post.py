@@ -8,20 +8,26 @@ from pathlib import Path
 
 import numpy as np
 
-from .frames import (frame_outputs, frame_power_mw, gain_error_pct, gain_mv_per_na,
+from .frames import (code_errors_pct, frame_outputs, frame_power_mw, gain_mv_per_na,
                      inl_percent, transfer_end_outputs, worst_abs)
 from .waveform import MeasurementError, environment_float, read_wrdata
 
 # the output may move this much in the cycle after valid falls
 STILL_LIMIT_MV = 1.0
 
-# beacon current of each frame, in nA, as the decks drive it
+# injector codes of the test_mode bench, in the order of its frames, first with the
+# light at the code's current and then under test
+TEST_CODES = [15, 8, 4, 2, 1, 0]
+INJECTOR_UNIT_NA = 31.25
+
+# beacon current of each frame, in nA, as the decks drive it; a test frame counts as
+# the beacon of its code's current
 FRAME_PLANS = {
     "frame": [250],
     "gain": [0, 500],
     "ambient": [250, 250],
     "linearity": [0, 0, 125, 250, 375, 500],
-    "test_mode": [0, 250, 0, 250],
+    "test_mode": [code * INJECTOR_UNIT_NA for code in TEST_CODES] * 2,
     "offset": [0, 0],
     "startup": [250, 250, 250],
     "ripple": [0, 0, 0, 0],
@@ -38,10 +44,16 @@ def figures(bench, vout):
     if bench == "linearity":
         return {"inl_pct": inl_percent(FRAME_PLANS["linearity"][1:], vout[1:])}
     if bench == "test_mode":
-        optical = vout[1] - vout[0]
-        test = vout[3] - vout[2]
-        return {"gain_error_pct": gain_error_pct(test, optical),
-                "optical_step_mv": optical * 1e3, "test_step_mv": test * 1e3}
+        count = len(TEST_CODES)
+        optical, test = vout[:count], vout[count:]
+        errors = code_errors_pct(TEST_CODES, optical, test)
+        result = {f"code{code}_error_pct": error for code, error in errors.items()}
+        zero = TEST_CODES.index(0)
+        full = TEST_CODES.index(max(TEST_CODES))
+        result["optical_gain_mv_per_na"] = ((optical[full] - optical[zero]) * 1e3
+                                            / (TEST_CODES[full] * INJECTOR_UNIT_NA))
+        result["gain_error_pct"] = worst_abs(list(errors.values()))
+        return result
     if bench == "offset":
         # the second frame follows one at its own ambient
         return {"offset_mv": vout[1] * 1e3}

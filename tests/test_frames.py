@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from bollard_null.frames import (frame_outputs, frame_power_mw, gain_error_pct, gain_mv_per_na,
-                                 inl_percent, transfer_end_outputs, worst_abs)
+from bollard_null.frames import (code_errors_pct, frame_outputs, frame_power_mw, gain_error_pct,
+                                 gain_mv_per_na, inl_percent, transfer_end_outputs, worst_abs)
 from bollard_null.waveform import MeasurementError, falling_edges, window_mean
 from synthetic import make_frames
 
@@ -98,10 +98,25 @@ def test_worst_is_taken_in_both_orders():
 
 
 def test_gain_error_in_both_orders():
-    assert gain_error_pct(0.48, 0.5) == pytest.approx(4.0)
+    assert gain_error_pct(0.48, 0.5) == pytest.approx(-4.0)
     assert gain_error_pct(0.5, 0.48) == pytest.approx(100 * (0.5 / 0.48 - 1))
     with pytest.raises(MeasurementError):
         gain_error_pct(0.5, 0.0)
+
+
+def test_code_errors_against_code_zero_in_either_order():
+    optical = [0.9375, 0.0625, 0.0]
+    # code 1 loses 9 mV of its 62.5 mV, code 15 loses nothing, both on a 5 mV offset
+    test = [0.9425, 0.0585, 0.005]
+    errors = code_errors_pct([15, 1, 0], optical, test)
+    assert errors[1] == pytest.approx(-14.4)
+    assert errors[15] == pytest.approx(0.0, abs=1e-9)
+    errors = code_errors_pct([0, 1, 15], optical[::-1], test[::-1])
+    assert errors[1] == pytest.approx(-14.4)
+    with pytest.raises(MeasurementError):
+        code_errors_pct([15, 1], optical[:2], test[:2])
+    with pytest.raises(MeasurementError):
+        code_errors_pct([15, 1, 0], optical, test[:2])
 
 
 def test_output_after_valid_falls_is_measured_apart():

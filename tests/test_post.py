@@ -39,12 +39,36 @@ def test_linearity_bench_ignores_the_first_frame(tmp_path, capsys):
     assert figures["inl_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_test_mode_error_from_unequal_steps(tmp_path, capsys):
-    # test path 3 percent low against the optical path
-    write_wrdata(tmp_path / "frames.txt", *make_frames([0, 250, 0, 242.5]))
+def injector_frames(errors_pct):
+    """Optical frames at each code's current, then test frames with the given errors."""
+    currents = [code * post.INJECTOR_UNIT_NA for code in post.TEST_CODES]
+    test = [current * (1 + errors_pct.get(code, 0.0) / 100)
+            for code, current in zip(post.TEST_CODES, currents)]
+    return make_frames(currents + test)
+
+
+def test_test_mode_error_is_the_worst_code(tmp_path, capsys):
+    # code 1 three percent low and code 8 one percent high, then the other way round
+    write_wrdata(tmp_path / "frames.txt", *injector_frames({1: -3.0, 8: 1.0}))
     code, figures, _ = run_post("test_mode", tmp_path, capsys)
     assert code == 0
-    assert figures["gain_error_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["code1_error_pct"] == pytest.approx(-3.0, rel=1e-4)
+    assert figures["code8_error_pct"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["optical_gain_mv_per_na"] == pytest.approx(2.0, rel=1e-6)
+    write_wrdata(tmp_path / "frames.txt", *injector_frames({1: -1.0, 8: 3.0}))
+    code, figures, _ = run_post("test_mode", tmp_path, capsys)
+    assert code == 0
+    assert figures["gain_error_pct"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["code1_error_pct"] == pytest.approx(-1.0, rel=1e-4)
+
+
+def test_test_mode_needs_every_frame(tmp_path, capsys):
+    time, vdiff, valid, clock = injector_frames({})
+    keep = time < time[-1] - 6e-6
+    write_wrdata(tmp_path / "frames.txt", time[keep], vdiff[keep], valid[keep], clock[keep])
+    code, figures, error = run_post("test_mode", tmp_path, capsys)
+    assert code == 1 and not figures and "11 frames ended" in error
 
 
 def test_ambient_shift_in_both_directions(tmp_path, capsys):
