@@ -32,12 +32,34 @@ xon3 pd on3b x3 avdd sg13_hv_pmos w=0.5u l=0.5u  $ minimum, least channel charge
 xoff3 vpdr on3 x3 avdd sg13_hv_pmos w=0.5u l=0.5u  $ matches xon3
 xonamb pd onambb xamb avdd sg13_hv_pmos w=1u l=0.5u  $ 2 ua with under 20 mv of drop
 xoffamb vpdr onamb xamb avdd sg13_hv_pmos w=1u l=0.5u  $ matches xonamb
+
 cw_x0 x0 vss 1f  $ short stub between cascode and pair
 cw_x1 x1 vss 1f  $ short stub between cascode and pair
 cw_x2 x2 vss 1f  $ short stub between cascode and pair
 cw_x3 x3 vss 1f  $ short stub between cascode and pair
 cw_xamb xamb vss 1f  $ short stub between cascode and pair
-cw_pd pd vss 5f  $ local run of pd across the five pairs
+cw_pd pd vss 9f  $ local run of pd across the nine pairs
+
+* antiphase replicas of the code legs' steering pairs, with no current
+* a pair's gate charge on pd lands in cap a as its leg turns on and in cap b as it
+* turns off, so it adds in a less b. each replica puts the same charge on pd at the
+* same edges with the phases swapped. the 2 ua leg switches only at frame edges.
+xonr0 pd on0 xr0 avdd sg13_hv_pmos w=0.5u l=0.5u  $ matches xon0
+xoffr0 vpdr on0b xr0 avdd sg13_hv_pmos w=0.5u l=0.5u  $ matches xoff0
+xcascr0 xr0 avdd avdd avdd sg13_hv_pmos w=0.5u l=1u  $ off copy of xcasc0, its junction on xr0
+cw_xr0 xr0 vss 1f  $ as cw_x0
+xonr1 pd on1 xr1 avdd sg13_hv_pmos w=0.5u l=0.5u  $ matches xon1
+xoffr1 vpdr on1b xr1 avdd sg13_hv_pmos w=0.5u l=0.5u  $ matches xoff1
+xcascr1 xr1 avdd avdd avdd sg13_hv_pmos w=1u l=1u  $ off copy of xcasc1, its junction on xr1
+cw_xr1 xr1 vss 1f  $ as cw_x1
+xonr2 pd on2 xr2 avdd sg13_hv_pmos w=0.5u l=0.5u  $ matches xon2
+xoffr2 vpdr on2b xr2 avdd sg13_hv_pmos w=0.5u l=0.5u  $ matches xoff2
+xcascr2 xr2 avdd avdd avdd sg13_hv_pmos w=2u l=1u  $ off copy of xcasc2, its junction on xr2
+cw_xr2 xr2 vss 1f  $ as cw_x2
+xonr3 pd on3 xr3 avdd sg13_hv_pmos w=0.5u l=0.5u  $ matches xon3
+xoffr3 vpdr on3b xr3 avdd sg13_hv_pmos w=0.5u l=0.5u  $ matches xoff3
+xcascr3 xr3 avdd avdd avdd sg13_hv_pmos w=4u l=1u  $ off copy of xcasc3, its junction on xr3
+cw_xr3 xr3 vss 1f  $ as cw_x3
 
 * level shifters
 xshift0 avdd dvdd vss leg0 on0 on0b level_shifter
