@@ -185,6 +185,12 @@ Later cases
        configuration of kind analog holds drc, lvs, pex, residual and
        pm_booster.
      - gain and gain_typical rows in the sign-off run; the core's run
+   * - 29
+     - Test mode read 15% low at code 1 at tt, because the steering
+       switches' gate charge on pd followed the phases.
+     - serious
+     - An antiphase replica of each code leg's steering pair.
+     - test_mode at codes 1, 2, 4, 8 and 15, mismatch samples
 
 Review of the channel's first sign-off
 --------------------------------------

@@ -115,7 +115,7 @@ pytest and matplotlib (requirements.txt) with pip.
 | ambient_compensator | circuits/ambient_compensator.spice | current memory with cascode, 1 pF hold, diode-connect switch with half-size dummy, Ib1 |
 | correlating_integrator | circuits/correlating_integrator.spice | booster, common-gate M1, cascode M2, Icg sink on a filtered gate line, phase and reset switches, caps A and B |
 | sc_amplifier | circuits/sc_amplifier.spice, circuits/ota.spice | transfer and reset switches, 2 x 2 pF Cf, two-stage Miller OTA, SC CMFB |
-| test_injector | circuits/test_injector.spice | 31.25 nA unit PMOS DAC, 2 uA ambient leg, steered between pd and vpdr |
+| test_injector | circuits/test_injector.spice | 31.25 nA unit PMOS DAC, 2 uA ambient leg, steered between pd and vpdr, an antiphase replica of each code leg's steering pair |
 | level_shifter | circuits/level_shifter.spice | dvdd to avdd shifter used inside every block with switches |
 | bollard_null_analog | circuits/channel.spice | the analog top cell |
 | sequencer | rtl/sequencer.sv | 192-cycle frame counter and decode |
