@@ -188,6 +188,12 @@ The sequencer counts 192 cycles of the 16 MHz clock a frame (12 us). Every outpu
 | integrate | 48 to 175 | pha in 48+16k to 55+16k, phb in 56+16k to 63+16k, k = 0 to 7; OTA reset |
 | transfer | 176 to 191 | dmp, xfr in 177 to 191, valid in 188 to 190 |
 
+The beacon must be on in phase A and off in phase B, with its edges on the rising clock edges
+that start cycles 48+16k and 56+16k. Every gain figure is given for that timing. The phase
+switches follow those clock edges by a few ns. A beacon edge that is d away from the switch
+edge puts that part of the beacon into the other cap, so the gain falls by about 4d/T, where T
+is the 1 us beacon period (0.4% a ns).
+
 cf1 and cf2 refresh the common-mode feedback one cycle in four, two cycles apart, in cycles 0
 to 183 only. While rst_n is low, pre, rst and dmp are high and every other control is low, so
 the memory starts off and caps A and B start at vrst. Under test, legs 0 to 3 follow pha with the
