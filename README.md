@@ -393,9 +393,10 @@ unreadable path rather than leave a figure out.
   commit 7d7104c, on the core as drawn now, and every run met every locked row.
 - doc/mismatch.md: fixed-seed mismatch samples beyond CI's ten, from `make mismatch`
   (generated; runs outside CI). Its offset set ran on commit aee8d61, on the core as drawn
-  now, with the two-frame steady-state offset bench. The residual, ambient and test-mode sets
-  were not run again, and their lines are carried from their earlier runs (commits e441fc4,
-  43ad50b and effc2f7), before the redraw of the integrator.
+  now, with the two-frame steady-state offset bench, and its test-mode set on commit 504813a,
+  with every code judged and the injector's replica pairs. The residual and ambient sets were
+  not run again, and their lines are carried from their earlier runs (commits e441fc4 and
+  43ad50b), before the redraw of the integrator.
 - doc/ripple.md: transistor frames at tt under 10% ripple on 2 uA of ambient at 41.67 kHz in
   both windows, beside the model, and the frame, gain and ambient benches once in each window,
   from `make ripple` (generated; runs outside CI).
