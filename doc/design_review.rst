@@ -190,7 +190,7 @@ Later cases
        switches' gate charge on pd followed the phases.
      - serious
      - An antiphase replica of each code leg's steering pair.
-     - test_mode at codes 1, 2, 4, 8 and 15, mismatch samples
+     - test_gain at every code, mismatch record of commit 504813a
 
 Review of the channel's first sign-off
 --------------------------------------
