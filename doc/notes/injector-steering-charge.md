@@ -20,4 +20,4 @@ After the fix, the test_mode bench without mismatch on commit 504813a (`signoff 
 | ss_cold | -0.68% | -0.49% | -0.41% | -0.30% | -0.21% | 1.7967 mV/nA |
 | ff_hot | -0.17% | -0.25% | -0.19% | -0.20% | -0.13% | 2.1770 mV/nA |
 
-The optical frames moved by at most 0.02 mV. With mismatch the light codes spread the most, because code 1 is one unit device against the 32 of the reference. The 30 fixed-seed samples of `make mismatch SETS=test_mode` on commit 504813a (mismatch record) read 0.56 to 3.20% at their worst code, 3.20% at code 1 of sample 16, and code 1 alone spans -3.20 to +2.03% (sigma 1.19%, mean -0.56%).
+The optical frames moved by at most 0.02 mV. With mismatch the light codes spread the most, because code 1 is one unit device against the 32 of the reference. The 30 fixed-seed samples of `make mismatch SETS=test_mode` on commit 504813a (mismatch record) read 0.56 to 3.20% at their worst code, 3.20% at code 1 of sample 16, and code 1 alone spans -3.20 to +2.03% (sigma 1.19%, mean -0.56%). In the CI run of commit 40d1770, test_gain's ten samples read 0.56 to 2.68%, the worst at tt sample 2.
