@@ -834,8 +834,12 @@ channel = snap(row_b + unit + 4.1)
 row_t = snap(channel + 4.1)
 pattern = [["capa", "capb", "capb", "capa"], ["capb", "capa", "capa", "capb"]]
 track = {"capa": channel + 0.5, "capb": channel - 0.5}
-for y in (row_g, row_b, row_t):
-    box(top, "m5", array_x - 0.6, y - 0.6, array_x + span + 0.6, y + unit + 0.6)
+# the bottom plates, all on vss: the gate row and the lower cap row share one
+# metal5 plate across their 1.5 um gap, since a 0.3 um slot between two wide
+# plates is under the 0.6 um that the kit's rules want beside metal over 10 um
+# wide; the upper cap row's plate stands apart across the tab channel
+box(top, "m5", array_x - 0.6, row_g - 0.6, array_x + span + 0.6, row_b + unit + 0.6)
+box(top, "m5", array_x - 0.6, row_t - 0.6, array_x + span + 0.6, row_t + unit + 0.6)
 for x in (array_x - 0.6, array_x + span):
     box(top, "m5", x, row_g, x + 0.6, row_t + unit)
 for row, (y, offset, toward) in enumerate([(row_t, -3.0, -1), (row_b, 3.0, 1)]):
